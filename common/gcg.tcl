@@ -1,0 +1,120 @@
+# gcg.tcl -- shared by every gencellguard script (tclsh, Magic, netgen,
+# OpenROAD, OpenSTA): repository paths, the rule file, the kit lookup.
+#
+# Nothing here has a default machine path: the kit is $PDK_ROOT/sky130A and
+# the flow is $FLOW_HOME, and a missing one is an error that names it.
+
+namespace eval gcg {
+    variable top [file normalize [file join [file dirname [info script]] ..]]
+}
+source [file join $gcg::top rules sky130_gcg.tcl]
+
+namespace eval gcg {
+    # path part ?part ...? -- a path inside the repository
+    proc path {args} {
+        variable top
+        return [file join $top {*}$args]
+    }
+
+    # build part ?part ...? -- a path inside the build folder ($GCG_BUILD or
+    # build/ at the top of the repository)
+    proc build {args} {
+        variable top
+        if {[info exists ::env(GCG_BUILD)] && $::env(GCG_BUILD) ne ""} {
+            set b [file normalize $::env(GCG_BUILD)]
+        } else {
+            set b [file join $top build]
+        }
+        return [file join $b {*}$args]
+    }
+
+    # kit -- the sky130A folder of the process kit; GCG-KIT-001 (nokit) when
+    # PDK_ROOT is unset or holds no sky130A.
+    proc kit {} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            return -code error "GCG-KIT-001 nokit: PDK_ROOT is not set; point it at the folder that holds sky130A"
+        }
+        set k [file join $::env(PDK_ROOT) sky130A]
+        if {![file isdirectory [file join $k libs.tech]]} {
+            return -code error "GCG-KIT-001 nokit: no sky130A process kit under PDK_ROOT=$::env(PDK_ROOT)"
+        }
+        return $k
+    }
+
+    # kitfile what -- one file of the kit the project uses; checks it exists
+    proc kitfile {what} {
+        set k [kit]
+        switch -exact -- $what {
+            magicrc     { set f [file join $k libs.tech magic sky130A.magicrc] }
+            netgen      { set f [file join $k libs.tech netgen sky130A_setup.tcl] }
+            klayout_drc { set f [file join $k libs.tech klayout drc sky130A_mr.drc] }
+            models      { set f [file join $k libs.tech combined sky130.lib.spice] }
+            hd_gds      { set f [file join $k libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds] }
+            default {
+                return -code error "GCG-KIT-003 unknown kit file '$what'"
+            }
+        }
+        if {![file exists $f]} {
+            return -code error "GCG-KIT-002 nokit: the kit has no $what file ($f)"
+        }
+        return $f
+    }
+
+    # flow -- OpenROAD-flow-scripts' flow folder ($FLOW_HOME)
+    proc flow {} {
+        if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""
+            || ![file isdirectory [file join $::env(FLOW_HOME) platforms]]} {
+            return -code error "GCG-KIT-004 noflow: FLOW_HOME does not point at OpenROAD-flow-scripts' flow folder"
+        }
+        return $::env(FLOW_HOME)
+    }
+
+    # flowfile what -- one file of the flow's sky130hs platform
+    proc flowfile {what} {
+        set p [file join [flow] platforms sky130hs]
+        switch -exact -- $what {
+            hs_gds  { set f [file join $p gds sky130_fd_sc_hs.gds] }
+            hs_lib  { set f [file join $p lib sky130_fd_sc_hs__tt_025C_1v80.lib] }
+            hs_tlef { set f [file join $p lef sky130_fd_sc_hs.tlef] }
+            hs_lef  { set f [file join $p lef sky130_fd_sc_hs_merged.lef] }
+            hd_lyt  { set f [file join [flow] platforms sky130hd sky130hd.lyt] }
+            hd_lyp  { set f [file join [flow] platforms sky130hd sky130hd.lyp] }
+            default {
+                return -code error "GCG-KIT-003 unknown flow file '$what'"
+            }
+        }
+        if {![file exists $f]} {
+            return -code error "GCG-KIT-005 noflow: the flow has no $what file ($f)"
+        }
+        return $f
+    }
+
+    # cells -- the library's cells, from the cell sources in cells/
+    proc cells {} {
+        set out {}
+        foreach f [lsort [glob -nocomplain -directory [path cells] *.tcl]] {
+            lappend out [file rootname [file tail $f]]
+        }
+        return $out
+    }
+
+    # readfile path -- whole text of a file; GCG-IO-001 if it cannot be read
+    proc readfile {p} {
+        if {![file readable $p]} {
+            return -code error "GCG-IO-001 cannot read '$p'"
+        }
+        set fh [open $p r]
+        set text [read $fh]
+        close $fh
+        return $text
+    }
+
+    # writefile path text -- write a file, making its folder
+    proc writefile {p text} {
+        file mkdir [file dirname $p]
+        set fh [open $p w]
+        puts -nonewline $fh $text
+        close $fh
+        return $p
+    }
+}

@@ -1,0 +1,174 @@
+# sky130_gcg.tcl -- the one rule file of the sky130_gcg_sc template.
+#
+# Every number of the cell template lives here, once.  Every other file
+# (generator, cells, sign-off, characterization, block platform, tests)
+# reads it through [gcg::rule key ?key ...?].  Units are microns unless a
+# key says otherwise.  Where a number comes from a SKY130 design rule, the
+# comment names the rule (periphery rules of the SkyWater PDK manual; the
+# same names appear in the kit's Magic tech file and KLayout deck).
+#
+# Derived numbers are computed from their sources below, never retyped.
+
+namespace eval gcg {
+    variable rules [dict create]
+}
+
+# ---------------------------------------------------------------------------
+# Kit design rules the template is built against.
+# ---------------------------------------------------------------------------
+#  key                value   kit rule
+dict set gcg::rules drc {
+    grid              0.005   x.1a,  manufacturing grid
+    poly_width        0.150   poly.1a
+    poly_space        0.210   poly.2
+    poly_diff_space   0.075   poly.4,  poly to unrelated diffusion
+    poly_endcap       0.130   poly.8,  poly extension beyond diffusion
+    licon_size        0.170   licon.1
+    licon_poly_enc    0.050   licon.8, poly enclosure of poly contact
+    licon_poly_enc1   0.080   licon.8a, same, on one pair of opposite sides
+    licon_diff_enc    0.040   licon.5a, diffusion enclosure of contact
+    licon_tap_enc1    0.120   licon.7, tap enclosure of contact, one direction
+    licon_poly_diff   0.190   licon.14, poly contact to diffusion
+    li_width          0.170   li.1
+    li_space          0.170   li.3
+    li_licon_enc1     0.080   li.5, li1 enclosure of licon on one side pair
+    mcon_size         0.170   ct.1
+    m1_width          0.140   m1.1
+    m1_space          0.140   m1.2
+    m1_mcon_enc       0.030   m1.4
+    m1_mcon_enc1      0.060   m1.5, on one pair of opposite sides
+    diff_width        0.150   difftap.1
+    diff_space        0.270   difftap.3
+    nwell_width       0.840   nwell.1
+    nwell_pdiff_enc   0.180   difftap.8, nwell enclosure of p+ diffusion
+    nwell_ndiff_space 0.340   difftap.9, n+ diffusion to nwell
+    nwell_ntap_enc    0.180   difftap.10, nwell enclosure of n+ tap
+    nwell_ptap_space  0.130   difftap.11, p+ tap to nwell
+    implant_width     0.380   nsd.1/psd.1, nsdm and psdm width
+    implant_space     0.380   nsd.2/psd.2, nsdm and psdm spacing
+    implant_diff_enc  0.125   nsd.5a/psd.5a, implant enclosure of diffusion
+    latchup_reach     15.0    LU.2/LU.3, max diffusion to tap distance
+}
+
+# ---------------------------------------------------------------------------
+# Routing grid (LEF TRACKS and pitches), in the style of the sky130hs
+# platform: li1 and met2/met4 vertical, met1/met3/met5 horizontal.
+# ---------------------------------------------------------------------------
+#  layer  direction  pitch  offset  width (tech LEF WIDTH of the layer)
+dict set gcg::rules tracks {
+    li1   {V  0.48  0.24   0.17}
+    met1  {H  0.37  0.185  0.14}
+    met2  {V  0.48  0.24   0.14}
+    met3  {H  0.74  0.37   0.30}
+    met4  {V  0.96  0.48   0.30}
+    met5  {H  3.33  1.85   1.60}
+}
+
+# ---------------------------------------------------------------------------
+# Site.  A row is nine met1 pitches high; a site is one li1 pitch wide.
+# ---------------------------------------------------------------------------
+dict set gcg::rules site name        gcg_site
+dict set gcg::rules site met1_pitches 9
+dict set gcg::rules site symmetry    Y
+
+# ---------------------------------------------------------------------------
+# Template.  Cell origin at the lower-left corner of the boundary; VGND at
+# y = 0, VPWR at y = height.  Rows are flipped (MX) every other row, so the
+# rails and the wells are shared by the two rows that abut on them.
+# ---------------------------------------------------------------------------
+dict set gcg::rules template {
+    rail_layer      met1
+    rail_width      0.48
+    rail_li_width   0.17
+    nwell_y         1.665
+    stdcell_marker  areaid.standardc
+    pin_layer       li1
+}
+# rail_width      the met1 rail, centred on the cell edge (power grid
+#                 -followpins stripe width in the block)
+# rail_li_width   li1 rail under it, centred on the edge, one mcon per site
+#                 at the site centre
+# nwell_y         lower edge of the nwell band; the band reaches the VPWR
+#                 edge and spans the whole cell width, so neighbours and the
+#                 flipped row above continue it without a gap
+# stdcell_marker  areaid.standardc (81/4) is written by Magic over the cell
+#                 boundary (FIXED_BBOX) of every cell with a standard-cell
+#                 transistor (scnfet/scpfet)
+# pin_layer       signal pins are li1 shapes that contain at least one
+#                 mcon-sized access square centred on an li1 track x and a
+#                 met1 track y
+
+# ---------------------------------------------------------------------------
+# Accessors.
+# ---------------------------------------------------------------------------
+namespace eval gcg {
+    # rule key ?key ...? -- value of one rule; error GCG-RULE-001 if absent.
+    proc rule {args} {
+        variable rules
+        if {[llength $args] == 0} {
+            return -code error "GCG-RULE-002 rule: needs a key path"
+        }
+        if {![dict exists $rules {*}$args]} {
+            return -code error "GCG-RULE-001 no rule '[join $args { }]' in rules/sky130_gcg.tcl"
+        }
+        return [dict get $rules {*}$args]
+    }
+
+    # track layer field -- one field (dir pitch offset width) of a routing layer
+    proc track {layer field} {
+        set row [rule tracks $layer]
+        set i [lsearch -exact {dir pitch offset width} $field]
+        if {$i < 0} {
+            return -code error "GCG-RULE-003 track field '$field' is not one of dir pitch offset width"
+        }
+        return [lindex $row $i]
+    }
+
+    # drc key -- value of a kit design rule from the table (first column)
+    proc drc {key} {
+        set table [rule drc]
+        # the table is "key value comment..." per line
+        foreach line [split $table \n] {
+            set line [string trim $line]
+            if {$line eq ""} continue
+            if {[lindex $line 0] eq $key} { return [lindex $line 1] }
+        }
+        return -code error "GCG-RULE-001 no kit rule '$key' in rules/sky130_gcg.tcl"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Derived geometry.
+# ---------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
+dict set gcg::rules site width  [gcg::track li1 pitch]
+dict set gcg::rules site height [expr {[dict get $gcg::rules site met1_pitches] \
+                                       * [gcg::track met1 pitch]}]
+
+# Implant edges.  Magic derives nsdm/psdm from the diffusion it encloses
+# (implant_diff_enc around it).  Two cells abut with each implant either
+# merged or at least implant_space apart: every non-tap diffusion keeps
+# diff_keepout from every cell edge, so each implant edge sits
+# implant_space/2 inside the boundary.  Taps are one site wide; their
+# implant spans the whole width and merges with a tap next to them.
+dict set gcg::rules template diff_keepout \
+    [expr {[gcg::drc implant_space] / 2.0 + [gcg::drc implant_diff_enc]}]
+
+# ---------------------------------------------------------------------------
+# Tap spacing.  OpenROAD's tapcell puts one tap every 2*distance in a row,
+# the next row shifted by distance (a checkerboard).  Any diffusion is then
+# at most distance from a tap of its own row, plus at most the tap's
+# contact-to-diffusion offset across the shared well of the next row, which
+# stays under latchup_reach (LU.2 for n+ to p-tap, LU.3 for p+ to n-tap).
+# ---------------------------------------------------------------------------
+dict set gcg::rules tap distance 14.0
+
+# ---------------------------------------------------------------------------
+# Library
+# ---------------------------------------------------------------------------
+dict set gcg::rules library {
+    name       sky130_gcg_sc
+    vdd        1.80
+    corners    {tt_025C_1v80 ss_100C_1v60}
+}
+
