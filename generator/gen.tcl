@@ -85,6 +85,7 @@ proc gcg::gen::track_y {j} {
 # Primitive dispatcher
 # ---------------------------------------------------------------------------
 proc gcg::gen::place {prim params} {
+    cur name    ;# a cell must be open
     if {[info commands ::gcg::gen::${prim}_draw] eq ""} {
         return -code error "GCG-GEN-002 unknown primitive '$prim'"
     }

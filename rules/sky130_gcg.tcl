@@ -172,3 +172,49 @@ dict set gcg::rules library {
     corners    {tt_025C_1v80 ss_100C_1v60}
 }
 
+
+# ---------------------------------------------------------------------------
+# Kit GDS layers (layer/datatype of the SkyWater layer map) that the
+# sign-off and QA scripts read.  drawing, pin and label purposes.
+# ---------------------------------------------------------------------------
+#  name      drawing   pin      label
+dict set gcg::rules gds_layers {
+    nwell            {{64 20}   {64 16}  {64 5}}
+    diff             {{65 20}   {65 16}  {65 6}}
+    tap              {{65 44}   {}       {}}
+    poly             {{66 20}   {66 16}  {66 5}}
+    licon1           {{66 44}   {}       {}}
+    li1              {{67 20}   {67 16}  {67 5}}
+    mcon             {{67 44}   {}       {}}
+    met1             {{68 20}   {68 16}  {68 5}}
+    via              {{68 44}   {}       {}}
+    met2             {{69 20}   {69 16}  {69 5}}
+    via2             {{69 44}   {}       {}}
+    met3             {{70 20}   {70 16}  {70 5}}
+    via3             {{70 44}   {}       {}}
+    met4             {{71 20}   {71 16}  {71 5}}
+    via4             {{71 44}   {}       {}}
+    met5             {{72 20}   {72 16}  {72 5}}
+    nsdm             {{93 44}   {}       {}}
+    psdm             {{94 20}   {}       {}}
+    areaid.standardc {{81 4} {}  {}}
+    prBoundary       {{235 4} {}       {}
+}
+}
+
+namespace eval gcg {
+    # gdslayer name ?purpose? -- {layer datatype} of a kit layer; purpose is
+    # drawing (default), pin or label
+    proc gdslayer {name {purpose drawing}} {
+        set row [rule gds_layers $name]
+        set i [lsearch -exact {drawing pin label} $purpose]
+        if {$i < 0} {
+            return -code error "GCG-RULE-004 gds layer purpose '$purpose' is not drawing, pin or label"
+        }
+        set v [lindex $row $i]
+        if {$v eq ""} {
+            return -code error "GCG-RULE-005 kit layer $name has no $purpose purpose"
+        }
+        return $v
+    }
+}

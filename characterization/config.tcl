@@ -1,0 +1,101 @@
+# config.tcl -- every setting of the characterization, in one place.
+#
+# The corners, the supply and the cell template come from the rule file
+# (rules/sky130_gcg.tcl); what lives here is what only the characterization
+# needs: the NLDM table indices, the measurement thresholds, the simulation
+# step, the Liberty check tolerances and the logic function of each cell.
+
+namespace eval gcg::char {
+    variable cfg [dict create]
+
+    # NLDM table indices (index_1 and index_2 of every delay/transition
+    # table).  Input transition in ns, measured between the slew thresholds
+    # below (20-80 %); output load in pF.  Chosen for hs-like sky130 cells:
+    # the kit's sky130_fd_sc_hs tables run from 0.01 to 1.5 ns and up to
+    # about 0.16 pF for a _1 drive.  The middle entry (index 3 of 0..6) is
+    # the "middle slew/load" used by the Verilog specify block and reports.
+    dict set cfg slews {0.01 0.03 0.08 0.2 0.45 0.9 1.5}
+    dict set cfg loads {0.0005 0.0015 0.004 0.01 0.025 0.05 0.1}
+
+    # Thresholds, % of the supply: delays from 50 % of the input to 50 % of
+    # the output; transitions between 20 % and 80 % of the output swing.
+    # The same numbers are written into the Liberty header.
+    dict set cfg threshold delay      50.0
+    dict set cfg threshold slew_lower 20.0
+    dict set cfg threshold slew_upper 80.0
+
+    # Liberty units (the tables are written in these).
+    dict set cfg units time    1ns
+    dict set cfg units cap     1pf
+    dict set cfg units leakage 1nW
+
+    # Transient simulation, ns: time step, largest internal step, the time
+    # before the first edge and the settling time after each input ramp
+    # (long enough for the largest load; the deck checks that the output
+    # reached its rail before the next edge).
+    dict set cfg sim tstep  0.001
+    dict set cfg sim tmax   0.002
+    dict set cfg sim tstart 0.2
+    dict set cfg sim settle 8.0
+    # a node within this fraction of the supply from a rail is settled
+    dict set cfg sim settled 0.02
+
+    # Extracted simulation (extsim): each input vector is held this long
+    # (ns), the inputs switch with this ramp (ns); a level is 1 at or above
+    # vhigh and 0 at or below vlow (fractions of the supply), X between.
+    dict set cfg extsim period 5.0
+    dict set cfg extsim ramp   0.05
+    dict set cfg extsim vhigh  0.8
+    dict set cfg extsim vlow   0.2
+
+    # Liberty check: a figure may differ by rel (fraction) of the committed
+    # value or by the absolute floor of its kind, whichever is larger.
+    #   time     0.0005 ns  = 0.5 ps
+    #   cap      0.00001 pF = 0.01 fF (2 % of the smallest load index)
+    #   leakage  0.0001 nW  = 0.1 pW
+    #   other    no floor (area, voltages, ...: 1 % only)
+    dict set cfg tolerance rel     0.01
+    dict set cfg tolerance time    0.0005
+    dict set cfg tolerance cap     0.00001
+    dict set cfg tolerance leakage 0.0001
+    dict set cfg tolerance other   0.0
+
+    # Power and ground pins: Liberty pg_type and the rail they sit on.
+    dict set cfg pg VPWR {type primary_power  rail vdd}
+    dict set cfg pg VPB  {type primary_power  rail vdd}
+    dict set cfg pg VGND {type primary_ground rail gnd}
+    dict set cfg pg VNB  {type primary_ground rail gnd}
+
+    # The cells.  kind: logic (characterized), tap or fill (physical only;
+    # must agree with the LEF CLASS).  outputs: output pin -> Liberty
+    # function; the inputs are the pins the functions name.  This is the
+    # specification the extracted netlist is checked against (extsim), so
+    # it is written here by hand and never derived from the layout.
+    dict set cfg cells sky130_gcg_sc__inv_1 {
+        kind logic footprint inv outputs {Y "!A"}
+    }
+    dict set cfg cells sky130_gcg_sc__tapvpwrvgnd_1 {
+        kind tap footprint tapvpwrvgnd
+    }
+    dict set cfg cells sky130_gcg_sc__fill_1 {
+        kind fill footprint fill
+    }
+
+    # LEF CLASS of each physical-only kind
+    dict set cfg lefclass tap  {CORE WELLTAP}
+    dict set cfg lefclass fill {CORE SPACER}
+
+    # conf key ?key ...? -- one setting; GCG-CHAR-001 if absent
+    proc conf {args} {
+        variable cfg
+        if {![dict exists $cfg {*}$args]} {
+            return -code error "GCG-CHAR-001 no characterization setting '[join $args { }]' in characterization/config.tcl"
+        }
+        return [dict get $cfg {*}$args]
+    }
+
+    # middle LIST -- the middle entry of an index (lower middle if even)
+    proc middle {values} {
+        return [lindex $values [expr {([llength $values] - 1) / 2}]]
+    }
+}

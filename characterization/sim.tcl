@@ -1,0 +1,244 @@
+# sim.tcl -- ngspice decks of the characterization and the worker pool
+# that runs them.
+#
+#   gcg::char::header CORNER          models, temperature, supplies
+#   gcg::char::instance ...           one cell instance, ports by name
+#   gcg::char::timing_deck ...        NLDM deck: one input slew, every load
+#   gcg::char::static_deck ...        leakage per state + input capacitance
+#   gcg::char::runjobs DIRS NPROC     ngspice -b deck.sp in each DIR, at
+#                                     most NPROC at a time
+#   gcg::char::results DIR            measured figures of a finished run
+source [file join [file dirname [file normalize [info script]]] char.tcl]
+
+namespace eval gcg::char {
+
+    # spice number of a value in ns / pF (ngspice suffixes n and p)
+    proc ns {v} { return "[format %.6g $v]n" }
+    proc pf {v} { return "[format %.6g $v]p" }
+
+    # header CORNER PEX TITLE -- the top of a deck: models of the corner's
+    # process, its temperature, the cell netlist and the supply nodes
+    # vdd and 0
+    proc header {corner pex title} {
+        set c [corner $corner]
+        set d "* $title\n"
+        append d ".lib \"[gcg::kitfile models]\" [dict get $c process]\n"
+        append d ".temp [dict get $c temp]\n"
+        append d ".include \"$pex\"\n"
+        append d "Vvdd vdd 0 [dict get $c vdd]\n"
+        append d "Vhi hi 0 [dict get $c vdd]\n"
+        append d "Vlo lo 0 0\n"
+        return $d
+    }
+
+    # instance NAME SPEC NODES -- an X line; NODES maps signal ports to
+    # nodes, pg pins not in NODES go to their rail (vdd or 0); every port
+    # of the subckt line must be covered (ports are connected by name)
+    proc instance {name cell spec nodes} {
+        set line "X$name"
+        foreach p [dict get $spec ports] {
+            if {[dict exists $nodes $p]} {
+                append line " [dict get $nodes $p]"
+            } elseif {[dict exists [conf pg] $p]} {
+                append line " [expr {[conf pg $p rail] eq "vdd" ? "vdd" : "0"}]"
+            } else {
+                return -code error "GCG-CHAR-050 instance $name of $cell: no node for port $p"
+            }
+        }
+        return "$line $cell\n"
+    }
+
+    # ramp V0 V1 T1 T2 FULL -- PWL: V0, ramp to V1 at T1, back at T2 (ns)
+    proc ramp {v0 v1 t1 t2 full} {
+        return "PWL(0 $v0 [ns $t1] $v0 [ns [expr {$t1 + $full}]] $v1 [ns $t2] $v1 [ns [expr {$t2 + $full}]] $v0)"
+    }
+
+    # edges SLEW -- {full t1 t2 tstop}: the ramp (0-100 %) of an input of
+    # this 20-80 % transition and the times of a rise/fall pair
+    proc edges {slew} {
+        set frac [expr {([conf threshold slew_upper] - [conf threshold slew_lower]) / 100.0}]
+        set full [expr {$slew / $frac}]
+        set t1 [conf sim tstart]
+        set t2 [expr {$t1 + $full + [conf sim settle]}]
+        set tstop [expr {$t2 + $full + [conf sim settle]}]
+        return [list $full $t1 $t2 $tstop]
+    }
+
+    proc control {body} {
+        return ".control\nset num_threads=1\nset numdgt=10\n$body.endc\n.end\n"
+    }
+
+    proc tran {tstop} {
+        return "tran [ns [conf sim tstep]] [ns $tstop] 0 [ns [conf sim tmax]]\n"
+    }
+
+    # timing_deck CELL SPEC ARC SLEW CORNER -- one instance per load, the
+    # arc's input rising then falling with this transition; measures
+    #   m_d1_J m_t1_J  delay and transition of the output edge after the
+    #                  input rise (load J), m_d2_J m_t2_J after the fall,
+    #   m_s1_J m_s2_J  output level before the next edge / at the end
+    proc timing_deck {cell spec arc slew corner} {
+        set vdd [dict get [corner $corner] vdd]
+        set in  [dict get $arc in]
+        set out [dict get $arc out]
+        set pos [expr {[dict get $arc sense] eq "positive_unate"}]
+        lassign [edges $slew] full t1 t2 tstop
+        set vm [expr {$vdd * [conf threshold delay] / 100.0}]
+        set vl [expr {$vdd * [conf threshold slew_lower] / 100.0}]
+        set vu [expr {$vdd * [conf threshold slew_upper] / 100.0}]
+        set d [header $corner [gcg::build spice $cell.pex.spice] "$cell $in -> $out, input transition $slew ns, $corner"]
+        append d "Vin in 0 [ramp 0 $vdd $t1 $t2 $full]\n"
+        set meas ""
+        set j 0
+        foreach load [conf loads] {
+            set nodes [dict create $in in]
+            dict for {p v} [dict get $arc side] { dict set nodes $p [expr {$v ? "hi" : "lo"}] }
+            foreach o [dict keys [dict get $spec outputs]] { dict set nodes $o "o${j}_$o" }
+            append d [instance $j $cell $spec $nodes]
+            set y "v(o${j}_$out)"
+            append d "C$j o${j}_$out 0 [pf $load]\n"
+            # output edge after the input rise (e1) and after its fall (e2)
+            set e1 [expr {$pos ? "rise" : "fall"}]
+            set e2 [expr {$pos ? "fall" : "rise"}]
+            foreach k {1 2} e [list $e1 $e2] ie {rise fall} {
+                append meas "meas tran m_d${k}_$j trig v(in) val=$vm $ie=1 targ $y val=$vm $e=1\n"
+                if {$e eq "rise"} {
+                    append meas "meas tran m_t${k}_$j trig $y val=$vl rise=1 targ $y val=$vu rise=1\n"
+                } else {
+                    append meas "meas tran m_t${k}_$j trig $y val=$vu fall=1 targ $y val=$vl fall=1\n"
+                }
+            }
+            append meas "meas tran m_s1_$j find $y at=[ns $t2]\n"
+            append meas "meas tran m_s2_$j find $y at=[ns $tstop]\n"
+            incr j
+        }
+        append d [control "[tran $tstop]$meas"]
+        return $d
+    }
+
+    # static_deck CELL SPEC ARCS CORNER -- leakage of every input state
+    # (m_leak_K, W, K the vector number) and the charge into each input on
+    # a ramp of the middle transition (m_qr_PIN, m_qf_PIN, C)
+    proc static_deck {cell spec arcs corner} {
+        set vdd [dict get [corner $corner] vdd]
+        set d [header $corner [gcg::build spice $cell.pex.spice] "$cell leakage and input capacitance, $corner"]
+        set ins [dict get $spec inputs]
+        set ctl "op\n"
+        set k 0
+        foreach v [vectors $ins] {
+            set nodes [dict create]
+            dict for {p x} $v { dict set nodes $p [expr {$x ? "hi" : "lo"}] }
+            foreach o [dict keys [dict get $spec outputs]] { dict set nodes $o "l${k}_$o" }
+            set srcs {}
+            foreach p [dict get $spec pg] {
+                if {[conf pg $p rail] eq "vdd"} {
+                    dict set nodes $p "l${k}_$p"
+                    append d "Vl${k}_$p l${k}_$p 0 $vdd\n"
+                    lappend srcs "vl${k}_$p#branch"
+                }
+            }
+            append d [instance L$k $cell $spec $nodes]
+            # power drawn from the supplies: V * current out of the + node
+            append ctl "let m_leak_$k = -$vdd * ([join $srcs { + }])\nprint m_leak_$k\n"
+            incr k
+        }
+        lassign [edges [middle [conf slews]]] full t1 t2 tstop
+        set meas ""
+        foreach i $ins {
+            set side {}
+            foreach a $arcs {
+                if {[dict get $a in] eq $i} { set side [dict get $a side]; break }
+            }
+            if {$side eq {}} {
+                foreach p $ins { if {$p ne $i} { dict set side $p 0 } }
+            }
+            set nodes [dict create $i c_$i]
+            dict for {p x} $side { dict set nodes $p [expr {$x ? "hi" : "lo"}] }
+            foreach o [dict keys [dict get $spec outputs]] { dict set nodes $o "c${i}_$o" }
+            append d "Vc_$i c_$i 0 [ramp 0 $vdd $t1 $t2 $full]\n"
+            append d [instance C_$i $cell $spec $nodes]
+            append meas "meas tran m_qr_$i integ i(Vc_$i) from=0 to=[ns $t2]\n"
+            append meas "meas tran m_qf_$i integ i(Vc_$i) from=[ns $t2] to=[ns $tstop]\n"
+        }
+        append d [control "$ctl[tran $tstop]$meas"]
+        return $d
+    }
+
+    # ---- worker pool -------------------------------------------------------
+    variable pool
+    variable buf
+
+    # runjobs DIRS NPROC -- run "ngspice -b deck.sp" in each folder (output
+    # in ngspice.out there), at most NPROC at a time; GCG-CHAR-060 lists the
+    # runs that failed
+    proc runjobs {dirs nproc} {
+        variable pool
+        if {![string is integer -strict $nproc] || $nproc < 1} {
+            return -code error "GCG-CHAR-061 the number of workers must be a positive integer, not '$nproc'"
+        }
+        set pool [dict create queue $dirs running 0 failed {}]
+        Fill $nproc
+        while {[dict get $pool running] > 0} {
+            vwait gcg::char::pool
+        }
+        set failed [dict get $pool failed]
+        if {[llength $failed] > 0} {
+            return -code error "GCG-CHAR-060 ngspice failed in [join $failed {, }]"
+        }
+    }
+
+    proc Fill {nproc} {
+        variable pool
+        variable buf
+        while {[dict get $pool running] < $nproc && [llength [dict get $pool queue]] > 0} {
+            set dir [lindex [dict get $pool queue] 0]
+            dict set pool queue [lrange [dict get $pool queue] 1 end]
+            set old [pwd]
+            cd $dir
+            set fh [open [list |ngspice -b deck.sp 2>@1] r]
+            cd $old
+            fconfigure $fh -blocking 0
+            set buf($fh) ""
+            fileevent $fh readable [list gcg::char::Done $fh $dir $nproc]
+            dict incr pool running
+        }
+    }
+
+    proc Done {fh dir nproc} {
+        variable pool
+        variable buf
+        append buf($fh) [::read $fh]
+        if {![eof $fh]} return
+        gcg::writefile [file join $dir ngspice.out] $buf($fh)
+        unset buf($fh)
+        fconfigure $fh -blocking 1
+        if {[catch {close $fh} msg]} {
+            dict lappend pool failed "$dir ($msg)"
+        }
+        dict incr pool running -1
+        Fill $nproc
+    }
+
+    # results DIR -- dict of the m_* figures printed by a finished run
+    proc results {dir} {
+        set text [gcg::readfile [file join $dir ngspice.out]]
+        set r [dict create]
+        foreach line [split $text \n] {
+            if {[regexp {^\s*(m_[A-Za-z0-9_]+)\s*=\s*([-+0-9.eE]+)} $line -> n v]
+                && [string is double -strict $v]} {
+                dict set r [string tolower $n] $v
+            }
+        }
+        return $r
+    }
+
+    # figure RESULTS NAME DIR -- one figure; GCG-CHAR-062 if ngspice did not
+    # measure it (e.g. the output never crossed a threshold)
+    proc figure {res name dir} {
+        set name [string tolower $name]
+        if {![dict exists $res $name]} {
+            return -code error "GCG-CHAR-062 $dir: ngspice measured no $name (see [file join $dir ngspice.out])"
+        }
+        return [dict get $res $name]
+    }
+}

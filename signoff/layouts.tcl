@@ -1,0 +1,79 @@
+# layouts.tcl -- Magic batch script: the sign-off layouts of the library,
+# made of instances of the built cells, written as Magic and GDS files to
+# build/signoff/layouts/<name>.{mag,gds}.
+#
+#   tap_inv_tap  inv_1 between two tap cells (a lone cell shows tap faults)
+#   abut         three rows sharing rails: row 0 as drawn, row 1 flipped
+#                (MX) on row 0's VPWR, row 2 as drawn on row 1's VGND; in
+#                each row inv_1 next to itself (also mirrored, MY), to fill
+#                and to tap
+source [file join [file dirname [info script]] .. common gcg.tcl]
+
+# name -> list of rows; a row is a list of {cell orient}, orient one of
+# N (as drawn), FN (mirrored in x, MY); rows alternate N / FS (MX)
+set L [gcg::rule library name]
+set layouts [dict create \
+    tap_inv_tap [list \
+        [list [list ${L}__tapvpwrvgnd_1 N] [list ${L}__inv_1 N] [list ${L}__tapvpwrvgnd_1 N]]] \
+    abut [list \
+        [list [list ${L}__tapvpwrvgnd_1 N] [list ${L}__inv_1 N] [list ${L}__inv_1 N] \
+              [list ${L}__inv_1 FN] [list ${L}__fill_1 N] [list ${L}__inv_1 N] \
+              [list ${L}__fill_1 N] [list ${L}__tapvpwrvgnd_1 N]] \
+        [list [list ${L}__tapvpwrvgnd_1 N] [list ${L}__inv_1 FN] [list ${L}__fill_1 N] \
+              [list ${L}__inv_1 N] [list ${L}__inv_1 N] [list ${L}__tapvpwrvgnd_1 N] \
+              [list ${L}__inv_1 N]] \
+        [list [list ${L}__inv_1 FN] [list ${L}__tapvpwrvgnd_1 N] [list ${L}__inv_1 N] \
+              [list ${L}__inv_1 FN] [list ${L}__fill_1 N] [list ${L}__fill_1 N] \
+              [list ${L}__tapvpwrvgnd_1 N]]]]
+
+# cell width from its FIXED_BBOX (microns)
+proc cell_width {c} {
+    load $c -quiet
+    set fb [property FIXED_BBOX]
+    set w [expr {([lindex $fb 2] - [lindex $fb 0]) * [cif scale out]}]
+    return $w
+}
+
+proc build_layout {name rows {d ""}} {
+    set h [gcg::rule site height]
+    load $name -quiet
+    select top cell
+    box -1000um -1000um 1000um 1000um
+    erase *
+    select area
+    delete
+    set n 0
+    foreach row $rows {
+        set y0 [expr {$n * $h}]
+        set flip [expr {$n % 2}]
+        set x 0.0
+        foreach item $row {
+            lassign $item c orient
+            load $c -quiet
+            set w [cell_width $c]
+            load $name -quiet
+            # Magic orientation and where the cell's origin lands
+            set mirror_x [expr {$orient eq "FN"}]
+            set ox [expr {$mirror_x ? $x + $w : $x}]
+            set oy [expr {$flip ? $y0 + $h : $y0}]
+            set o [expr {$flip ? ($mirror_x ? "180" : "v") : ($mirror_x ? "h" : "0")}]
+            getcell $c $o child 0 0 parent [format %.3fum $ox] [format %.3fum $oy]
+            set x [expr {$x + $w}]
+        }
+        incr n
+    }
+    select top cell
+    if {$d eq ""} { set d [gcg::build signoff layouts] }
+    file mkdir $d
+    # GDS first: save with a path renames the cell after that path
+    gds write [file join $d $name.gds]
+    save [file join $d $name]
+}
+
+# build_layout NAME ROWS ?DIR? writes DIR/NAME.gds and DIR/NAME.mag
+if {[info exists ::gcg_layouts_lib]} return
+addpath [gcg::build mag]
+dict for {name rows} $layouts {
+    build_layout $name $rows
+}
+quit -noprompt

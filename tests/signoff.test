@@ -1,0 +1,169 @@
+# signoff.test -- Magic DRC, netgen LVS and the LEF check of the library,
+# each on the real build and on a damaged copy that must turn it red.
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+
+set L   [gcg::rule library name]
+set INV ${L}__inv_1
+set SO  [gcg::build signoff]
+
+proc magic_drc {layout top report} {
+    lassign [gcg::test::magic [gcg::path signoff drc_magic.tcl] \
+        [dict create GCG_LAYOUT $layout GCG_TOP $top GCG_REPORT $report] \
+        [gcg::test::out run drc_[file rootname [file tail $report]]]] code msg
+    if {$code} { return -code error $msg }
+    return [gcg::test::report $report]
+}
+proc netgen_lvs {netlist top report} {
+    set old [pwd]
+    set d [gcg::test::out run lvs_[file rootname [file tail $report]]]
+    file mkdir $d
+    cd $d
+    lassign [gcg::test::run env GCG_LAYOUT_NETLIST=$netlist \
+        GCG_REF_NETLIST=[gcg::build cdl [gcg::rule library name].cdl] \
+        GCG_TOP=$top GCG_REPORT=$report netgen -batch source [gcg::path signoff lvs.tcl]] code msg
+    cd $old
+    if {$code} { return -code error $msg }
+    return [gcg::test::report $report]
+}
+
+# ---------------------------------------------------------------------------
+test signoff-1.1 {make signoff builds the library and passes every step} -body {
+    lassign [gcg::test::make signoff] code out
+    set code
+} -result 0
+
+test signoff-1.2 {Magic full DRC: zero on inv_1 between taps and on the abutment array} -body {
+    set r {}
+    foreach l {tap_inv_tap abut} {
+        set d [gcg::test::report [file join $SO drc_magic_$l.rpt]]
+        lappend r $l [dict get $d style] [dict get $d total]
+    }
+    set r
+} -result {tap_inv_tap drc(full) 0 abut drc(full) 0}
+
+test signoff-1.3 {the abutment array has three rows, flipped and mirrored instances} -body {
+    source [gcg::path qa gds.tcl]
+    set g [gcg::gds::read [file join $SO layouts abut.gds]]
+    set refs [dict get $g cells abut refs]
+    # row bottom: an instance upside down (mirrored about x, or turned by
+    # 180 without the mirror) has its origin at the row top
+    set h [gcg::rule site height]
+    set rows [lsort -unique -real [lmap r $refs {
+        lassign $r name x y m a
+        expr {($m != (round($a) == 180)) ? round(($y - $h) * 1000) : round($y * 1000)}
+    }]]
+    set mirrored [llength [lsearch -all -index 3 $refs 1]]
+    set turned [llength [lsearch -all -regexp -index 4 $refs {^180}]]
+    list [llength $rows] [expr {$mirrored > 0}] [expr {$turned > 0}] \
+        [llength [lsearch -all -index 0 $refs $INV]]
+} -result {3 1 1 11}
+
+test signoff-1.4 {a lone inv_1 shows the tap faults: the DRC sees the cell} -body {
+    set d [magic_drc [gcg::build gds $INV.gds] $INV [gcg::test::out drc_lone.rpt]]
+    expr {[dict get $d total] > 0}
+} -result 1
+
+test signoff-1.5 {Magic DRC: a spacing cut below li.3 is caught} -body {
+    set dir [gcg::test::damage spacing]
+    set d [magic_drc [file join $dir tap_inv_tap.gds] tap_inv_tap [gcg::test::out drc_spacing.rpt]]
+    list [expr {[dict get $d total] > 0}] \
+         [regexp {li\.3} [gcg::readfile [gcg::test::out drc_spacing.rpt]]]
+} -result {1 1}
+
+test signoff-1.6 {drc_magic: a missing layout is a numbered error} -body {
+    catch {magic_drc /nonexistent/x.gds x [gcg::test::out drc_missing.rpt]} msg
+    regexp {GCG-DRC-002} $msg
+} -result 1
+
+# ---------------------------------------------------------------------------
+test signoff-2.1 {LVS: every cell matches its hand-written CDL uniquely} -body {
+    set r {}
+    foreach c [gcg::cells] {
+        lappend r [dict get [gcg::test::report [file join $SO lvs_$c.rpt]] result]
+    }
+    lsort -unique $r
+} -result match
+
+test signoff-2.2 {LVS: the only contact of node A removed is caught} -body {
+    set dir [gcg::test::damage contact]
+    dict get [netgen_lvs [file join $dir $INV.spice] $INV [gcg::test::out lvs_contact.rpt]] result
+} -result mismatch
+
+test signoff-2.3 {LVS: the output cut between the drains is caught} -body {
+    set dir [gcg::test::damage outcut]
+    dict get [netgen_lvs [file join $dir $INV.spice] $INV [gcg::test::out lvs_outcut.rpt]] result
+} -result mismatch
+
+test signoff-2.4 {LVS: a transistor width that differs from the CDL is caught} -body {
+    set cdl [gcg::readfile [gcg::build cdl $L.cdl]]
+    set bad [gcg::test::out lvs_width.cdl]
+    gcg::writefile $bad [string map {"w=0.65" "w=0.42"} $cdl]
+    set old [pwd]
+    file mkdir [gcg::test::out run lvs_width]
+    cd [gcg::test::out run lvs_width]
+    gcg::test::run env GCG_LAYOUT_NETLIST=[gcg::build spice $INV.spice] GCG_REF_NETLIST=$bad \
+        GCG_TOP=$INV GCG_REPORT=[gcg::test::out lvs_width.rpt] netgen -batch source [gcg::path signoff lvs.tcl]
+    cd $old
+    dict get [gcg::test::report [gcg::test::out lvs_width.rpt]] result
+} -result mismatch
+
+test signoff-2.5 {LVS: a missing netlist is a numbered error} -body {
+    catch {netgen_lvs /nonexistent.spice $INV [gcg::test::out lvs_missing.rpt]} msg
+    regexp {GCG-LVS-002} $msg
+} -result 1
+
+# ---------------------------------------------------------------------------
+source [gcg::path qa lefcheck.tcl]
+
+test signoff-3.1 {LEF: the built LEF equals the committed one} -body {
+    expr {[gcg::readfile [gcg::build lef $L.lef]] eq [gcg::readfile [gcg::path views lef $L.lef]]}
+} -result 1
+
+test signoff-3.2 {LEF: every pin lies on its drawn, labelled shape; sizes match} -body {
+    gcg::qa::lef_vs_layout [gcg::path views lef $L.lef] \
+        [lmap c [gcg::cells] {gcg::build gds $c.gds}]
+} -result {}
+
+test signoff-3.3 {LEF: a pin moved off its shape is caught} -body {
+    set text [gcg::readfile [gcg::path views lef $L.lef]]
+    # move pin A of inv_1 one micron to the right
+    set macro [string first "MACRO $INV" $text]
+    set pin [string first "PIN A" $text $macro]
+    regexp -start $pin -indices {\mRECT\M} $text where
+    set rect [lindex $where 0]
+    set eol [string first ";" $text $rect]
+    lassign [string range $text [expr {$rect + 4}] [expr {$eol - 1}]] x1 y1 x2 y2
+    set moved [format "RECT %.3f %.3f %.3f %.3f " [expr {$x1 + 1.0}] $y1 [expr {$x2 + 1.0}] $y2]
+    set bad [gcg::test::out lef_moved.lef]
+    gcg::writefile $bad [string replace $text $rect [expr {$eol - 1}] $moved]
+    set faults [gcg::qa::lef_vs_layout $bad [lmap c [gcg::cells] {gcg::build gds $c.gds}]]
+    lsort -unique [lmap f $faults {list [lindex $f 0] [lindex $f 1] [lindex [lindex $f 2] 0]}]
+} -result [list [list $INV label A:] [list $INV pin A:]]
+
+test signoff-3.4 {LEF reader: a malformed LEF is a numbered error with its line} -body {
+    set bad [gcg::test::out lef_malformed.lef]
+    gcg::writefile $bad "VERSION 5.7 ;\nMACRO x\n  SIZE 1.0 BY ;\nEND x\nEND LIBRARY\n"
+    catch {gcg::lef::read $bad} msg
+    set msg
+} -match regexp -result {^GCG-LEF-011 .* line 3}
+
+test signoff-3.5 {LEF reader: an unclosed MACRO is a numbered error} -body {
+    set bad [gcg::test::out lef_open.lef]
+    gcg::writefile $bad "VERSION 5.7 ;\nMACRO x\n  SIZE 1.0 BY 2.0 ;\n"
+    catch {gcg::lef::read $bad} msg
+    set msg
+} -match regexp -result {^GCG-LEF-012 }
+
+test signoff-3.6 {LEF reader: a missing file is a numbered error} -body {
+    catch {gcg::qa::lef_vs_layout /nonexistent.lef {}} msg
+    set msg
+} -match glob -result {GCG-LEF-010 *}
+
+test signoff-3.7 {GDS reader: a file that is not GDSII is a numbered error} -body {
+    set bad [gcg::test::out not.gds]
+    gcg::writefile $bad "hello"
+    catch {gcg::gds::read $bad} msg
+    set msg
+} -match glob -result {GCG-GDS-002 *}
+
+cleanupTests
