@@ -8,6 +8,7 @@
 #         total   number of faults (sum of the items' multiplicities)
 #         rules   {rule count ...}, the rules that fired
 #         checked number of rule categories the deck ran
+#         categories  the names of those rule categories
 #         items   {{rule cell value} ...}, every fault with its location (um)
 #       Faults are data, not errors: the caller decides.  Errors:
 #         GCG-KLD-001 wrong arguments
@@ -16,7 +17,7 @@
 #         GCG-KLD-004 klayout failed or wrote no report
 #         GCG-KLD-005 malformed lyrdb report
 #         GCG-KIT-00n nokit (from gcg::kitfile)
-#   klayout_drc_parse LYRDB    the parser alone (same dict, no "checked" run)
+#   klayout_drc_parse LYRDB    the parser alone (the same dict)
 #
 # As a program:
 #   tclsh drc.tcl GDS TOP REPORT          exit 1 when the deck finds faults
@@ -39,7 +40,7 @@
 # the routed block alike: it stays on everywhere.
 
 source [file join [file dirname [file normalize [info script]]] .. .. common gcg.tcl]
-source [file join [file dirname [file normalize [info script]]] gds.tcl]
+source [file join [file dirname [file normalize [info script]]] strm.tcl]
 
 namespace eval gcg::kld {
     # the deck's rule groups, always on (see the header)
@@ -112,7 +113,8 @@ proc klayout_drc_parse {lyrdb} {
         incr total $mult
         lappend items [list $cat [gcg::kld::unquote $cell] [join $vals "; "]]
     }
-    return [dict create total $total rules $rules checked [dict size $known] items $items]
+    return [dict create total $total rules $rules checked [dict size $known] \
+        categories [dict keys $known] items $items]
 }
 
 # klayout_drc gds top report ?-threads n?
@@ -137,7 +139,7 @@ proc klayout_drc {args} {
         return -code error "GCG-KLD-002 no GDS file '$gds'"
     }
     set deck [gcg::kitfile klayout_drc]
-    if {[catch {gcg::gds::cellnames $gds} names]} {
+    if {[catch {gcg::strm::cellnames $gds} names]} {
         return -code error "GCG-KLD-002 unreadable GDS file '$gds': $names"
     }
     if {$top ni $names} {

@@ -17,7 +17,7 @@
 #       and writes the text report REPORT.
 #   Errors: GCG-XOR-001 wrong arguments, GCG-XOR-002 missing GDS or cell,
 #           GCG-XOR-003 strmxor failed, GCG-KIT-00n nokit / noflow,
-#           GCG-GDS-00n unreadable GDS.
+#           GCG-STRM-00n unreadable GDS.
 #
 # Prefilter (exact, conservative).  For every layer L of the five, the
 # width and height of the bounding box of all of the cell's shapes on L
@@ -37,24 +37,25 @@
 # exits 1 when any of our cells equals a kit cell.
 
 source [file join [file dirname [file normalize [info script]]] .. .. common gcg.tcl]
-source [file join [file dirname [file normalize [info script]]] gds.tcl]
+source [file join [file dirname [file normalize [info script]]] strm.tcl]
 
 namespace eval gcg::xor {
-    variable layers {65/20 65/44 66/20 67/20 68/20}
+    # layer/datatype of the compared kit layers, from the rule file
+    variable layers [lmap n {diff tap poly li1 met1} {join [gcg::gdslayer $n] /}]
     variable orients {R0 MX MY R180}
     variable kitcache {}
 
     # polygons of a cell on the compared layers, in nanometres
     proc cellpolys {lib cell} {
         variable layers
-        set p [gcg::gds::flatten $lib $cell $layers]
+        set p [gcg::strm::flatten $lib $cell $layers]
         set s [expr {[dict get $lib dbu] / 1e-9}]
         if {abs($s - 1.0) < 1e-6} { return $p }
         if {abs($s - round($s)) > 1e-6 || round($s) < 1} {
             return -code error "GCG-XOR-004 database unit [dict get $lib dbu] is not a multiple of 1 nm"
         }
         set s [expr {int(round($s))}]
-        return [gcg::gds::transform_t $p [list $s 0 0 $s 0 0]]
+        return [gcg::strm::transform_t $p [list $s 0 0 $s 0 0]]
     }
 
     # per-layer bounding boxes: dict layer -> {x1 y1 x2 y2}
@@ -64,7 +65,7 @@ namespace eval gcg::xor {
         foreach p $polys { dict lappend by [lindex $p 0]/[lindex $p 1] $p }
         set out [dict create]
         foreach l $layers {
-            if {[dict exists $by $l]} { dict set out $l [gcg::gds::bbox [dict get $by $l]] }
+            if {[dict exists $by $l]} { dict set out $l [gcg::strm::bbox [dict get $by $l]] }
         }
         return $out
     }
@@ -85,7 +86,7 @@ namespace eval gcg::xor {
         if {[llength $kitcache]} { return $kitcache }
         set out {}
         foreach {tag file} [list hd [gcg::kitfile hd_gds] hs [gcg::flowfile hs_gds]] {
-            set lib [gcg::gds::read $file]
+            set lib [gcg::strm::read $file]
             foreach c [lsort [dict keys [dict get $lib cells]]] {
                 set p [cellpolys $lib $c]
                 lappend out [list $tag $c $p [signature [layerboxes $p]]]
@@ -102,7 +103,8 @@ namespace eval gcg::xor {
         if {$code eq "CHILDSTATUS"} {
             # strmxor exits non-zero when the layouts differ; anything it
             # prints in silent mode is an error of its own
-            if {[string trim $out] ne ""} {
+            set out [string trim [regsub {child process exited abnormally$} [string trim $out] ""]]
+            if {$out ne ""} {
                 return -code error "GCG-XOR-003 strmxor failed on $a $b: $out"
             }
             return 0
@@ -133,7 +135,7 @@ proc klayout_xor {args} {
         if {![file isfile $file]} {
             return -code error "GCG-XOR-002 no GDS file '$file' for cell $name"
         }
-        set lib [gcg::gds::read $file]
+        set lib [gcg::strm::read $file]
         if {![dict exists $lib cells $name]} {
             return -code error "GCG-XOR-002 no cell '$name' in '$file'"
         }
@@ -152,21 +154,21 @@ proc klayout_xor {args} {
     foreach o $ours {
         lassign $o name file p boxes
         set sig [gcg::xor::signature $boxes]
-        set ab [gcg::gds::bbox $p]
+        set ab [gcg::strm::bbox $p]
         set fa [file join $work $name.a.gds]
-        gcg::gds::write $fa [dict create CMP $p]
+        gcg::strm::write $fa [dict create CMP $p]
         set mine {}
         foreach k $kit {
             lassign $k tag kc kp ksig
             if {$ksig ne $sig} continue
             foreach or $gcg::xor::orients {
-                set t [gcg::gds::transform $kp $or]
-                lassign [gcg::gds::bbox $t] x1 y1
-                set t [gcg::gds::translate $t [expr {[lindex $ab 0] - $x1}] [expr {[lindex $ab 1] - $y1}]]
+                set t [gcg::strm::transform $kp $or]
+                lassign [gcg::strm::bbox $t] x1 y1
+                set t [gcg::strm::translate $t [expr {[lindex $ab 0] - $x1}] [expr {[lindex $ab 1] - $y1}]]
                 if {[gcg::xor::layerboxes $t] ne $boxes} continue
                 lappend cands [list $name $kc $or]
                 set fb [file join $work $name.b.gds]
-                gcg::gds::write $fb [dict create CMP $t]
+                gcg::strm::write $fb [dict create CMP $t]
                 incr nxor
                 if {[gcg::xor::runxor $fa $fb]} {
                     lappend matches [list $name $kc $or]
@@ -182,7 +184,7 @@ proc klayout_xor {args} {
     set head "klayout_xor: layers $gcg::xor::layers, orientations $gcg::xor::orients, any offset\n"
     append head "kit: [gcg::kitfile hd_gds]\n     [gcg::flowfile hs_gds]\n"
     append head "kit cells [llength $kit], our cells [llength $ours], candidates [llength $cands], strmxor runs $nxor\n"
-    append head "matches [llength $matches]\n"
+    append head "matches [llength $matches]\ntotal [llength $matches]\n"
     foreach m $matches { append head "MATCH [join $m { }]\n" }
     gcg::writefile $report $head$rpt
     return [dict create kitcells [llength $kit] candidates $cands xors $nxor matches $matches]

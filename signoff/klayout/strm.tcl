@@ -1,12 +1,12 @@
-# gds.tcl -- a small GDSII stream reader and writer in plain Tcl.
+# strm.tcl -- a small GDSII stream reader and writer in plain Tcl.
 #
-#   gcg::gds::read FILE                 whole library -> dict (see below)
-#   gcg::gds::cellnames FILE            the structure names of a file (fast)
-#   gcg::gds::flatten LIB CELL ?LAYERS? flattened polygons of one cell
-#   gcg::gds::bbox POLYS                {x1 y1 x2 y2} of a polygon list
-#   gcg::gds::transform POLYS ORIENT    R0 | MX | MY | R180 about the origin
-#   gcg::gds::translate POLYS DX DY
-#   gcg::gds::write FILE CELLS ?LIBNAME?  CELLS: dict name -> polygon list
+#   gcg::strm::read FILE                 whole library -> dict (see below)
+#   gcg::strm::cellnames FILE            the structure names of a file (fast)
+#   gcg::strm::flatten LIB CELL ?LAYERS? flattened polygons of one cell
+#   gcg::strm::bbox POLYS                {x1 y1 x2 y2} of a polygon list
+#   gcg::strm::transform POLYS ORIENT    R0 | MX | MY | R180 about the origin
+#   gcg::strm::translate POLYS DX DY
+#   gcg::strm::write FILE CELLS ?LIBNAME?  CELLS: dict name -> polygon list
 #
 # A library dict holds
 #   dbu    database unit in metres (1e-9 for the kit and for Magic)
@@ -20,7 +20,7 @@
 # integer database units; paths become polygons (Manhattan paths only;
 # another path is a numbered error, never a silent approximation).
 
-namespace eval gcg::gds {
+namespace eval gcg::strm {
     # record types used here
     variable R
     array set R {
@@ -62,7 +62,7 @@ namespace eval gcg::gds {
 
     proc slurp {file} {
         if {![file isfile $file] || ![file readable $file]} {
-            return -code error "GCG-GDS-001 cannot read GDS file '$file'"
+            return -code error "GCG-STRM-001 cannot read GDS file '$file'"
         }
         set fh [open $file rb]
         set data [::read $fh]
@@ -79,7 +79,7 @@ namespace eval gcg::gds {
         while {$off + 4 <= $n} {
             binary scan $data @${off}Sucu len type
             if {$len < 4} {
-                return -code error "GCG-GDS-002 malformed GDS '$file': record length $len at byte $off"
+                return -code error "GCG-STRM-002 malformed GDS '$file': record length $len at byte $off"
             }
             if {$type == 0x06} {
                 lappend names [string trimright [string range $data [expr {$off + 4}] [expr {$off + $len - 1}]] "\0"]
@@ -88,7 +88,7 @@ namespace eval gcg::gds {
             }
             incr off $len
         }
-        return -code error "GCG-GDS-002 malformed GDS '$file': no ENDLIB record"
+        return -code error "GCG-STRM-002 malformed GDS '$file': no ENDLIB record"
     }
 
     # read file -- the whole library (see the header for the layout)
@@ -106,7 +106,7 @@ namespace eval gcg::gds {
         while {$off + 4 <= $n} {
             binary scan $data @${off}Sucu len type
             if {$len < 4 || $off + $len > $n} {
-                return -code error "GCG-GDS-002 malformed GDS '$file': record length $len at byte $off"
+                return -code error "GCG-STRM-002 malformed GDS '$file': record length $len at byte $off"
             }
             set body [string range $data [expr {$off + 4}] [expr {$off + $len - 1}]]
             incr off $len
@@ -137,7 +137,7 @@ namespace eval gcg::gds {
                 0x1a {
                     binary scan $body Su v
                     if {$v & 0x0006} {
-                        return -code error "GCG-GDS-003 absolute magnification/angle in '$file' (cell $cur) is not supported"
+                        return -code error "GCG-STRM-003 absolute magnification/angle in '$file' (cell $cur) is not supported"
                     }
                     dict set el reflect [expr {($v & 0x8000) ? 1 : 0}]
                 }
@@ -153,17 +153,17 @@ namespace eval gcg::gds {
             }
         }
         if {!$done} {
-            return -code error "GCG-GDS-002 malformed GDS '$file': no ENDLIB record"
+            return -code error "GCG-STRM-002 malformed GDS '$file': no ENDLIB record"
         }
         if {$dbu eq ""} {
-            return -code error "GCG-GDS-002 malformed GDS '$file': no UNITS record"
+            return -code error "GCG-STRM-002 malformed GDS '$file': no UNITS record"
         }
         return [dict create dbu $dbu cells $cells]
     }
 
     proc finish_element {el file cell} {
         if {![dict exists $el kind]} {
-            return -code error "GCG-GDS-002 malformed GDS '$file': ENDEL without element in cell $cell"
+            return -code error "GCG-STRM-002 malformed GDS '$file': ENDEL without element in cell $cell"
         }
         switch -exact -- [dict get $el kind] {
             B {
@@ -226,14 +226,14 @@ namespace eval gcg::gds {
     proc path_polys {layer dt width ptype bgn endx pts file cell} {
         set h [expr {abs($width) / 2}]
         if {abs($width) % 2} {
-            return -code error "GCG-GDS-004 path of odd width $width in $file (cell $cell)"
+            return -code error "GCG-STRM-004 path of odd width $width in $file (cell $cell)"
         }
         switch -exact -- $ptype {
             0 { set e0 0; set e1 0 }
             2 { set e0 $h; set e1 $h }
             4 { set e0 $bgn; set e1 $endx }
             default {
-                return -code error "GCG-GDS-004 path type $ptype (round) in $file (cell $cell) is not supported"
+                return -code error "GCG-STRM-004 path type $ptype (round) in $file (cell $cell) is not supported"
             }
         }
         set np [expr {[llength $pts] / 2}]
@@ -251,7 +251,7 @@ namespace eval gcg::gds {
                 else           { set lo [expr {$y2 - $b}]; set hi [expr {$y1 + $a}] }
                 lappend out [list $layer $dt [list [expr {$x1-$h}] $lo [expr {$x1+$h}] $lo [expr {$x1+$h}] $hi [expr {$x1-$h}] $hi]]
             } else {
-                return -code error "GCG-GDS-004 non-Manhattan or zero-length path segment in $file (cell $cell)"
+                return -code error "GCG-STRM-004 non-Manhattan or zero-length path segment in $file (cell $cell)"
             }
         }
         return $out
@@ -261,7 +261,7 @@ namespace eval gcg::gds {
     # everything it references; layers: list of "L/D" to keep (all if empty)
     proc flatten {lib cell {layers {}}} {
         if {![dict exists $lib cells $cell]} {
-            return -code error "GCG-GDS-005 no cell '$cell' in the library"
+            return -code error "GCG-STRM-005 no cell '$cell' in the library"
         }
         set keep [dict create]
         foreach l $layers { dict set keep $l 1 }
@@ -273,10 +273,10 @@ namespace eval gcg::gds {
     proc flatten_into {lib cell t keep outVar depth} {
         upvar 1 $outVar out
         if {$depth > 64} {
-            return -code error "GCG-GDS-006 reference loop or too deep hierarchy at cell '$cell'"
+            return -code error "GCG-STRM-006 reference loop or too deep hierarchy at cell '$cell'"
         }
         if {![dict exists $lib cells $cell]} {
-            return -code error "GCG-GDS-005 cell '$cell' is referenced but not defined"
+            return -code error "GCG-STRM-005 cell '$cell' is referenced but not defined"
         }
         foreach e [dict get $lib cells $cell] {
             switch -exact -- [lindex $e 0] {
@@ -342,7 +342,7 @@ namespace eval gcg::gds {
             MX   { set t {1 0 0 -1 0 0} }
             MY   { set t {-1 0 0 1 0 0} }
             R180 { set t {-1 0 0 -1 0 0} }
-            default { return -code error "GCG-GDS-007 unknown orientation '$orient' (R0 MX MY R180)" }
+            default { return -code error "GCG-STRM-007 unknown orientation '$orient' (R0 MX MY R180)" }
         }
         set out {}
         foreach p $polys {
@@ -399,10 +399,10 @@ namespace eval gcg::gds {
                 }
                 lassign $e l dt pts
                 if {[llength $pts] < 6 || [llength $pts] % 2} {
-                    return -code error "GCG-GDS-008 polygon with [llength $pts] coordinates on $l/$dt"
+                    return -code error "GCG-STRM-008 polygon with [llength $pts] coordinates on $l/$dt"
                 }
                 if {[llength $pts] > 8190} {
-                    return -code error "GCG-GDS-008 polygon with more than 4094 points on $l/$dt"
+                    return -code error "GCG-STRM-008 polygon with more than 4094 points on $l/$dt"
                 }
                 append d [rec 0x08 0x00 ""]
                 append d [rec 0x0d 0x02 [binary format S $l]]
