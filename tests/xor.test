@@ -15,18 +15,18 @@ proc nkit {} {
 }
 
 # ---------------------------------------------------------------------------
-test xor-1.1 {none of our cells equals any kit cell, every kit cell compared} -body {
+test xor-1.1 {make xor passes and writes build/signoff/xor.rpt} -body {
+    lassign [gcg::test::make xor] code out
+    set d [gcg::test::report [gcg::build signoff xor.rpt]]
+    list $code [dict get $d matches] [dict get $d total]
+} -result {0 0 0}
+
+test xor-1.2 {none of our cells equals any kit cell, every kit cell compared} -body {
     set cells {}
     foreach c [gcg::cells] { lappend cells $c [gcg::build gds $c.gds] }
     set r [klayout_xor $cells [file join $OUT ours.rpt] -work [file join $OUT work]]
     list [llength [gcg::cells]] [expr {[dict get $r kitcells] == [nkit]}] [dict get $r matches]
 } -result {3 1 {}}
-
-test xor-1.2 {make xor passes and writes build/signoff/xor.rpt} -body {
-    lassign [gcg::test::make xor] code out
-    set d [gcg::test::report [gcg::build signoff xor.rpt]]
-    list $code [dict get $d matches] [dict get $d total]
-} -result {0 0 0}
 
 # ---------------------------------------------------------------------------
 # copies of a kit cell, written by the Tcl GDS writer under our names
