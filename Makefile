@@ -47,6 +47,7 @@ $(BUILD)/views.stamp: $(CELLS:%=$(BUILD)/mag/%.mag) signoff/views.tcl signoff/me
 views: $(BUILD)/views.stamp
 
 include signoff/signoff.mk
+-include signoff/klayout.mk
 -include characterization/char.mk
 -include block/block.mk
 
