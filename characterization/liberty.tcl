@@ -294,7 +294,7 @@ namespace eval gcg::lib {
             catch {set a [attr $node when]}
         }
         if {$a eq {}} { return $n }
-        return "$n([join $a ,])"
+        return "${n}([join $a ,])"
     }
 
     # CmpVals PATH NAME REF NEW -- compare two value strings; appends to
@@ -355,7 +355,7 @@ namespace eval gcg::lib {
             }
             group {
                 if {[dict get $ref args] ne [dict get $new args]} {
-                    lappend diffs "$path: group $name([join [dict get $new args] ,]) where the committed file has $name([join [dict get $ref args] ,]) (structure)"
+                    lappend diffs "$path: group ${name}([join [dict get $new args] ,]) where the committed file has ${name}([join [dict get $ref args] ,]) (structure)"
                     return
                 }
                 set p "$path/[Label $ref]"

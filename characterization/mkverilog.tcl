@@ -75,12 +75,7 @@ namespace eval gcg::char {
                 set i [gcg::lib::attr $t related_pin]
                 lassign [midpoint [gcg::lib::table $cellnode $o $i cell_rise]] sl ld rise
                 lassign [midpoint [gcg::lib::table $cellnode $o $i cell_fall]] sl2 ld2 fall
-                set pol [switch -- [gcg::lib::attr $t timing_sense] {
-                    positive_unate {string cat "+"}
-                    negative_unate {string cat "-"}
-                    default {string cat ""}
-                }]
-                append paths "        ($i => $o) = ($rise, $fall);  // cell_rise, cell_fall at $sl ns, $ld pF\n"
+                append paths "        ($i => $o) = ($rise, $fall);  // cell_rise, cell_fall at $sl ns, $ld pF, [gcg::lib::attr $t timing_sense]\n"
             }
         }
         if {$paths ne ""} {

@@ -1,0 +1,110 @@
+# sta.test -- OpenSTA reads the library's Liberty file and reports a timed
+# path through inv_1 whose arrival is the sum of the Liberty delays
+# (issue 2, item 4f).
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+source [gcg::path characterization sta.tcl]
+
+set L     [gcg::rule library name]
+set INV   ${L}__inv_1
+set LIBF  [gcg::build lib [gcg::char::libname].lib]
+set CHAIN [gcg::path tests cases char inv_chain.v]
+file mkdir [gcg::test::out sta]
+
+lassign [gcg::test::make lib] code out
+if {$code} { puts stderr "make lib failed: $out" }
+
+# the arrival at out of the chain in -> u1 -> u2 -> u3 -> out, computed
+# here from the Liberty tables: the input at the middle slew, each inverter
+# loaded by the next one's pin A, the last by the middle load
+proc liberty_arrival {lib edge} {
+    global INV
+    set c [gcg::lib::cell [gcg::lib::readlib $lib] $INV]
+    set capA [gcg::lib::attr [gcg::lib::pin $c A] capacitance]
+    set slew [gcg::char::middle [gcg::char::conf slews]]
+    set loads [list $capA $capA [gcg::char::middle [gcg::char::conf loads]]]
+    set t 0.0
+    foreach load $loads {
+        # an inverter: the output edge is the opposite of the input edge
+        set edge [expr {$edge eq "r" ? "f" : "r"}]
+        set dk [expr {$edge eq "r" ? "cell_rise" : "cell_fall"}]
+        set sk [expr {$edge eq "r" ? "rise_transition" : "fall_transition"}]
+        set t [expr {$t + [gcg::lib::interp [gcg::lib::table $c Y A $dk] $slew $load]}]
+        set slew [gcg::lib::interp [gcg::lib::table $c Y A $sk] $slew $load]
+    }
+    return $t
+}
+
+# arrival times of the rise and fall reports in OpenSTA's output
+proc sta_arrivals {} {
+    global INV
+    set text [gcg::readfile [gcg::build run sta sta.out]]
+    set r {}
+    foreach part [lrange [split [string map [list "== " \x01] $text] \x01] 1 end] {
+        regexp {([-0-9.]+)\s+data arrival time} $part -> a
+        lappend r [string index $part 0] $a \
+            [llength [regexp -all -inline "u\[123\]/Y \\($INV\\)" $part]]
+    }
+    return $r
+}
+
+test sta-1.1 {make sta: OpenSTA times the inv_1 chain, the report passes} -body {
+    lassign [gcg::test::make sta] code out
+    list $code [dict get [gcg::test::report [gcg::build signoff sta.rpt]] result]
+} -result {0 pass}
+
+test sta-1.2 {the arrival through three inv_1 is the sum of the Liberty delays (both edges)} -body {
+    stacheck $LIBF $CHAIN inv_chain
+    set tol [gcg::char::conf tolerance time]
+    set r {}
+    foreach {e a n} [sta_arrivals] {
+        set want [liberty_arrival $LIBF [expr {$e eq "r" ? "r" : "f"}]]
+        lappend r $e $n [expr {abs($a - $want) <= $tol}] [expr {$a > 0}]
+    }
+    set r
+} -result {r 3 1 1 f 3 1 1}
+
+test sta-1.3 {OpenSTA follows the tables: delays halved in a copy halve the arrival} -body {
+    set text [gcg::readfile $LIBF]
+    set out {}
+    set inval 0
+    # every value of every cell_rise/cell_fall table halved
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(cell_rise|cell_fall) \(} $line]} { set inval 1 }
+        if {$inval && [regexp {^(\s*)(values \(|)(".*)$} $line -> ind head rest]
+            && ($head ne "" || [string index [string trim $line] 0] eq "\"")} {
+            set rest [regsub -all {[0-9]+\.[0-9]+} $rest {[format %.6f [expr {\0 / 2.0}]]}]
+            set line "$ind$head[subst -nobackslashes -novariables $rest]"
+            if {[string match *)\; $line]} { set inval 0 }
+        }
+        lappend out $line
+    }
+    set f [gcg::test::out sta halved.lib]
+    gcg::writefile $f [join $out \n]
+    stacheck $LIBF $CHAIN inv_chain
+    set full [dict get [sta_arrivals] r]
+    stacheck $f $CHAIN inv_chain
+    set half [dict get [sta_arrivals] r]
+    expr {abs($half - $full / 2.0) <= [gcg::char::conf tolerance time]}
+} -result 1
+
+test sta-1.4 {a netlist with a cell the Liberty file lacks, or no timed path, is a numbered error} -body {
+    set f [gcg::test::out sta unknown.v]
+    gcg::writefile $f [string map [list $INV ${L}__nosuch_1] [gcg::readfile $CHAIN]]
+    catch {stacheck $LIBF $f inv_chain} msg
+    set r [lindex $msg 0]
+    # the output driven by no cell: OpenSTA finds no path from the input
+    set f [gcg::test::out sta nopath.v]
+    gcg::writefile $f "module nopath (in, out);\n    input in;\n    output out;\n    wire n1;\n    $INV u1 (.A(in), .Y(n1));\nendmodule\n"
+    catch {stacheck $LIBF $f nopath} msg
+    lappend r [lindex $msg 0]
+} -result {GCG-STA-008 GCG-STA-011}
+
+test sta-1.5 {stacheck checks its arguments} -body {
+    set r {}
+    catch {stacheck $LIBF $CHAIN} msg;                     lappend r [lindex $msg 0]
+    catch {stacheck /nonexistent.lib $CHAIN inv_chain} msg; lappend r [lindex $msg 0]
+    catch {stacheck $LIBF $CHAIN no_such_top} msg;          lappend r [lindex $msg 0]
+    set r
+} -result {GCG-STA-001 GCG-STA-002 GCG-STA-003}
+
+cleanupTests
