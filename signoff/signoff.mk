@@ -35,4 +35,4 @@ $(SO)/lefcheck.rpt: $(BUILD)/views.stamp qa/lefcheck.tcl qa/lef.tcl qa/gds.tcl v
 	$(VERDICT) $@
 lefcheck: $(SO)/lefcheck.rpt
 
-signoff: drc_magic lvs lefcheck drc_klayout xor
+signoff: drc_magic lvs lefcheck drc_klayout xor lib verilog libcheck extsim sta
