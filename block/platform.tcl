@@ -13,7 +13,7 @@ source [file join [file dirname [file normalize [info script]]] .. common gcg.tc
 
 namespace eval gcg::platform {
     variable name sky130gcg
-    variable lib  sky130_gcg_sc
+    variable lib  [gcg::rule library name]
 
     # block numbers of the power grid (not template numbers): met4/met5
     # stripes over the core, given in tracks of their own layer so they stay
@@ -142,10 +142,13 @@ proc gcg::platform::lyt {src outdir} {
 }
 
 # flow_tcl -- sourced by the flow before it loads a design (PLATFORM_TCL).
-# The library has no buffer, so the resizer's repair_design (buffer
-# insertion) cannot run (RSZ-0022 no buffers found).  In its place the block
-# must already meet slew, capacitance and fanout limits: any violator stops
-# the flow.
+# The library has no buffer:
+#  - the resizer's repair_design (buffer insertion) cannot run (RSZ-0022 no
+#    buffers found).  In its place the block must already meet slew,
+#    capacitance and fanout limits: any violator stops the flow.
+#  - clock_tree_synthesis stops on RSZ-0110 (no clock buffer) even when the
+#    design has no clock net.  A block with only virtual clocks skips it;
+#    a real clock still reaches the flow's command and its error.
 proc gcg::platform::flow_tcl {} {
     return {# written by block/platform.tcl (sky130gcg PLATFORM_TCL)
 proc repair_design_helper { } {
@@ -190,7 +193,7 @@ proc gcg::platform::config_mk {liberty} {
     return [string map [list @LEF@ $lef @LIB@ $liberty @GDS@ [join $gds " "] \
         @SITE@ [gcg::rule site name] @TAP@ [lindex $tap 0] @FILL@ [join $fill " "] \
         @PHYS@ [join $phys " "] @RAIL@ [gcg::rule template rail_layer] \
-        @CDL@ [gcg::build cdl $lib.cdl]] {# written by block/platform.tcl -- ORFS platform for sky130_gcg_sc
+        @CDL@ [gcg::build cdl $lib.cdl] @VDD@ [gcg::rule library vdd]] {# written by block/platform.tcl -- ORFS platform for sky130_gcg_sc
 export PROCESS = 130
 
 export TECH_LEF = $(PLATFORM_DIR)/lef/sky130gcg.tlef
@@ -235,7 +238,7 @@ export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/$(PLATFORM).lyt
 
-export PWR_NETS_VOLTAGES ?= VDD 1.8
+export PWR_NETS_VOLTAGES ?= VDD @VDD@
 export GND_NETS_VOLTAGES ?= VSS 0.0
 export IR_DROP_LAYER ?= @RAIL@
 }]
@@ -244,6 +247,7 @@ export IR_DROP_LAYER ?= @RAIL@
 proc gcg::platform::write {outdir liberty} {
     variable name
     variable lib
+    set flow [gcg::flow]
     foreach f [list $liberty [gcg::build lef $lib.lef] [gcg::build cdl $lib.cdl]] {
         if {![file readable $f]} {
             return -code error "GCG-BLK-002 platform: cannot read '$f' (make lib / make views first)"
@@ -254,7 +258,6 @@ proc gcg::platform::write {outdir liberty} {
             return -code error "GCG-BLK-002 platform: cannot read '[gcg::build gds $c.gds]' (make views first)"
         }
     }
-    set flow [gcg::flow]
     file mkdir $outdir [file join $outdir lef]
     gcg::writefile [file join $outdir lef $name.tlef] [tech_lef [gcg::flowfile hs_tlef]]
     gcg::writefile [file join $outdir make_tracks.tcl] [make_tracks]

@@ -1,0 +1,194 @@
+# block.test -- the routed block: ORFS platform of the library, OpenROAD
+# place and route of block/gcg_inv_chain, and sign-off of its merged GDS
+# (Magic DRC, the kit's KLayout deck, Magic extraction + netgen LVS, tap
+# reach).  The sign-off run is `make block_signoff` (build/signoff/block_*).
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+source [gcg::path block tapreach.tcl]
+source [gcg::path block v2spice.tcl]
+source [gcg::path block flowcheck.tcl]
+
+set so      [gcg::build signoff]
+set top     gcg_inv_chain
+set res     [gcg::build block results sky130gcg $top base]
+set plat    [gcg::build platform sky130gcg]
+set cases   [gcg::path tests cases block]
+set lef     [gcg::build lef [gcg::rule library name].lef]
+
+# one make run for the whole file: the flow and every sign-off report
+set signoff [gcg::test::make block_signoff]
+testConstraint signed [expr {[lindex $signoff 0] == 0}]
+
+# a one-row placement as DEF text, written into build/tests by the tests:
+# comps is a list of {name cell x y} in microns, orientation N
+proc one_row_def {name width comps} {
+    set lines [list "VERSION 5.8 ;" "DESIGN $name ;" "UNITS DISTANCE MICRONS 1000 ;" \
+                   "DIEAREA ( 0 0 ) ( [expr {round($width * 1000)}] [expr {round([gcg::rule site height] * 1000)}] ) ;" \
+                   "COMPONENTS [llength $comps] ;"]
+    foreach c $comps {
+        lassign $c n cell x y
+        lappend lines "    - $n $cell + PLACED ( [expr {round($x * 1000)}] [expr {round($y * 1000)}] ) N ;"
+    }
+    lappend lines "END COMPONENTS" "END DESIGN"
+    return [gcg::writefile [gcg::test::out block $name.def] "[join $lines \n]\n"]
+}
+set tapc  sky130_gcg_sc__tapvpwrvgnd_1
+set fillc sky130_gcg_sc__fill_1
+set invc  sky130_gcg_sc__inv_1
+set sw    [gcg::rule site width]
+set lefm  [gcg::lef::read $lef]
+set tapw  [lindex [dict get $lefm $tapc size] 0]
+set invw  [lindex [dict get $lefm $invc size] 0]
+
+proc report_value {file key} {
+    foreach line [split [gcg::readfile $file] \n] {
+        if {[lindex $line 0] eq $key} { return [lindex $line 1] }
+    }
+    return -code error "no '$key' line in $file"
+}
+
+test block-1.1 {make block_signoff runs the flow and passes every sign-off step} -body {
+    set reports [lmap s {flow drc_magic drc_klayout lvs tapreach} {file join $so block_$s.rpt}]
+    set v [gcg::test::run tclsh [gcg::path signoff verdict.tcl] {*}$reports]
+    list [lindex $signoff 0] [lindex $v 0] [regexp -all {(?n)^pass +block_} [lindex $v 1]]
+} -result {0 0 5}
+
+test block-1.2 {the platform is ours: site, tracks, tap distance, rail width from the rule file} -constraints signed -body {
+    set tlef [gcg::readfile [file join $plat lef sky130gcg.tlef]]
+    set site [gcg::rule site name]
+    set ok {}
+    lappend ok [regexp [format {SITE %s\s+SYMMETRY Y ;\s+CLASS CORE ;\s+SIZE %.3f BY %.3f ;} \
+                            $site [gcg::rule site width] [gcg::rule site height]] $tlef]
+    lappend ok [regexp {LAYER nwell\s+TYPE MASTERSLICE} $tlef] [regexp {LAYER pwell\s+TYPE MASTERSLICE} $tlef]
+    set cfg [gcg::readfile [file join $plat config.mk]]
+    lappend ok [regexp "PLACE_SITE = $site\n" $cfg]
+    set tap [gcg::readfile [file join $plat tapcell.tcl]]
+    lappend ok [regexp -- "-distance [gcg::rule tap distance] " $tap]
+    set pdn [gcg::readfile [file join $plat pdn.tcl]]
+    lappend ok [regexp [format {-layer \{met1\} -width \{%.3f\} .*-followpins} [gcg::rule template rail_width]] $pdn]
+    set tracks [gcg::readfile [file join $plat make_tracks.tcl]]
+    lappend ok [regexp [format {make_tracks met1 -x_offset %s -x_pitch %s} [gcg::track met1 offset] [gcg::track met1 pitch]] $tracks]
+    set lyt [gcg::readfile [file join $plat sky130gcg.lyt]]
+    lappend ok [regexp {<name>sky130gcg</name>} $lyt] [regexp {'\+met2\.pin : 69/20'} $lyt]
+    set ok
+} -result {1 1 1 1 1 1 1 1 1}
+
+test block-1.3 {routed GDS with the netlist's inverters, taps and fill (counted in the DEF)} -constraints signed -body {
+    set d [gcg::tapreach::def [file join $res 6_final.def]]
+    set n [dict create]
+    dict for {name c} [dict get $d comps] { dict incr n [lindex $c 0] }
+    set want [dict size [gcg::flowcheck::netlist_insts [gcg::path block $top.v] $top]]
+    list [expr {[dict get $n sky130_gcg_sc__inv_1] == $want}] $want \
+        [expr {[dict get $n sky130_gcg_sc__tapvpwrvgnd_1] >= 2}] \
+        [expr {[dict get $n sky130_gcg_sc__fill_1] > 0}] \
+        [dict size $n] [expr {[file size [file join $res 6_final.gds]] > 0}] \
+        [report_value [file join $so block_flow.rpt] unrouted] [report_value [file join $so block_flow.rpt] faults]
+} -result {1 8 1 1 3 1 0 0}
+
+test block-1.4 {Magic full DRC of the merged GDS: zero errors} -constraints signed -body {
+    set r [file join $so block_drc_magic.rpt]
+    list [report_value $r style] [report_value $r top] [report_value $r total]
+} -result [list drc(full) $top 0]
+
+test block-1.5 {the kit's KLayout deck (feol beol offgrid floating_met) on the merged GDS: zero errors} -constraints signed -body {
+    set r [file join $so block_drc_klayout.rpt]
+    set t [gcg::readfile $r]
+    list [regexp {switches feol=1 beol=1 offgrid=1 floating_met=1} $t] \
+        [expr {[regexp {rules checked (\d+)} $t -> n] && $n > 100}] [report_value $r total]
+} -result {1 1 0}
+
+test block-1.6 {Magic extraction + netgen LVS against the flow's netlist with power pins: unique match} -constraints signed -body {
+    set t [gcg::readfile [file join $so block_lvs.rpt]]
+    list [regexp {Final result: Circuits match uniquely\.} $t] [report_value [file join $so block_lvs.rpt] result] \
+        [regexp {Number of devices: 8 +\|Number of devices: 8} $t]
+} -result {1 match 1}
+
+test block-1.7 {latch-up: every well point of the placed block is within reach of a tap in its own well} -constraints signed -body {
+    set r [file join $so block_tapreach.rpt]
+    set reach [gcg::drc latchup_reach]
+    set all [report_value $r max_all]
+    list [expr {$all > 0 && $all < $reach}] [expr {[report_value $r max_logic] < $reach}] \
+        [report_value $r tap_distance] [report_value $r untapped_wells] [report_value $r result]
+} -result [list 1 1 [gcg::rule tap distance] 0 pass]
+
+# ---- each check can fail ------------------------------------------------
+
+test block-2.1 {tap reach: an inverter 80 fill sites from the only tap fails} -body {
+    # the tap, 80 fill sites, the inverter
+    set comps [list [list TAP_0 $tapc 0 0]]
+    for {set i 0} {$i < 80} {incr i} { lappend comps [list FILL_$i $fillc [expr {$tapw + $i * $sw}] 0] }
+    set x [expr {$tapw + 80 * $sw}]
+    lappend comps [list u1 $invc $x 0]
+    set def [one_row_def far_tap [expr {$x + $invw}] $comps]
+    set out [gcg::test::out block far_tap.rpt]
+    set r [gcg::tapreach::report $def $lef $out]
+    list [expr {[dict get $r max_logic] > [gcg::drc latchup_reach]}] [report_value $out result]
+} -result {1 fail}
+
+test block-2.2 {tap reach: wells that touch no tap are faults} -body {
+    set out [gcg::test::out block split_well.rpt]
+    # a tap, a gap of four empty sites, the inverter
+    set x [expr {$tapw + 4 * $sw}]
+    set def [one_row_def split_well [expr {$x + $invw}] [list [list TAP_0 $tapc 0 0] [list u1 $invc $x 0]]]
+    gcg::tapreach::report $def $lef $out
+    list [report_value $out untapped_wells] [report_value $out result]
+} -result {2 fail}
+
+test block-2.3 {tap reach: a DEF without any tap cell is a numbered error} -body {
+    set def [one_row_def no_tap $invw [list [list u1 $invc 0 0]]]
+    catch {gcg::tapreach::check $def $lef} msg
+    set msg
+} -match glob -result {GCG-BLK-046 *}
+
+test block-2.4 {flow check: a DEF that lost an inverter is caught} -constraints signed -body {
+    set def [gcg::readfile [file join $res 6_final.def]]
+    regexp {\nCOMPONENTS (\d+) ;} $def -> n
+    regsub {\n\s*- u8 [^\n]*} $def "" def
+    regsub {\nCOMPONENTS \d+ ;} $def "\nCOMPONENTS [expr {$n - 1}] ;" def
+    set bad [gcg::writefile [gcg::test::out block lost_u8.def] $def]
+    set r [gcg::flowcheck::check $bad [gcg::path block $top.v] [file join $res 6_final.gds] $top]
+    dict get $r faults
+} -match glob -result {*netlist instance u8 is not placed*}
+
+test block-2.5 {LVS: the reference with one inverter input moved to another net does not match} -constraints signed -body {
+    set ref [gcg::readfile [gcg::build run block_lvs $top.ref.spice]]
+    if {![regsub {\nXu3 n2 } $ref "\nXu3 n1 " ref]} { error "no Xu3 n2 line in the reference" }
+    set dir [gcg::test::out block lvs_bad]
+    file mkdir $dir
+    set bad [gcg::writefile [file join $dir ref.spice] $ref]
+    set rpt [file join $dir lvs.rpt]
+    set old [pwd]
+    cd $dir
+    set r [gcg::test::run env GCG_LAYOUT_NETLIST=[gcg::build run block_lvs $top.ext.spice] \
+               GCG_REF_NETLIST=$bad GCG_TOP=$top GCG_REPORT=$rpt \
+               netgen -batch source [gcg::path signoff lvs.tcl]]
+    cd $old
+    list [lindex $r 0] [report_value $rpt result]
+} -result {0 mismatch}
+
+test block-2.6 {v2spice: a cell the CDL does not define is a numbered error} -body {
+    catch {gcg::v2spice::convert [file join $cases bad_cell.v] [gcg::build cdl [gcg::rule library name].cdl] \
+               bad_cell [gcg::test::out block bad_cell.spice]} msg
+    set msg
+} -match glob -result {GCG-BLK-035 *sky130_fd_sc_hd__inv_1*}
+
+test block-2.7 {platform: a missing Liberty file is a numbered error} -body {
+    gcg::test::run tclsh [gcg::path block platform.tcl] [gcg::test::out block plat] [gcg::test::out block no_such.lib]
+} -match glob -result {1 {GCG-BLK-002 *no_such.lib*}}
+
+test block-2.8 {tap reach: a missing DEF is a numbered error} -body {
+    gcg::test::run tclsh [gcg::path block tapreach.tcl] [gcg::test::out block no_such.def] $lef [gcg::test::out block x.rpt]
+} -match glob -result {1 {GCG-BLK-002 *no_such.def*}}
+
+test block-2.9 {make block with PDK_ROOT at an empty folder stops with nokit} -body {
+    set empty [gcg::test::out block emptykit]
+    file mkdir $empty
+    set r [gcg::test::run env PDK_ROOT=$empty make -C $gcg::top --no-print-directory block]
+    list [expr {[lindex $r 0] != 0}] [string match *nokit* [lindex $r 1]]
+} -result {1 1}
+
+test block-2.10 {the platform without FLOW_HOME stops with noflow} -body {
+    gcg::test::run env FLOW_HOME= tclsh [gcg::path block platform.tcl] [gcg::test::out block plat] \
+        [gcg::build lib [gcg::rule library name]__tt_025C_1v80.lib]
+} -match glob -result {1 {GCG-KIT-004 noflow*}}
+
+cleanupTests
