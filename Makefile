@@ -26,7 +26,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 GEN_SRC := rules/sky130_gcg.tcl common/gcg.tcl generator/gen.tcl
 
 .PHONY: all cells views test clean
-all: signoff
+all: signoff block_signoff
 
 # ---- layout -----------------------------------------------------------
 $(BUILD)/mag/%.mag: cells/%.tcl $(GEN_SRC)
@@ -51,7 +51,10 @@ include signoff/signoff.mk
 -include characterization/char.mk
 -include block/block.mk
 
+# build and sign off everything in parallel first (a miss does not stop the
+# tests, which report it), then run the tests
 test:
+	-$(MAKE) -k -j$(NPROC) all
 	tclsh tests/all.tcl
 
 clean:

@@ -155,11 +155,13 @@ dict set gcg::rules template diff_keepout \
     [expr {[gcg::drc implant_space] / 2.0 + [gcg::drc implant_diff_enc]}]
 
 # ---------------------------------------------------------------------------
-# Tap spacing.  OpenROAD's tapcell puts one tap every 2*distance in a row,
-# the next row shifted by distance (a checkerboard).  Any diffusion is then
-# at most distance from a tap of its own row, plus at most the tap's
-# contact-to-diffusion offset across the shared well of the next row, which
-# stays under latchup_reach (LU.2 for n+ to p-tap, LU.3 for p+ to n-tap).
+# Tap spacing.  OpenROAD's tapcell takes this distance and staggers the
+# taps of neighbouring rows; a narrow core may get one tap per row.  Rows
+# are flipped, so each well is shared by two rows, and a diffusion is in
+# reach of a tap of its own well in its row or in the abutting row.  The
+# latch-up rules (LU.2 n+ diffusion to p-tap, LU.3 p+ diffusion to n-tap)
+# allow latchup_reach; block/tapreach.tcl measures the worst distance on the
+# placed block and Magic's full DRC checks LU.2/LU.3 on the routed GDS.
 # ---------------------------------------------------------------------------
 dict set gcg::rules tap distance 14.0
 
