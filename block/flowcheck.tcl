@@ -13,7 +13,7 @@
 # the GDS holds the top cell and every library cell.
 source [file join [file dirname [file normalize [info script]]] .. common gcg.tcl]
 source [file join [file dirname [file normalize [info script]]] tapreach.tcl]
-source [gcg::path signoff klayout strm.tcl]
+source [gcg::path qa strm.tcl]
 
 namespace eval gcg::flowcheck {}
 

@@ -68,9 +68,12 @@ proc gcg::qa::read_gds {files} {
     if {[llength $files] == 0} {
         return -code error "GCG-QA-001 no GDS file given"
     }
-    set all [dict create dbu 0.001 cells [dict create]]
+    set all [dict create dbu 1e-9 cells [dict create]]
     foreach f $files {
         set g [gcg::gds::read $f]
+        if {[dict get $all cells] ne "" && abs([dict get $g dbu] - [dict get $all dbu]) > 1e-15} {
+            return -code error "GCG-QA-003 $f: database unit [dict get $g dbu] differs from the other GDS files"
+        }
         dict set all dbu [dict get $g dbu]
         dict for {name c} [dict get $g cells] {
             dict set all cells $name $c

@@ -44,7 +44,7 @@ test signoff-1.2 {Magic full DRC: zero on inv_1 between taps and on the abutment
 test signoff-1.3 {the abutment array has three rows, flipped and mirrored instances} -body {
     source [gcg::path qa gds.tcl]
     set g [gcg::gds::read [file join $SO layouts abut.gds]]
-    set refs [dict get $g cells abut refs]
+    set refs [gcg::gds::refs $g abut]
     # row bottom: an instance upside down (mirrored about x, or turned by
     # 180 without the mirror) has its origin at the row top
     set h [gcg::rule site height]
@@ -164,6 +164,6 @@ test signoff-3.7 {GDS reader: a file that is not GDSII is a numbered error} -bod
     gcg::writefile $bad "hello"
     catch {gcg::gds::read $bad} msg
     set msg
-} -match glob -result {GCG-GDS-002 *}
+} -match glob -result {GCG-STRM-002 *}
 
 cleanupTests

@@ -40,7 +40,7 @@
 # the routed block alike: it stays on everywhere.
 
 source [file join [file dirname [file normalize [info script]]] .. .. common gcg.tcl]
-source [file join [file dirname [file normalize [info script]]] strm.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. qa strm.tcl]
 
 namespace eval gcg::kld {
     # the deck's rule groups, always on (see the header)

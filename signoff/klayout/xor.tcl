@@ -37,7 +37,7 @@
 # exits 1 when any of our cells equals a kit cell.
 
 source [file join [file dirname [file normalize [info script]]] .. .. common gcg.tcl]
-source [file join [file dirname [file normalize [info script]]] strm.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. qa strm.tcl]
 
 namespace eval gcg::xor {
     # layer/datatype of the compared kit layers, from the rule file

@@ -15,7 +15,8 @@
 #            {P layer datatype width pathtype bgnext endext {x y ...}}
 #            {S sname reflect mag angle {x y}}         structure reference
 #            {A sname reflect mag angle cols rows {x y x y x y}}
-# Texts and nodes are skipped: nothing here needs them.
+#            {T layer texttype {x y} string}                 text (label)
+# Nodes are skipped.  flatten ignores texts.
 # A polygon (the result of flatten) is {layer datatype {x y x y ...}} in
 # integer database units; paths become polygons (Manhattan paths only;
 # another path is a numbered error, never a silent approximation).
@@ -124,7 +125,10 @@ namespace eval gcg::strm {
                 0x09 { set el [dict create kind P pathtype 0 bgnext 0 endext 0 width 0] }
                 0x0a { set el [dict create kind S reflect 0 mag 1.0 angle 0.0] }
                 0x0b { set el [dict create kind A reflect 0 mag 1.0 angle 0.0] }
-                0x0c - 0x15 { set el [dict create kind X] }
+                0x0c { set el [dict create kind T datatype 0] }
+                0x15 { set el [dict create kind X] }
+                0x16 { binary scan $body S v; dict set el datatype $v }
+                0x19 { dict set el string [string trimright $body "\0"] }
                 0x0d { binary scan $body S v; dict set el layer $v }
                 0x0e - 0x2e { binary scan $body S v; dict set el datatype $v }
                 0x0f { binary scan $body I v; dict set el width $v }
@@ -182,6 +186,10 @@ namespace eval gcg::strm {
                 return [list A [dict get $el sname] [dict get $el reflect] \
                     [dict get $el mag] [dict get $el angle] \
                     [dict get $el cols] [dict get $el rows] [dict get $el xy]]
+            }
+            T {
+                return [list T [dict get $el layer] [dict get $el datatype] \
+                    [lrange [dict get $el xy] 0 1] [dict get $el string]]
             }
             default { return "" }
         }
