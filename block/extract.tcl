@@ -4,28 +4,13 @@
 #       GCG_TOP      its top cell
 #       GCG_NETLIST  the SPICE netlist to write
 # .ext files land in the current folder (the caller's run folder).  Errors
-# (GCG-BLK-05x) make Magic exit non-zero.
+# (GCG-BLK-050/053, GCG-MAG-nnn) make Magic exit non-zero.
 source [file join [file dirname [file normalize [info script]]] .. common gcg.tcl]
+source [gcg::path signoff magic_layout.tcl]
 
 proc extract_main {} {
-    foreach v {GCG_LAYOUT GCG_TOP GCG_NETLIST} {
-        if {![info exists ::env($v)] || $::env($v) eq ""} {
-            return -code error "GCG-BLK-050 extract: $v is not set"
-        }
-    }
-    set gds $::env(GCG_LAYOUT)
-    set top $::env(GCG_TOP)
-    if {![file readable $gds]} {
-        return -code error "GCG-BLK-051 extract: cannot read layout '$gds'"
-    }
-    gds flatglob *_CDNS_*
-    gds readonly true
-    gds read $gds
-    if {[lsearch -exact [cellname list allcells] $top] < 0} {
-        return -code error "GCG-BLK-052 extract: no cell '$top' in $gds"
-    }
-    load $top -quiet
-    select top cell
+    set e [gcg::envs GCG-BLK-050 extract {GCG_LAYOUT GCG_TOP GCG_NETLIST}]
+    gcg::magic::open_layout [dict get $e GCG_LAYOUT] [dict get $e GCG_TOP]
     extract style ngspice()
     extract all
     ext2spice format ngspice

@@ -89,6 +89,19 @@ namespace eval gcg {
         return $f
     }
 
+    # envs code who vars -- dict of the values of required environment
+    # variables (the batch scripts' arguments); "code who: VAR is not set"
+    proc envs {code who vars} {
+        set out [dict create]
+        foreach v $vars {
+            if {![info exists ::env($v)] || $::env($v) eq ""} {
+                return -code error "$code $who: $v is not set"
+            }
+            dict set out $v $::env($v)
+        }
+        return $out
+    }
+
     # cells -- the library's cells, from the cell sources in cells/
     proc cells {} {
         set out {}

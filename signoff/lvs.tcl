@@ -23,11 +23,7 @@ proc device_count {file top} {
 }
 
 proc lvs_main {} {
-    foreach v {GCG_LAYOUT_NETLIST GCG_REF_NETLIST GCG_TOP GCG_REPORT} {
-        if {![info exists ::env($v)] || $::env($v) eq ""} {
-            return -code error "GCG-LVS-001 lvs: $v is not set"
-        }
-    }
+    gcg::envs GCG-LVS-001 lvs {GCG_LAYOUT_NETLIST GCG_REF_NETLIST GCG_TOP GCG_REPORT}
     foreach v {GCG_LAYOUT_NETLIST GCG_REF_NETLIST} {
         if {![file readable $::env($v)]} {
             return -code error "GCG-LVS-002 lvs: cannot read $v '$::env($v)'"

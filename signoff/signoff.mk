@@ -13,7 +13,7 @@ $(BUILD)/layouts.stamp: $(BUILD)/views.stamp signoff/layouts.tcl
 	@touch $@
 layouts: $(BUILD)/layouts.stamp
 
-$(SO)/drc_magic_%.rpt: $(BUILD)/layouts.stamp signoff/drc_magic.tcl
+$(SO)/drc_magic_%.rpt: $(BUILD)/layouts.stamp signoff/drc_magic.tcl signoff/magic_layout.tcl
 	@mkdir -p $(BUILD)/run/drc_magic_$*
 	cd $(BUILD)/run/drc_magic_$* && GCG_LAYOUT=$(SO)/layouts/$*.gds GCG_TOP=$* GCG_REPORT=$@ \
 	  $(MAGIC) $(TOP)/signoff/drc_magic.tcl > drc.log 2>&1 || { tail -5 drc.log; exit 1; }

@@ -26,11 +26,7 @@ proc lef_pin_rects {lef pin} {
 }
 
 proc damage_main {} {
-    foreach v {GCG_DAMAGE GCG_CELL GCG_OUT} {
-        if {![info exists ::env($v)] || $::env($v) eq ""} {
-            return -code error "GCG-DMG-001 damage: $v is not set"
-        }
-    }
+    gcg::envs GCG-DMG-001 damage {GCG_DAMAGE GCG_CELL GCG_OUT}
     set kind $::env(GCG_DAMAGE)
     set cell $::env(GCG_CELL)
     set out  [file normalize $::env(GCG_OUT)]

@@ -72,7 +72,7 @@ test signoff-1.5 {Magic DRC: a spacing cut below li.3 is caught} -body {
 
 test signoff-1.6 {drc_magic: a missing layout is a numbered error} -body {
     catch {magic_drc /nonexistent/x.gds x [gcg::test::out drc_missing.rpt]} msg
-    regexp {GCG-DRC-002} $msg
+    regexp {GCG-MAG-001} $msg
 } -result 1
 
 # ---------------------------------------------------------------------------
