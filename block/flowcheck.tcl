@@ -12,7 +12,8 @@
 # and one fill cell and nothing else; every signal net of the DEF is routed;
 # the GDS holds the top cell and every library cell.
 source [file join [file dirname [file normalize [info script]]] .. common gcg.tcl]
-source [file join [file dirname [file normalize [info script]]] tapreach.tcl]
+source [gcg::path qa def.tcl]
+source [gcg::path block cli.tcl]
 source [gcg::path qa strm.tcl]
 
 namespace eval gcg::flowcheck {}
@@ -34,42 +35,29 @@ proc gcg::flowcheck::netlist_insts {file top} {
     return $out
 }
 
-# nets of the DEF's NETS section: dict name -> routed (0/1)
-proc gcg::flowcheck::def_nets {file} {
-    set text [gcg::readfile $file]
-    set s [string first "\nNETS " $text]
-    set e [string first "\nEND NETS" $text]
-    if {$s < 0 || $e < $s} {
-        return -code error "GCG-BLK-071 flowcheck: no NETS section in '$file'"
-    }
-    set body [string range $text $s $e]
-    set out [dict create]
-    # one statement per net: "- name ( inst pin ) ... + ROUTED ... ;"
-    foreach stmt [split [string range $body [string first \; $body]+1 end] \;] {
-        set stmt [string trim $stmt]
-        if {![regexp {^-\s+(\S+)} $stmt -> name]} continue
-        set conns [regexp -all {\(\s*\S+\s+\S+\s*\)} [lindex [split $stmt +] 0]]
-        dict set out $name [list [regexp {\+\s+ROUTED} $stmt] $conns]
-    }
-    return $out
-}
-
 proc gcg::flowcheck::check {def netlist gds top} {
-    set d [gcg::tapreach::def $def]
+    set d [gcg::def::read $def]
+    foreach s {COMPONENTS NETS} {
+        if {$s ni [dict get $d sections]} {
+            return -code error "GCG-BLK-071 flowcheck: no $s section in '$def'"
+        }
+    }
+    set comps [dict get $d components]
     set want [netlist_insts $netlist $top]
     set counts [dict create]
     set faults {}
     set libcells [gcg::cells]
-    dict for {name c} [dict get $d comps] {
-        set cell [lindex $c 0]
+    dict for {name c} $comps {
+        lassign $c cell - - - status
         if {$cell ni $libcells} { lappend faults "instance $name is $cell, not a library cell" }
+        if {$status eq "UNPLACED"} { lappend faults "instance $name is not placed" }
         dict incr counts $cell
     }
     dict for {name cell} $want {
-        if {![dict exists $d comps $name]} {
+        if {![dict exists $comps $name]} {
             lappend faults "netlist instance $name is not placed"
-        } elseif {[lindex [dict get $d comps $name] 0] ne $cell} {
-            lappend faults "instance $name is [lindex [dict get $d comps $name] 0], netlist says $cell"
+        } elseif {[lindex [dict get $comps $name] 0] ne $cell} {
+            lappend faults "instance $name is [lindex [dict get $comps $name] 0], netlist says $cell"
         }
     }
     set tap  [lsearch -inline -all $libcells *__tap*]
@@ -86,11 +74,12 @@ proc gcg::flowcheck::check {def netlist gds top} {
     if {$nlogic != [dict size $want]} { lappend faults "$nlogic logic instances placed, netlist has [dict size $want]" }
     if {$ntap == 0} { lappend faults "no tap cell" }
     if {$nfill == 0} { lappend faults "no fill cell" }
-    set nets [def_nets $def]
+    set nets [dict get $d nets]
     set unrouted 0
     dict for {n v} $nets {
-        lassign $v routed conns
-        if {$conns > 0 && !$routed} { lappend faults "net $n is not routed"; incr unrouted }
+        if {[llength [dict get $v pins]] > 0 && ![dict get $v routed]} {
+            lappend faults "net $n is not routed"; incr unrouted
+        }
     }
     if {![file readable $gds]} {
         lappend faults "no GDS $gds"
@@ -116,19 +105,4 @@ proc gcg::flowcheck::report {def netlist gds top out} {
     return $r
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 5} {
-        puts stderr "GCG-BLK-001 usage: tclsh block/flowcheck.tcl DEF NETLIST GDS TOP REPORT"
-        exit 1
-    }
-    foreach f [lrange $::argv 0 1] {
-        if {![file readable $f]} {
-            puts stderr "GCG-BLK-002 flowcheck: cannot read '$f'"
-            exit 1
-        }
-    }
-    if {[catch {gcg::flowcheck::report {*}$::argv} msg]} {
-        puts stderr $msg
-        exit 1
-    }
-}
+gcg::block::cli [info script] {DEF NETLIST GDS TOP REPORT} 2 gcg::flowcheck::report

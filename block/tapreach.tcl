@@ -16,36 +16,32 @@
 # more than the sampling error and every well has a tap.
 source [file join [file dirname [file normalize [info script]]] .. common gcg.tcl]
 source [gcg::path qa lef.tcl]
+source [gcg::path qa def.tcl]
+source [gcg::path block cli.tcl]
 
 namespace eval gcg::tapreach {
     # sampling step (microns) of the points in a well half
     variable step 0.05
 }
 
-# def FILE -> dict units, comps {name {cell x y orient}}
+# def FILE -> dict units, comps {name {cell x y orient}} (microns) of the
+# placed components, from the DEF reader
 proc gcg::tapreach::def {file} {
-    set text [gcg::readfile $file]
-    if {![regexp {UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;} $text -> units]} {
+    set d [gcg::def::read $file]
+    set units [dict get $d units]
+    if {$units eq ""} {
         return -code error "GCG-BLK-040 tapreach: no UNITS DISTANCE MICRONS in '$file'"
     }
-    set s [string first "\nCOMPONENTS " $text]
-    set e [string first "\nEND COMPONENTS" $text]
-    if {$s < 0 || $e < $s
-        || ![regexp {^\s*COMPONENTS\s+(\d+)\s*;(.*)$} [string range $text $s [expr {$e - 1}]] -> n body]} {
+    if {"COMPONENTS" ni [dict get $d sections]} {
         return -code error "GCG-BLK-041 tapreach: no COMPONENTS section in '$file'"
     }
     set comps [dict create]
-    foreach stmt [split $body \;] {
-        set stmt [string trim $stmt]
-        if {$stmt eq ""} continue
-        if {![regexp {^-\s+(\S+)\s+(\S+).*\+\s+(?:PLACED|FIXED|FIRM|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)} \
-                  $stmt -> name cell x y orient]} {
-            return -code error "GCG-BLK-042 tapreach: unplaced or unreadable component '$stmt'"
+    dict for {name c} [dict get $d components] {
+        lassign $c cell x y orient status
+        if {$status ni {PLACED FIXED COVER}} {
+            return -code error "GCG-BLK-042 tapreach: component $name ($cell) is not placed"
         }
         dict set comps $name [list $cell [expr {double($x) / $units}] [expr {double($y) / $units}] $orient]
-    }
-    if {[dict size $comps] != $n} {
-        return -code error "GCG-BLK-043 tapreach: COMPONENTS says $n, read [dict size $comps]"
     }
     return [dict create units $units comps $comps]
 }
@@ -265,19 +261,4 @@ proc gcg::tapreach::report {deffile leffile out} {
     return $r
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 3} {
-        puts stderr "GCG-BLK-001 usage: tclsh block/tapreach.tcl DEF LEF REPORT"
-        exit 1
-    }
-    foreach f [lrange $::argv 0 1] {
-        if {![file readable $f]} {
-            puts stderr "GCG-BLK-002 tapreach: cannot read '$f'"
-            exit 1
-        }
-    }
-    if {[catch {gcg::tapreach::report {*}$::argv} msg]} {
-        puts stderr $msg
-        exit 1
-    }
-}
+gcg::block::cli [info script] {DEF LEF REPORT} 2 gcg::tapreach::report

@@ -5,6 +5,7 @@
 # Sourced by mklib.tcl, mkverilog.tcl, extsim.tcl, checks and the tests.
 source [file join [file dirname [file normalize [info script]]] .. common gcg.tcl]
 source [file join [file dirname [file normalize [info script]]] config.tcl]
+source [gcg::path qa lef.tcl]
 
 namespace eval gcg::char {
 
@@ -81,37 +82,23 @@ namespace eval gcg::char {
     }
 
     # lef FILE CELL -- {size {w h} class {...} pins {name {dir .. use ..}}}
+    # of CELL, from the LEF reader (qa/lef.tcl); a pin without USE is SIGNAL
     proc lef {file cell} {
-        set text [gcg::readfile $file]
-        set i [string first "MACRO $cell\n" $text]
-        set j [string first "END $cell\n" $text]
-        if {$i < 0 || $j < $i} {
+        set macros [gcg::lef::read $file]
+        if {![dict exists $macros $cell]} {
             return -code error "GCG-CHAR-022 $file has no MACRO $cell"
         }
-        set body [string range $text $i $j]
-        if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $body -> w h]} {
+        set m [dict get $macros $cell]
+        if {[llength [dict get $m size]] != 2} {
             return -code error "GCG-CHAR-023 $file: MACRO $cell has no SIZE"
         }
-        set class {}
-        regexp {\n\s*CLASS\s+([^;]*);} $body -> class
         set pins [dict create]
-        set pin ""
-        foreach line [split $body \n] {
-            set line [string trim $line]
-            if {$pin eq ""} {
-                if {[lindex $line 0] eq "PIN"} {
-                    set pin [lindex $line 1]
-                    dict set pins $pin [dict create dir {} use SIGNAL]
-                }
-            } elseif {[lindex $line 0] eq "END" && [lindex $line 1] eq $pin} {
-                set pin ""
-            } elseif {[lindex $line 0] eq "DIRECTION"} {
-                dict set pins $pin dir [lindex $line 1]
-            } elseif {[lindex $line 0] eq "USE"} {
-                dict set pins $pin use [lindex $line 1]
-            }
+        dict for {name p} [dict get $m pins] {
+            set use [dict get $p use]
+            if {$use eq ""} { set use SIGNAL }
+            dict set pins $name [dict create dir [dict get $p direction] use $use]
         }
-        return [dict create size [list $w $h] class [string trim $class] pins $pins]
+        return [dict create size [dict get $m size] class [dict get $m class] pins $pins]
     }
 
     # ---- logic functions ---------------------------------------------------
