@@ -10,6 +10,7 @@
 #
 # The cell LEF, GDS and CDL are taken from the build folder (make views).
 source [file join [file dirname [file normalize [info script]]] .. common gcg.tcl]
+source [gcg::path block cli.tcl]
 
 namespace eval gcg::platform {
     variable name sky130gcg
@@ -273,13 +274,4 @@ proc gcg::platform::write {outdir liberty} {
     return $outdir
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 2} {
-        puts stderr "GCG-BLK-001 usage: tclsh block/platform.tcl OUTDIR LIBERTY"
-        exit 1
-    }
-    if {[catch {gcg::platform::write {*}$::argv} msg]} {
-        puts stderr $msg
-        exit 1
-    }
-}
+gcg::block::cli [info script] {OUTDIR LIBERTY} 0 gcg::platform::write

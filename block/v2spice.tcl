@@ -8,6 +8,7 @@
 # input/output/inout/wire declarations and instances with named connections
 # (.PIN(net)).  Anything else in the module body is an error (GCG-BLK-03x).
 source [file join [file dirname [file normalize [info script]]] .. common gcg.tcl]
+source [gcg::path block cli.tcl]
 
 namespace eval gcg::v2spice {}
 
@@ -109,13 +110,4 @@ proc gcg::v2spice::convert {verilog cdl top out} {
     return [llength [dict get $d insts]]
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 4} {
-        puts stderr "GCG-BLK-001 usage: tclsh block/v2spice.tcl VERILOG CDL TOP OUT"
-        exit 1
-    }
-    if {[catch {gcg::v2spice::convert {*}$::argv} msg]} {
-        puts stderr $msg
-        exit 1
-    }
-}
+gcg::block::cli [info script] {VERILOG CDL TOP OUT} 0 gcg::v2spice::convert
