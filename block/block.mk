@@ -41,7 +41,7 @@ $(BLK_GDS): $(BLK_PLAT)/config.mk $(BLK_SRC)
 	@test -f $@
 block: $(BLK_GDS)
 
-$(BLK_SO)/block_flow.rpt: $(BLK_GDS) block/flowcheck.tcl block/cli.tcl qa/def.tcl qa/strm.tcl
+$(BLK_SO)/block_flow.rpt: $(BLK_GDS) block/flowcheck.tcl block/cli.tcl qa/lefdef.tcl qa/def.tcl qa/strm.tcl
 	@mkdir -p $(BLK_SO)
 	tclsh $(TOP)/block/flowcheck.tcl $(BLK_RES)/6_final.def $(TOP)/block/$(BLK_NAME).v $(BLK_GDS) $(BLK_NAME) $@
 	$(BLK_VERDICT) $@ || { mv -f $@ $@.fail; exit 1; }
@@ -72,7 +72,7 @@ $(BLK_SO)/block_lvs.rpt: $(BLK_GDS) block/extract.tcl block/pwr_verilog.tcl bloc
 	  netgen -batch source $(TOP)/signoff/lvs.tcl > lvs.log 2>&1 || { tail -5 lvs.log; exit 1; }
 	$(BLK_VERDICT) $@ || { mv -f $@ $@.fail; exit 1; }
 
-$(BLK_SO)/block_tapreach.rpt: $(BLK_GDS) block/tapreach.tcl block/cli.tcl qa/def.tcl qa/lef.tcl
+$(BLK_SO)/block_tapreach.rpt: $(BLK_GDS) block/tapreach.tcl block/cli.tcl qa/lefdef.tcl qa/def.tcl qa/lef.tcl
 	@mkdir -p $(BLK_SO)
 	tclsh $(TOP)/block/tapreach.tcl $(BLK_RES)/6_final.def $(BUILD)/lef/$(LIB).lef $@
 	$(BLK_VERDICT) $@ || { mv -f $@ $@.fail; exit 1; }

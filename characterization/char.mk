@@ -13,7 +13,7 @@
 CHAR_LIBNAME := $(shell tclsh $(TOP)/characterization/libname.tcl)
 CHAR_LIB     := $(BUILD)/lib/$(CHAR_LIBNAME).lib
 CHAR_V       := $(BUILD)/verilog/$(LIB).v
-CHAR_COMMON  := characterization/config.tcl characterization/char.tcl qa/lef.tcl \
+CHAR_COMMON  := characterization/config.tcl characterization/char.tcl qa/lefdef.tcl qa/lef.tcl \
                 rules/sky130_gcg.tcl common/gcg.tcl
 
 .PHONY: lib verilog libcheck extsim sta

@@ -20,38 +20,12 @@
 # the line), GCG-DEF-003 a section's count differs from its items,
 # GCG-DEF-004 a section or the design not closed by END.
 
+source [file join [file dirname [file normalize [info script]]] lefdef.tcl]
 namespace eval gcg::def {
     # sections "NAME [count] ; items END NAME"; items start with '-'
     variable sections {VIAS NONDEFAULTRULES STYLES REGIONS
         COMPONENTS PINS PINPROPERTIES BLOCKAGES SLOTS FILLS SPECIALNETS NETS
         SCANCHAINS GROUPS PROPERTYDEFINITIONS}
-}
-
-# tokens of TEXT as a flat list {token line ...}; comments (#...) dropped, a
-# quoted string is one token, a ';' glued to a word is its own token
-proc gcg::def::tokens {text} {
-    set out {}
-    set ln 0
-    foreach line [split $text \n] {
-        incr ln
-        if {[string first "\"" $line] < 0} {
-            set i [string first "#" $line]
-            if {$i >= 0} { set line [string range $line 0 [expr {$i - 1}]] }
-            set words [regexp -all -inline {\S+} $line]
-        } else {
-            set words [regexp -all -inline {"[^"]*"|[^\s"#]+|#.*} $line]
-            set cut [lsearch -glob $words #*]
-            if {$cut >= 0} { set words [lrange $words 0 [expr {$cut - 1}]] }
-        }
-        foreach t $words {
-            if {[string length $t] > 1 && [string index $t end] eq ";"} {
-                lappend out [string range $t 0 end-1] $ln ";" $ln
-            } else {
-                lappend out $t $ln
-            }
-        }
-    }
-    return $out
 }
 
 proc gcg::def::int {file ln v} {
@@ -134,7 +108,7 @@ proc gcg::def::read {file} {
     set fh [open $file r]
     set text [::read $fh]
     close $fh
-    set toks [tokens $text]
+    set toks [gcg::lefdef::tokens $text]
     set n [llength $toks]
     set d [dict create design "" units "" diearea {} rows [dict create] \
                components [dict create] nets [dict create] sections {}]
@@ -160,15 +134,10 @@ proc gcg::def::read {file} {
             return -code error "GCG-DEF-002 $file line $ln: END $what [expr {$sec eq {} ? {outside a section} : "inside $sec"}]"
         }
         # a statement up to ';'
-        set words {}
-        while {$i < $n && [lindex $toks $i] ne ";"} {
-            lappend words [lindex $toks $i]
-            incr i 2
-        }
-        if {$i >= $n} {
+        set words [gcg::lefdef::statement $toks i]
+        if {$i >= $n && [lindex $toks end-1] ne ";"} {
             return -code error "GCG-DEF-002 $file line $ln: statement '[join [lrange $words 0 7]]' not ended by ';'"
         }
-        incr i 2
         set w0 [lindex $words 0]
         if {$sec ne ""} {
             if {$sec eq "PROPERTYDEFINITIONS"} continue

@@ -12,34 +12,8 @@
 # Errors: GCG-LEF-010 unreadable file, GCG-LEF-011 malformed statement (with
 # the line), GCG-LEF-012 unterminated block, GCG-LEF-013 no MACRO.
 
+source [file join [file dirname [file normalize [info script]]] lefdef.tcl]
 namespace eval gcg::lef {}
-
-# tokens with their line numbers; comments (#...) dropped
-proc gcg::lef::tokens {text} {
-    set out {}
-    set ln 0
-    foreach line [split $text \n] {
-        incr ln
-        set i [string first "#" $line]
-        if {$i >= 0} { set line [string range $line 0 [expr {$i - 1}]] }
-        # a quoted string is one token
-        while {[regexp -indices {"[^"]*"} $line q]} {
-            set pre [string range $line 0 [expr {[lindex $q 0] - 1}]]
-            foreach t [regexp -all -inline {\S+} $pre] { lappend out $t $ln }
-            lappend out [string range $line {*}$q] $ln
-            set line [string range $line [expr {[lindex $q 1] + 1}] end]
-        }
-        foreach t [regexp -all -inline {\S+} $line] {
-            # a ';' glued to a word is its own token
-            if {[string length $t] > 1 && [string index $t end] eq ";"} {
-                lappend out [string range $t 0 end-1] $ln ";" $ln
-            } else {
-                lappend out $t $ln
-            }
-        }
-    }
-    return $out
-}
 
 # statements: {line words} where words is a statement ended by ';' (without
 # it), a block opener ("MACRO name", "PIN name", "PORT", "OBS", "SITE name",
@@ -51,7 +25,7 @@ proc gcg::lef::statements {file} {
     set fh [open $file r]
     set text [::read $fh]
     close $fh
-    set toks [tokens $text]
+    set toks [gcg::lefdef::tokens $text]
     set n [llength $toks]
     set stmts {}
     set stack {}
@@ -103,15 +77,10 @@ proc gcg::lef::statements {file} {
             continue
         }
         # a plain statement up to ';'
-        set words {}
-        while {$i < $n && [lindex $toks $i] ne ";"} {
-            lappend words [lindex $toks $i]
-            incr i 2
-        }
-        if {$i >= $n} {
+        set words [gcg::lefdef::statement $toks i]
+        if {$i >= $n && [lindex $toks end-1] ne ";"} {
             return -code error "GCG-LEF-011 $file: statement '[join $words]' not ended by ';' (line $ln)"
         }
-        incr i 2
         lappend stmts [list $ln $words]
     }
     if {$stack ne ""} {

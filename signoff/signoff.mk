@@ -28,7 +28,7 @@ $(SO)/lvs_%.rpt: $(BUILD)/views.stamp signoff/lvs.tcl
 lvs: $(CELLS:%=$(SO)/lvs_%.rpt)
 
 # the LEF against the layout, and the built LEF against the committed one
-$(SO)/lefcheck.rpt: $(BUILD)/views.stamp qa/lefcheck.tcl qa/lef.tcl qa/gds.tcl views/lef/$(LIB).lef
+$(SO)/lefcheck.rpt: $(BUILD)/views.stamp qa/lefcheck.tcl qa/lef.tcl qa/lefdef.tcl qa/gds.tcl views/lef/$(LIB).lef
 	tclsh qa/lefcheck.tcl $(BUILD)/lef/$(LIB).lef $(CELLS:%=$(BUILD)/gds/%.gds) -report $@ > /dev/null || true
 	cmp -s $(BUILD)/lef/$(LIB).lef views/lef/$(LIB).lef && echo "result match (views/lef/$(LIB).lef)" >> $@ \
 	  || echo "result mismatch (build/lef/$(LIB).lef differs from views/lef/$(LIB).lef)" >> $@
