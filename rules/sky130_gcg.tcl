@@ -171,7 +171,7 @@ dict set gcg::rules tap distance 14.0
 dict set gcg::rules library {
     name       sky130_gcg_sc
     vdd        1.80
-    corners    {tt_025C_1v80 ss_100C_1v60}
+    corners    {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
 }
 
 
