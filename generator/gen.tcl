@@ -509,3 +509,6 @@ proc gcg::gen::finish {} {
     set cell {}
     return $c
 }
+
+# the devices-and-nets layer on top of these primitives
+source [file join [file dirname [file normalize [info script]]] cell.tcl]

@@ -32,11 +32,13 @@ dict set gcg::rules drc {
     li_width          0.170   li.1
     li_space          0.170   li.3
     li_licon_enc1     0.080   li.5, li1 enclosure of licon on one side pair
+    li_min_area       0.0561  li.6, li1 minimum area (um2)
     mcon_size         0.170   ct.1
     m1_width          0.140   m1.1
     m1_space          0.140   m1.2
     m1_mcon_enc       0.030   m1.4
     m1_mcon_enc1      0.060   m1.5, on one pair of opposite sides
+    m1_min_area       0.083   m1.6, met1 minimum area (um2)
     diff_width        0.150   difftap.1
     diff_space        0.270   difftap.3
     nwell_width       0.840   nwell.1
@@ -97,6 +99,46 @@ dict set gcg::rules template {
 # pin_layer       signal pins are li1 shapes that contain at least one
 #                 mcon-sized access square centred on an li1 track x and a
 #                 met1 track y
+
+# ---------------------------------------------------------------------------
+# Cell wiring (generator/route.tcl, generator/cell.tcl).  A cell source
+# names devices and nets; the generator puts every gate on a column and
+# wires the nets on a grid:
+#   columns   gate k of a row sits at x = gate_x0 + k * column pitch (the
+#             column pitch is the li1 track pitch, so every gate, and the
+#             poly contact of its input, is on an li1 track); the
+#             source/drain contacts sit half a pitch to each side, where
+#             the kit's nfet/pfet generator puts them (checked on the
+#             generated device, GCG-GEN-071)
+#   grid x    half a column pitch: gate columns (odd) and contact columns
+#             (even)
+#   grid y    the met1 tracks of the row (rows 1..7; rows 0 and 8 lie
+#             under the rails), so an li1 node on a gate column is a pin
+#             access point
+#   li1       every net; horizontal and vertical
+#   met1      only for a net that li1 cannot reach: segments between grid
+#             nodes of rows met1_rows, entered by an mcon, never so close to a pin's
+#             access point that the router's mcon there would break m1.2;
+#             a cell uses it only when the li1-only routing fails for every
+#             net order tried
+#   costs     path cost of one grid step on each layer and of an mcon
+#             (integers; li1 is cheapest, met1 is a last resort), and the
+#             extra cost of a node where a gate not yet wired may need its
+#             poly contact
+#   tries     how many net orders the router tries before it gives up
+# ---------------------------------------------------------------------------
+dict set gcg::rules wiring {
+    gate_x0          0.72
+    rows             {1 2 3 4 5 6 7}
+    met1_rows        {1 2 3 4 5 6 7}
+    cost_li1_h       2
+    cost_li1_v       3
+    cost_mcon        6
+    cost_met1_h      3
+    cost_met1_v      4
+    cost_gate_room   30
+    tries            24
+}
 
 # ---------------------------------------------------------------------------
 # Accessors.

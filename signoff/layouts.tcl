@@ -2,30 +2,39 @@
 # made of instances of the built cells, written as Magic and GDS files to
 # build/signoff/layouts/<name>.{mag,gds}.
 #
-#   tap_inv_tap  inv_1 between two tap cells (a lone cell shows tap faults)
+#   between_taps every cell between two tap cells (a lone cell shows tap
+#                faults)
 #   abut         three rows sharing rails: row 0 as drawn, row 1 flipped
-#                (MX) on row 0's VPWR, row 2 as drawn on row 1's VGND; in
-#                each row inv_1 next to itself (also mirrored, MY), to fill
-#                and to tap
+#                (MX) on row 0's VPWR, row 2 as drawn on row 1's VGND; every
+#                cell beside itself, mirrored (MY) and beside every other
+#                cell, with taps within the tap distance
 source [file join [file dirname [info script]] .. common gcg.tcl]
 
 # name -> list of rows; a row is a list of {cell orient}, orient one of
 # N (as drawn), FN (mirrored in x, MY); rows alternate N / FS (MX)
 set L [gcg::rule library name]
-set layouts [dict create \
-    tap_inv_tap [list \
-        [list [list ${L}__tapvpwrvgnd_1 N] [list ${L}__inv_1 N] [list ${L}__tapvpwrvgnd_1 N]]] \
-    abut [list \
-        [list [list ${L}__tapvpwrvgnd_1 N] [list ${L}__inv_1 N] [list ${L}__inv_1 N] \
-              [list ${L}__inv_1 FN] [list ${L}__fill_1 N] [list ${L}__inv_1 N] \
-              [list ${L}__fill_1 N] [list ${L}__tapvpwrvgnd_1 N]] \
-        [list [list ${L}__tapvpwrvgnd_1 N] [list ${L}__inv_1 FN] [list ${L}__fill_1 N] \
-              [list ${L}__inv_1 N] [list ${L}__inv_1 N] [list ${L}__tapvpwrvgnd_1 N] \
-              [list ${L}__inv_1 N]] \
-        [list [list ${L}__inv_1 FN] [list ${L}__tapvpwrvgnd_1 N] [list ${L}__inv_1 N] \
-              [list ${L}__inv_1 FN] [list ${L}__fill_1 N] [list ${L}__fill_1 N] \
-              [list ${L}__tapvpwrvgnd_1 N]]]]
+set TAP ${L}__tapvpwrvgnd_1
+set others [lsearch -all -inline -not -exact [gcg::cells] $TAP]
 
+# cell width from the rule file and its source would need Magic; read it
+# from the built cell below.  A row gets a tap whenever the cells since the
+# last one would reach past the tap distance.
+proc tapped_row {cells} {
+    global TAP
+    set row [list [list $TAP N]]
+    set run 0.0
+    foreach item $cells {
+        set w [cell_width [lindex $item 0]]
+        if {$run + $w > [gcg::rule tap distance]} {
+            lappend row [list $TAP N]
+            set run 0.0
+        }
+        lappend row $item
+        set run [expr {$run + $w}]
+    }
+    lappend row [list $TAP N]
+    return $row
+}
 # cell width from its FIXED_BBOX (microns)
 proc cell_width {c} {
     load $c -quiet
@@ -73,6 +82,18 @@ proc build_layout {name rows {d ""}} {
 # build_layout NAME ROWS ?DIR? writes DIR/NAME.gds and DIR/NAME.mag
 if {[info exists ::gcg_layouts_lib]} return
 addpath [gcg::build mag]
+# between_taps: every cell alone between two taps, in one row
+set row [list [list $TAP N]]
+foreach c $others { lappend row [list $c N] [list $TAP N] }
+# abut: every cell beside every cell kind, three rows sharing rails (row 1
+# flipped on row 0's VPWR, row 2 on row 1's VGND), as drawn and mirrored
+set r0 {}; set r1 {}; set r2 {}
+foreach c $others { lappend r0 [list $c N] [list $c FN] }
+foreach c [lreverse $others] { lappend r1 [list $c N] [list $c N] }
+foreach c $others { lappend r2 [list $c FN] }
+foreach c $others { lappend r2 [list $c N] }
+set layouts [dict create between_taps [list $row] \
+    abut [list [tapped_row $r0] [tapped_row $r1] [tapped_row $r2]]]
 dict for {name rows} $layouts {
     build_layout $name $rows
 }

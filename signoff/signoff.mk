@@ -1,7 +1,7 @@
 # signoff.mk -- Magic DRC, netgen LVS and the LEF check of the library.
 # Each step writes build/signoff/<step>.rpt and fails the build on a miss.
 SO        := $(BUILD)/signoff
-LAYOUTS   := tap_inv_tap abut
+LAYOUTS   := between_taps abut
 NETGEN    := netgen -batch source
 VERDICT   := tclsh $(TOP)/signoff/verdict.tcl
 

@@ -9,20 +9,20 @@ set KLD   [gcg::test::out klayout]
 set CASES [gcg::path tests cases klayout]
 
 # ---------------------------------------------------------------------------
-test klayout-1.1 {make drc_klayout: zero faults on tap_inv_tap and abut} -body {
+test klayout-1.1 {make drc_klayout: zero faults on between_taps and abut} -body {
     lassign [gcg::test::make drc_klayout] code out
     set r [list $code]
-    foreach l {tap_inv_tap abut} {
+    foreach l {between_taps abut} {
         set d [klayout_drc_parse [file join $SO klayout $l.lyrdb]]
         lappend r $l [dict get $d total]
     }
     set r
-} -result {0 tap_inv_tap 0 abut 0}
+} -result {0 between_taps 0 abut 0}
 
 test klayout-1.2 {the deck ran every rule group (feol beol offgrid floating_met): its rules equal the golden list} -body {
     set want [split [string trim [gcg::readfile [gcg::path tests golden klayout rules.txt]]] \n]
     set r {}
-    foreach l {tap_inv_tap abut} {
+    foreach l {between_taps abut} {
         set d [klayout_drc_parse [file join $SO klayout $l.lyrdb]]
         lappend r [expr {[dict get $d categories] eq $want}]
     }
@@ -33,7 +33,7 @@ test klayout-1.2 {the deck ran every rule group (feol beol offgrid floating_met)
 
 test klayout-1.3 {the text report carries the total, read by the sign-off verdict} -body {
     set r {}
-    foreach l {tap_inv_tap abut} {
+    foreach l {between_taps abut} {
         lappend r [dict get [gcg::test::report [file join $SO klayout $l.rpt]] total]
     }
     set r
@@ -49,8 +49,8 @@ test klayout-2.1 {the lead's damaged copy (li1 of A widened to 0.10 um from Y) i
 # our own damaged copy, written by the Tcl GDS writer: tap_inv_tap flattened,
 # plus one li1 rectangle 0.10 um above the li1 of the VPWR rail
 proc flat_tap_inv_tap {extra} {
-    set lib [gcg::strm::read [file join [gcg::build signoff] layouts tap_inv_tap.gds]]
-    set p [gcg::strm::flatten $lib tap_inv_tap]
+    set lib [gcg::strm::read [file join [gcg::build signoff] layouts between_taps.gds]]
+    set p [gcg::strm::flatten $lib between_taps]
     set li [join [gcg::gdslayer li1] /]
     set rail {}
     foreach q $p {
@@ -67,17 +67,17 @@ proc flat_tap_inv_tap {extra} {
         lappend p [list {*}[split $li /] [list $xa $ya $xb $ya $xb $yb $xa $yb]]
     }
     set f [gcg::test::out klayout tap_inv_tap_[expr {$extra ? "cut" : "flat"}].gds]
-    gcg::strm::write $f [dict create tap_inv_tap $p]
+    gcg::strm::write $f [dict create between_taps $p]
     return $f
 }
 
 test klayout-2.2 {the flattened rewrite of tap_inv_tap is still clean (the writer adds no fault)} -body {
-    set d [klayout_drc [flat_tap_inv_tap 0] tap_inv_tap [file join $KLD flat.rpt]]
+    set d [klayout_drc [flat_tap_inv_tap 0] between_taps [file join $KLD flat.rpt]]
     dict get $d total
 } -result 0
 
 test klayout-2.3 {a li1 rectangle 0.10 um from the rail (li.3 is 0.17 um) is caught as li.3 alone} -body {
-    set d [klayout_drc [flat_tap_inv_tap 1] tap_inv_tap [file join $KLD cut.rpt]]
+    set d [klayout_drc [flat_tap_inv_tap 1] between_taps [file join $KLD cut.rpt]]
     list [expr {0.100 < [gcg::drc li_space]}] [dict get $d rules]
 } -result {1 {li.3 1}}
 

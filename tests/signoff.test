@@ -32,14 +32,14 @@ test signoff-1.1 {make signoff builds the library and passes every step} -body {
     set code
 } -result 0
 
-test signoff-1.2 {Magic full DRC: zero on inv_1 between taps and on the abutment array} -body {
+test signoff-1.2 {Magic full DRC: zero on every cell between taps and on the abutment array} -body {
     set r {}
-    foreach l {tap_inv_tap abut} {
+    foreach l {between_taps abut} {
         set d [gcg::test::report [file join $SO drc_magic_$l.rpt]]
         lappend r $l [dict get $d style] [dict get $d total]
     }
     set r
-} -result {tap_inv_tap drc(full) 0 abut drc(full) 0}
+} -result {between_taps drc(full) 0 abut drc(full) 0}
 
 test signoff-1.3 {the abutment array has three rows, flipped and mirrored instances} -body {
     source [gcg::path qa gds.tcl]

@@ -1,0 +1,328 @@
+# cell.tcl -- a cell from its devices and nets (run inside Magic 8.3).
+#
+#   gcg::gen::cell NAME SPEC
+#
+# SPEC (a dict) states what the cell is, never where things go:
+#   pins   {PIN input|output ...}         the signal pins, in order
+#   n      {STRIP ...}                    the nfet strips (p-well row)
+#   p      {STRIP ...}                    the pfet strips (nwell row)
+#   class  CORE (default)
+#   sites  the least width in sites (default: as narrow as the strips fit)
+# A STRIP is a dict {w W chain CHAIN ?col C?}: a diffusion strip of
+# transistors of width W in series, CHAIN = {d0 g1 d1 g2 d2 ...} the net
+# of each source/drain and each gate from left to right.  Neighbours share
+# their source/drain (one contact).  Parallel devices are written as a
+# chain that returns to the same net (nand2 pfets: {Y A VPWR B Y}); a
+# multi-finger device likewise ({VGND A Y A VGND}).  Gate k of a strip sits
+# on column col + k; without col a strip starts two columns after the
+# previous strip of its row ends (a diffusion break).  An nfet and a pfet on
+# one column with one gate net share a poly column; with two nets (a
+# transmission gate, a clocked inverter) the column's poly is split and
+# each half gets its own poly contact.  VGND contacts of the n row and VPWR
+# contacts of the p row are tied to their rail; every other net is wired by
+# the router (generator/route.tcl) on li1, and on met1 only where li1
+# cannot reach (rules/sky130_gcg.tcl, wiring).
+#
+# Errors: GCG-GEN-070 bad SPEC, GCG-GEN-071 the kit's device does not fit
+# the column pitch, GCG-GEN-072 a rail net on the wrong row, GCG-GEN-073 a
+# rail net on a gate.
+
+namespace eval gcg::gen {}
+source [file join [file dirname [file normalize [info script]]] route.tcl]
+
+proc gcg::gen::cell_check {name spec} {
+    foreach k [dict keys $spec] {
+        if {$k ni {pins n p class sites}} {
+            return -code error "GCG-GEN-070 cell $name: unknown key '$k' (pins n p class sites)"
+        }
+    }
+    foreach k {pins n p} {
+        if {![dict exists $spec $k]} {
+            return -code error "GCG-GEN-070 cell $name: '$k' is required"
+        }
+    }
+    if {[llength [dict get $spec pins]] % 2 != 0} {
+        return -code error "GCG-GEN-070 cell $name: pins is a list of PIN DIRECTION pairs"
+    }
+    dict for {pin dir} [dict get $spec pins] {
+        if {$dir ni {input output}} {
+            return -code error "GCG-GEN-070 cell $name: pin $pin must be input or output, got '$dir'"
+        }
+    }
+    foreach row {n p} {
+        foreach strip [dict get $spec $row] {
+            foreach k [dict keys $strip] {
+                if {$k ni {w chain col}} {
+                    return -code error "GCG-GEN-070 cell $name: unknown strip key '$k' (w chain col)"
+                }
+            }
+            if {![dict exists $strip w] || ![string is double -strict [dict get $strip w]]} {
+                return -code error "GCG-GEN-070 cell $name: a $row strip needs a width w"
+            }
+            set ch [expr {[dict exists $strip chain] ? [dict get $strip chain] : {}}]
+            if {[llength $ch] < 3 || [llength $ch] % 2 != 1} {
+                return -code error "GCG-GEN-070 cell $name: chain '$ch' is not d0 g1 d1 ... (odd, at least 3 nets)"
+            }
+            if {[dict exists $strip col] && (![string is integer -strict [dict get $strip col]] || [dict get $strip col] < 0)} {
+                return -code error "GCG-GEN-070 cell $name: col must be a column number"
+            }
+        }
+    }
+}
+
+# strips of one row with their columns: list of {w chain col}
+proc gcg::gen::cell_place_row {strips} {
+    set out {}
+    set next 0
+    foreach s $strips {
+        set ngates [expr {([llength [dict get $s chain]] - 1) / 2}]
+        set col [expr {[dict exists $s col] ? [dict get $s col] : $next}]
+        if {$col < $next} {
+            return -code error "GCG-GEN-070 strip at column $col overlaps the strip before it (first free column $next)"
+        }
+        lappend out [dict create w [dict get $s w] chain [dict get $s chain] col $col]
+        set next [expr {$col + $ngates + 2}]
+    }
+    return $out
+}
+
+proc gcg::gen::cell {name spec} {
+    cell_check $name $spec
+    set pitch [gcg::track li1 pitch]
+    set half  [expr {$pitch / 2.0}]
+    set x0    [gcg::rule wiring gate_x0]
+    set keep  [gcg::rule template diff_keepout]
+    set h     [gcg::rule site height]
+    set lienc [gcg::drc li_licon_enc1]
+    set rows [dict create n [cell_place_row [dict get $spec n]] p [cell_place_row [dict get $spec p]]]
+
+    # width: the rightmost diffusion edge plus the keep-out, in sites; the
+    # extent of a contact's diffusion past its centre is read off the
+    # kit's device below and checked against this estimate
+    set ext [expr {[gcg::drc licon_size] / 2.0 + [gcg::drc licon_diff_enc] + 0.02}]
+    set bmax 0
+    dict for {row strips} $rows {
+        foreach s $strips {
+            set b [expr {[dict get $s col] + ([llength [dict get $s chain]] - 1) / 2}]
+            if {$b > $bmax} { set bmax $b }
+        }
+    }
+    set right [expr {$x0 - $half + $bmax * $pitch + $ext + $keep}]
+    set sites [expr {int(ceil($right / $pitch - 1e-6))}]
+    if {[dict exists $spec sites] && [dict get $spec sites] > $sites} { set sites [dict get $spec sites] }
+    set class [expr {[dict exists $spec class] ? [dict get $spec class] : "CORE"}]
+    begin $name [list sites $sites class $class]
+    set w [cur width]
+
+    set fixed {}
+    # rails
+    set lw2 [expr {[gcg::drc li_width] / 2.0}]
+    set rw2 [expr {[gcg::rule template rail_width] / 2.0}]
+    lappend fixed [list li1 0 -$lw2 $w $lw2 VGND] [list li1 0 [expr {$h - $lw2}] $w [expr {$h + $lw2}] VPWR]
+    lappend fixed [list met1 0 -$rw2 $w $rw2 VGND] [list met1 0 [expr {$h - $rw2}] $w [expr {$h + $rw2}] VPWR]
+
+    # devices; contacts: boundary b of a row -> {net rect}; gates: column ->
+    # {row net rect}
+    set contacts [dict create]
+    set gates [dict create]
+    set nd 0
+    dict for {row strips} $rows {
+        set rail [dict get {n VGND p VPWR} $row]
+        set other [dict get {n VPWR p VGND} $row]
+        foreach s $strips {
+            set ch [dict get $s chain]
+            set col [dict get $s col]
+            for {set k 0} {$k < ([llength $ch] - 1) / 2} {incr k} {
+                set g [lindex $ch [expr {2 * $k + 1}]]
+                if {$g in {VGND VPWR}} {
+                    return -code error "GCG-GEN-073 cell $name: gate tied to rail $g (use a tie cell)"
+                }
+                set c [expr {$col + $k}]
+                set x [expr {$x0 + $c * $pitch}]
+                incr nd
+                set m [place mos [list name M[string toupper $row]$nd type $row w [dict get $s w] x $x \
+                           edge [expr {$row eq "n" ? "bottom" : "top"}]]]
+                # the kit's contacts must sit half a column from the gate
+                foreach side {left right} b [list $c [expr {$c + 1}]] sgn {-1 1} {
+                    lassign [dict get $m $side] cx1 cy1 cx2 cy2
+                    # neighbours on a column pitch share this contact: the
+                    # two contacts must overlap and stay within the half column
+                    set d [expr {abs(($cx1 + $cx2) / 2.0 - $x)}]
+                    if {2 * $d + ($cx2 - $cx1) < $pitch - 1e-6 || $d > $half + 1e-6} {
+                        return -code error "GCG-GEN-071 cell $name: the kit's $row device puts its $side contact $d from its gate; neighbours $pitch apart would not share it"
+                    }
+                    # li1 over the contact and over the grid column
+                    set gx [expr {$x + $sgn * $half}]
+                    set cx1 [expr {min($cx1, $gx - $lw2)}]
+                    set cx2 [expr {max($cx2, $gx + $lw2)}]
+                    set net [lindex $ch [expr {2 * $k + ($side eq "left" ? 0 : 2)}]]
+                    if {$net eq $other} {
+                        return -code error "GCG-GEN-072 cell $name: $other contact on the $row row"
+                    }
+                    set r [list $cx1 [expr {$cy1 - $lienc}] $cx2 [expr {$cy2 + $lienc}]]
+                    if {[dict exists $contacts $row,$b]} {
+                        lassign [dict get $contacts $row,$b] - r0
+                        set r [gcg::route::bbox $r0 $r]
+                    }
+                    dict set contacts $row,$b [list $net $r]
+                }
+                lappend fixed [list diff {*}[dict get $m diff] ""]
+                # the device's gate poly with its end caps
+                lassign [dict get $m gate] gx1 gy1 gx2 gy2
+                set cap [gcg::drc poly_endcap]
+                lappend fixed [list poly $gx1 [expr {$gy1 - $cap}] $gx2 [expr {$gy2 + $cap}] $g]
+                dict set gates $c $row [list $g [dict get $m gate]]
+            }
+        }
+    }
+    # contact li1: over each contact, the rail contacts down/up to the rail
+    set nets [dict create]
+    dict for {key v} $contacts {
+        lassign [split $key ,] row b
+        lassign $v net r
+        lassign $r x1 y1 x2 y2
+        if {$net eq "VGND"} { set y1 0 }
+        if {$net eq "VPWR"} { set y2 $h }
+        lappend fixed [list li1 $x1 $y1 $x2 $y2 $net]
+        if {$net in {VGND VPWR}} continue
+        set i [expr {int(round(($x1 + $x2) / 2.0 / $half))}]
+        set nodes {}
+        foreach j [gcg::rule wiring rows] {
+            set y [track_y $j]
+            if {$y >= $y1 - 1e-6 && $y <= $y2 + 1e-6} { lappend nodes [list $i $j] }
+        }
+        dict lappend nets $net [list contact $nodes]
+    }
+    # neighbouring columns of one gate net (a multi-finger device) are
+    # joined by a poly strap just above the nfets (poly.4 from their
+    # diffusion), so they need one poly contact between them
+    set strapped {}
+    set cols [lsort -integer [dict keys $gates]]
+    foreach c $cols {
+        set c2 [expr {$c + 1}]
+        if {![dict exists $gates $c2]} continue
+        set a [dict get $gates $c]
+        set b [dict get $gates $c2]
+        if {![dict exists $a n] || ![dict exists $a p] || ![dict exists $b n] || ![dict exists $b p]} continue
+        set net [lindex [dict get $a n] 0]
+        if {[lindex [dict get $a p] 0] ne $net || [lindex [dict get $b n] 0] ne $net || [lindex [dict get $b p] 0] ne $net} continue
+        set pw2 [expr {[gcg::drc poly_width] / 2.0}]
+        set ntop [expr {max([lindex [dict get $a n] 1 3], [lindex [dict get $b n] 1 3])}]
+        set y1 [expr {$ntop + [gcg::drc poly_diff_space]}]
+        set y2 [expr {$y1 + [gcg::drc poly_width]}]
+        lappend fixed [list poly [expr {$x0 + $c * $pitch - $pw2}] $y1 [expr {$x0 + $c2 * $pitch + $pw2}] $y2 $net]
+        lappend strapped $c2
+    }
+    # gates: a shared poly column, or split halves, each with its poly
+    # contact candidates on the rows of the grid
+    dict for {c g} $gates {
+        set x [expr {$x0 + $c * $pitch}]
+        set i [expr {int(round($x / $half))}]
+        set gn [expr {[dict exists $g n] ? [lindex [dict get $g n] 0] : ""}]
+        set gp [expr {[dict exists $g p] ? [lindex [dict get $g p] 0] : ""}]
+        set pw2 [expr {[gcg::drc poly_width] / 2.0}]
+        if {$gn ne "" && $gn eq $gp} {
+            set ytop [lindex [dict get $g n] 1 3]
+            set ybot [lindex [dict get $g p] 1 1]
+            lappend fixed [list poly [expr {$x - $pw2}] $ytop [expr {$x + $pw2}] $ybot $gn]
+            if {$c in $strapped} {
+                # the strap's terminal is the first column's: add these
+                # places to it
+                set terms [dict get $nets $gn]
+                set last [lindex $terms end]
+                dict set nets $gn [lreplace $terms end end [list gate [concat [lindex $last 1] [gate_cands $i $x {}]]]]
+            } else {
+                dict lappend nets $gn [list gate [gate_cands $i $x {}]]
+            }
+        } else {
+            # a split column: the nfet half takes its contact below the
+            # middle of the channel, the pfet half above, so the two poly
+            # pieces keep poly.2 whatever rows they get
+            set ntop [expr {$gn ne "" ? [lindex [dict get $g n] 1 3] : $keep}]
+            set pbot [expr {$gp ne "" ? [lindex [dict get $g p] 1 1] : $h - $keep}]
+            set mid [expr {($ntop + $pbot) / 2.0}]
+            set lim [expr {[gcg::track met1 pitch] / 2.0}]
+            if {$gn ne ""} {
+                set cands [lmap c [gate_cands $i $x [list n $ntop]] {
+                    expr {[track_y [lindex $c 1]] < $mid - $lim ? $c : [continue]}
+                }]
+                dict lappend nets $gn [list gate $cands]
+            }
+            if {$gp ne ""} {
+                set cands [lmap c [gate_cands $i $x [list p $pbot]] {
+                    expr {[track_y [lindex $c 1]] > $mid + $lim ? $c : [continue]}
+                }]
+                dict lappend nets $gp [list gate $cands]
+            }
+        }
+    }
+    # nets with one terminal and no pin need no wire
+    set pins [dict keys [dict get $spec pins]]
+    foreach p $pins {
+        if {![dict exists $nets $p]} {
+            return -code error "GCG-GEN-070 cell $name: pin $p is on no device"
+        }
+    }
+    set route [dict create cols {} dx $half rows [gcg::rule wiring rows] fixed $fixed nets {} pins $pins]
+    for {set i 1} {$i < 2 * $sites} {incr i} { dict lappend route cols $i }
+    dict for {n terms} $nets {
+        if {[llength $terms] > 1 || $n in $pins} { dict set route nets $n $terms }
+    }
+    set r [gcg::route::run $route]
+
+    # draw what the router added
+    foreach s [dict get $r shapes] {
+        lassign $s layer x1 y1 x2 y2 net
+        set ml [dict get {li1 li1 met1 metal1 mcon mcon poly poly licon polycont} $layer]
+        paint_rect $ml $x1 $y1 $x2 $y2
+    }
+    foreach s $fixed {
+        lassign $s layer x1 y1 x2 y2 net
+        if {$layer in {li1 poly}} { paint_rect $layer $x1 $y1 $x2 $y2 }
+    }
+    # pins: a port label on the access point of each
+    set hc [expr {[gcg::drc mcon_size] / 2.0}]
+    dict for {p dir} [dict get $spec pins] {
+        lassign [dict get $r access $p] x y
+        place pin [list name $p dir $dir rect [list [expr {$x - $hc}] [expr {$y - $hc}] [expr {$x + $hc}] [expr {$y + $hc}]]]
+    }
+    return [finish]
+}
+
+# gate_cands I X HALF -- poly contact candidates on column I (x X) for
+# every grid row: {i j {poly RECTS li1 RECT cut RECT}}, two for each row
+# (li1 pad across or along the column).  HALF {} for a
+# shared column (the pad only), {n YTOP} for the nfet half (poly from the
+# gate top YTOP up to the pad), {p YBOT} for the pfet half.
+proc gcg::gen::gate_cands {i x halfcol} {
+    set hc  [expr {[gcg::drc licon_size] / 2.0}]
+    set pex [expr {$hc + [gcg::drc licon_poly_enc]}]
+    set pey [expr {$hc + [gcg::drc licon_poly_enc1]}]
+    set lex [expr {$hc + [gcg::drc li_licon_enc1]}]
+    set pw2 [expr {[gcg::drc poly_width] / 2.0}]
+    set out {}
+    foreach j [gcg::rule wiring rows] {
+        set y [track_y $j]
+        set pad [list [expr {$x - $pex}] [expr {$y - $pey}] [expr {$x + $pex}] [expr {$y + $pey}]]
+        set poly [list $pad]
+        if {$halfcol ne {}} {
+            lassign $halfcol row yg
+            if {$row eq "n"} {
+                if {$y - $pey < $yg} continue
+                lappend poly [list [expr {$x - $pw2}] $yg [expr {$x + $pw2}] [expr {$y - $pey}]]
+            } else {
+                if {$y + $pey > $yg} continue
+                lappend poly [list [expr {$x - $pw2}] [expr {$y + $pey}] [expr {$x + $pw2}] $yg]
+            }
+        }
+        # li1 over the contact (li.5 on one pair of sides): across the
+        # column first, along it where a neighbour's pad is in the way
+        set cut [list [expr {$x - $hc}] [expr {$y - $hc}] [expr {$x + $hc}] [expr {$y + $hc}]]
+        foreach li [list \
+            [list [expr {$x - $lex}] [expr {$y - $hc}] [expr {$x + $lex}] [expr {$y + $hc}]] \
+            [list [expr {$x - $hc}] [expr {$y - $lex}] [expr {$x + $hc}] [expr {$y + $lex}]]] {
+            lappend out [list $i $j [dict create poly $poly li1 $li cut $cut]]
+        }
+    }
+    return $out
+}
