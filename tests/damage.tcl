@@ -1,8 +1,8 @@
 # damage.tcl -- Magic batch script used by the tests: a damaged copy of a
 # built cell, to show that a sign-off step turns red on it.
-#   env GCG_DAMAGE  spacing  li1 of pin A widened to 0.10 um from Y (li.3)
-#                   contact  the poly contact of A removed (A's only
-#                            contact to the gate)
+#   env GCG_DAMAGE  spacing  an li1 square 0.10 um beside pin Y (li.3)
+#                   contact  the poly contacts under pin A removed (A's
+#                            only contact to the gate)
 #                   outcut   the output Y cut between the n and p drains
 #       GCG_CELL    the cell (its pins A and Y are found in its LEF)
 #       GCG_OUT     output folder: <cell>.mag/.gds/.spice/.pex.spice and
@@ -31,25 +31,40 @@ proc damage_main {} {
     set cell $::env(GCG_CELL)
     set out  [file normalize $::env(GCG_OUT)]
     set lef  [gcg::build lef $cell.lef]
-    lassign [lindex [lef_pin_rects $lef A] 0] ax1 ay1 ax2 ay2
-    lassign [lindex [lef_pin_rects $lef Y] 0] yx1 yy1 yx2 yy2
+    set arects [lef_pin_rects $lef A]
+    set yrects [lef_pin_rects $lef Y]
     addpath [gcg::build mag]
     load $cell -quiet
     select top cell
     switch -exact -- $kind {
         spacing {
+            # an li1 square 0.10 um to the right of Y's first rectangle
             set gap 0.10
-            box ${ax2}um ${ay1}um [expr {$yx1 - $gap}]um ${ay2}um
+            set w [gcg::drc li_width]
+            lassign [lindex $yrects 0] yx1 yy1 yx2 yy2
+            set yc [expr {($yy1 + $yy2) / 2.0}]
+            box [expr {$yx2 + $gap}]um [expr {$yc - $w / 2}]um [expr {$yx2 + $gap + $w}]um [expr {$yc + $w / 2}]um
             paint li1
         }
         contact {
-            box ${ax1}um ${ay1}um ${ax2}um ${ay2}um
-            erase polycont
+            # every poly contact under pin A's li1
+            foreach r $arects {
+                lassign $r ax1 ay1 ax2 ay2
+                box ${ax1}um ${ay1}um ${ax2}um ${ay2}um
+                erase polycont
+            }
         }
         outcut {
+            # Y's li1 cut across the nwell edge, between the two drains
             set nw [gcg::rule template nwell_y]
-            box ${yx1}um [expr {$nw - 0.1}]um ${yx2}um [expr {$nw + 0.1}]um
-            erase li1
+            foreach r $yrects {
+                lassign $r yx1 yy1 yx2 yy2
+                set b1 [expr {max($yy1, $nw - 0.1)}]
+                set b2 [expr {min($yy2, $nw + 0.1)}]
+                if {$b2 <= $b1} continue
+                box ${yx1}um ${b1}um ${yx2}um ${b2}um
+                erase li1
+            }
         }
         default {
             return -code error "GCG-DMG-003 unknown damage '$kind' (spacing contact outcut)"

@@ -54,9 +54,14 @@ test signoff-1.3 {the abutment array has three rows, flipped and mirrored instan
     }]]
     set mirrored [llength [lsearch -all -index 3 $refs 1]]
     set turned [llength [lsearch -all -regexp -index 4 $refs {^180}]]
-    list [llength $rows] [expr {$mirrored > 0}] [expr {$turned > 0}] \
-        [llength [lsearch -all -index 0 $refs $INV]]
-} -result {3 1 1 11}
+    # every cell but the tap twice in each row, the tap between them
+    set missing {}
+    foreach c [gcg::cells] {
+        set n [llength [lsearch -all -index 0 $refs $c]]
+        if {$c ne "${L}__tapvpwrvgnd_1" && $n != 6} { lappend missing "$c:$n" }
+    }
+    list [llength $rows] [expr {$mirrored > 0}] [expr {$turned > 0}] $missing
+} -result {3 1 1 {}}
 
 test signoff-1.4 {a lone inv_1 shows the tap faults: the DRC sees the cell} -body {
     set d [magic_drc [gcg::build gds $INV.gds] $INV [gcg::test::out drc_lone.rpt]]

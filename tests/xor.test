@@ -25,8 +25,9 @@ test xor-1.2 {none of our cells equals any kit cell, every kit cell compared} -b
     set cells {}
     foreach c [gcg::cells] { lappend cells $c [gcg::build gds $c.gds] }
     set r [klayout_xor $cells [file join $OUT ours.rpt] -work [file join $OUT work]]
-    list [llength [gcg::cells]] [expr {[dict get $r kitcells] == [nkit]}] [dict get $r matches]
-} -result {3 1 {}}
+    set ours [regexp -inline {our cells (\d+)} [gcg::readfile [file join $OUT ours.rpt]]]
+    list [expr {[lindex $ours 1] == [llength [gcg::cells]]}] [expr {[dict get $r kitcells] == [nkit]}] [dict get $r matches]
+} -result {1 1 {}}
 
 # ---------------------------------------------------------------------------
 # copies of a kit cell, written by the Tcl GDS writer under our names
