@@ -2,7 +2,7 @@
 #   make platform       build/platform/sky130gcg: the ORFS platform of the
 #                       library, written by block/platform.tcl
 #   make block          OpenROAD-flow-scripts places and routes block/
-#                       (gcg_inv_chain) in build/block/ -> 6_final.gds
+#                       (gcg_logic, synthesized by yosys) in build/block/ -> 6_final.gds
 #   make block_signoff  sign-off of the merged GDS, each a report in
 #                       build/signoff/ that fails the build on a miss:
 #                         block_flow.rpt        instances, routing, GDS cells
@@ -12,7 +12,7 @@
 #                         block_tapreach.rpt    latch-up tap reach
 # BLOCK_CORES: OpenROAD threads (CI has 2 cores).
 BLOCK_CORES ?= 2
-BLK_NAME    := gcg_inv_chain
+BLK_NAME    := gcg_logic
 BLK_PLAT    := $(BUILD)/platform/sky130gcg
 BLK_WORK    := $(BUILD)/block
 BLK_RES     := $(BLK_WORK)/results/sky130gcg/$(BLK_NAME)/base
@@ -43,7 +43,7 @@ block: $(BLK_GDS)
 
 $(BLK_SO)/block_flow.rpt: $(BLK_GDS) block/flowcheck.tcl block/cli.tcl qa/lefdef.tcl qa/def.tcl qa/strm.tcl
 	@mkdir -p $(BLK_SO)
-	tclsh $(TOP)/block/flowcheck.tcl $(BLK_RES)/6_final.def $(TOP)/block/$(BLK_NAME).v $(BLK_GDS) $(BLK_NAME) $@
+	tclsh $(TOP)/block/flowcheck.tcl $(BLK_RES)/6_final.def $(BLK_RES)/1_synth.v $(BLK_GDS) $(BLK_NAME) $@
 	$(BLK_VERDICT) $@ || { mv -f $@ $@.fail; exit 1; }
 
 $(BLK_SO)/block_drc_magic.rpt: $(BLK_GDS) signoff/drc_magic.tcl

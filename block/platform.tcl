@@ -143,25 +143,11 @@ proc gcg::platform::lyt {src outdir} {
 }
 
 # flow_tcl -- sourced by the flow before it loads a design (PLATFORM_TCL).
-# The library has no buffer:
-#  - the resizer's repair_design (buffer insertion) cannot run (RSZ-0022 no
-#    buffers found).  In its place the block must already meet slew,
-#    capacitance and fanout limits: any violator stops the flow.
-#  - clock_tree_synthesis stops on RSZ-0110 (no clock buffer) even when the
-#    design has no clock net.  A block with only virtual clocks skips it;
-#    a real clock still reaches the flow's command and its error.
+# clock_tree_synthesis stops when the design has no clock net; a block with
+# only virtual clocks skips it, a real clock still reaches the flow's
+# command.
 proc gcg::platform::flow_tcl {} {
     return {# written by block/platform.tcl (sky130gcg PLATFORM_TCL)
-proc repair_design_helper { } {
-  puts "sky130gcg: no buffer in the library, repair_design replaced by a check of slew/cap/fanout"
-  sta::redirect_string_begin
-  report_check_types -max_slew -max_capacitance -max_fanout -violators
-  set v [string trim [sta::redirect_string_end]]
-  if { $v ne "" } {
-    puts $v
-    error "GCG-BLK-020 sky130gcg: slew/cap/fanout violations and no buffer to repair them"
-  }
-}
 # A block whose clocks are all virtual has no clock net: clock tree
 # synthesis has nothing to build (and no clock buffer to build it with).
 # A real clock still goes to the flow's command, which then stops with its
@@ -194,7 +180,8 @@ proc gcg::platform::config_mk {liberty} {
     return [string map [list @LEF@ $lef @LIB@ $liberty @GDS@ [join $gds " "] \
         @SITE@ [gcg::rule site name] @TAP@ [lindex $tap 0] @FILL@ [join $fill " "] \
         @PHYS@ [join $phys " "] @RAIL@ [gcg::rule template rail_layer] \
-        @CDL@ [gcg::build cdl $lib.cdl] @VDD@ [gcg::rule library vdd]] {# written by block/platform.tcl -- ORFS platform for sky130_gcg_sc
+        @CDL@ [gcg::build cdl $lib.cdl] @VDD@ [gcg::rule library vdd] \
+        @TIE@ ${lib}__conb_1 @BUF@ ${lib}__buf_2] {# written by block/platform.tcl -- ORFS platform for sky130_gcg_sc
 export PROCESS = 130
 
 export TECH_LEF = $(PLATFORM_DIR)/lef/sky130gcg.tlef
@@ -210,17 +197,13 @@ export TAP_CELL_NAME = @TAP@
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export REMOVE_CELLS_FOR_LEC = @TAP@
 
-# The library has one logic cell (an inverter): no tie cell, no buffer and
-# no 2-input gate, so yosys/abc cannot map logic.  A block brings its own
-# gate-level netlist (SYNTH_NETLIST_FILES); the flow then inserts no tie
-# cells, no port buffers and runs no buffer-based repair.
-export SKIP_REPAIR_TIE_FANOUT = 1
-export REMOVE_ABC_BUFFERS = 1
-export DONT_BUFFER_PORTS = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_LAST_GASP = 1
-export GPL_TIMING_DRIVEN = 0
+# yosys maps onto the library; the flow ties constants with the tie cell,
+# buffers ports and repairs slew, capacitance and fanout with the buffer
+export TIEHI_CELL_AND_PORT = @TIE@ HI
+export TIELO_CELL_AND_PORT = @TIE@ LO
+export MIN_BUF_CELL_AND_PORTS = @BUF@ A X
+export ABC_DRIVER_CELL = @BUF@
+export ABC_LOAD_IN_FF = 5
 export MATCH_CELL_FOOTPRINT = 1
 
 export PLATFORM_TCL = $(PLATFORM_DIR)/gcg_platform.tcl

@@ -53,4 +53,66 @@ test gen-2.5 {generator: drawing before a cell is open is refused} -body {
     gen_case no_cell
 } -match glob -result {GCG-GEN-001 *}
 
+# ---- cells from devices and nets (generator/cell.tcl) -------------------
+test gen-3.1 {cell: an inverter from devices and nets is three sites with its ports} -body {
+    gen_case cell_ok
+} -result {ok 3 {VGND VPWR VNB VPB A Y}}
+
+test gen-3.2 {cell: a chain that is not d0 g1 d1 ... is refused} -body {
+    gen_case cell_bad_chain
+} -match glob -result {GCG-GEN-070 *chain*}
+
+test gen-3.3 {cell: a gate on a rail is refused} -body {
+    gen_case cell_rail_gate
+} -match glob -result {GCG-GEN-073 *}
+
+test gen-3.4 {cell: a VPWR contact on the nfet row is refused} -body {
+    gen_case cell_wrong_rail
+} -match glob -result {GCG-GEN-072 *}
+
+test gen-3.5 {cell: a pin on no device is refused} -body {
+    gen_case cell_pin_nowhere
+} -match glob -result {GCG-GEN-070 *pin Z*}
+
+# ---- the router alone (generator/route.tcl, plain Tcl) ------------------
+source [gcg::path generator route.tcl]
+# two contacts of net a on a 7-column grid, li1 only, nothing in the way
+proc route_spec {fixed nets {pins {}}} {
+    return [dict create cols {1 2 3 4 5 6 7} dx 0.24 rows {1 2 3 4 5 6 7} \
+        fixed $fixed nets $nets pins $pins]
+}
+test gen-4.1 {router: two contacts joined on li1, without met1} -body {
+    set r [gcg::route::run [route_spec {} {a {{contact {{2 1}}} {contact {{6 5}}}}}]]
+    list [dict get $r met1] [expr {[llength [lsearch -all -index 0 [dict get $r shapes] li1]] > 0}]
+} -result {0 1}
+
+test gen-4.2 {router: a wall of another net on li1 sends the net to met1} -body {
+    # net b's li1 wall across the whole grid between the two contacts
+    set wall [list [list li1 0.0 1.13 2.0 1.46 b]]
+    set r [gcg::route::run [route_spec $wall {a {{contact {{2 1}}} {contact {{6 5}}}}}]]
+    list [dict get $r met1] [expr {[llength [lsearch -all -index 0 [dict get $r shapes] mcon]] >= 2}]
+} -result {1 1}
+
+test gen-4.3 {router: no way around li1 and met1 walls is a numbered error} -body {
+    set wall [list [list li1 0.0 1.13 2.0 1.46 b] [list met1 0.0 0.0 2.0 3.33 b]]
+    catch {gcg::route::run [route_spec $wall {a {{contact {{2 1}}} {contact {{6 5}}}}}]} msg
+    set msg
+} -match glob -result {GCG-GEN-080 *}
+
+test gen-4.4 {router: every added shape keeps li.3 from the other net} -body {
+    set wall [list [list li1 0.0 1.13 1.2 1.46 b]]
+    set r [gcg::route::run [route_spec $wall {a {{contact {{2 1}}} {contact {{2 5}}}}}]]
+    set bad 0
+    foreach s [dict get $r shapes] {
+        if {[lindex $s 0] eq "li1" && [gcg::route::gap [lrange $s 1 4] {0.0 1.13 1.2 1.46}] < [gcg::drc li_space] - 1e-6} { incr bad }
+    }
+    set bad
+} -result 0
+
+test gen-4.5 {router: a pin gets an access point on an odd column (li1 track)} -body {
+    set r [gcg::route::run [route_spec {} {a {{contact {{2 1} {2 2}}}}} a]]
+    lassign [dict get $r access a] x y
+    expr {round($x / 0.24) % 2}
+} -result 1
+
 cleanupTests
