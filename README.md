@@ -1,10 +1,11 @@
 # gencellguard — sky130_gcg_sc
 
 A SKY130 standard-cell library generated in Magic from Tcl, and the Tcl
-checks that sign it off. This first step is a "spine": one inverter
-(`sky130_gcg_sc__inv_1`), a tap (`__tapvpwrvgnd_1`) and a filler (`__fill_1`)
-taken through every sign-off step and a routed OpenROAD block. Each step
-fails the build when it finds a problem.
+checks that sign it off. The cells: `inv_1`, `buf_2`, `nand2_1`, `nor2_1`,
+`xor2_1`, `xnor2_1`, `conb_1` (tie high and low), `tapvpwrvgnd_1` and
+`fill_1/2/4/8` (all `sky130_gcg_sc__...`), each taken through every
+sign-off step and used in a routed OpenROAD block (`gcg_logic`, synthesized
+by yosys). Each step fails the build when it finds a problem.
 
 ## On a fresh machine
 
@@ -27,6 +28,8 @@ passed/failed line.
 | `rules/sky130_gcg.tcl` | the one rule file: site, tracks, rails, wells, implant keep-out, tap distance, kit rules with their numbers, kit GDS layers |
 | `common/gcg.tcl` | paths, the kit and flow lookup (`nokit`), file helpers |
 | `generator/gen.tcl` | the cell generator (Magic): primitives `mos` (the kit's `sky130_fd_pr__nfet_01v8`/`pfet_01v8` gencells), `polycon`, `wire`, `pin`, `tap`, each with `_defaults`, `_check`, `_draw` |
+| `generator/cell.tcl` | `gcg::gen::cell NAME SPEC`: a cell from its devices and nets; places the strips on gate columns, draws the poly, calls the router |
+| `generator/route.tcl` | the in-cell router (plain Tcl): li1 first, met1 only where li1 cannot reach |
 | `cells/` | one short Tcl source per cell, and its hand-written CDL |
 | `characterization/` | ngspice benches, Liberty and Verilog writers, Liberty check, extracted simulation, STA |
 | `signoff/` | Magic views, layouts for abutment, Magic DRC, netgen LVS, verdicts; `signoff/klayout/` the kit's KLayout deck and the XOR against kit cells |
@@ -50,3 +53,40 @@ edge. That way implants of abutting cells are either merged or at least
 0.38 µm apart, whether the rows are flipped or not. Taps are two sites wide
 for the same reason. Signal pins are li1 shapes, each holding an mcon-sized
 access point on an li1 track and a met1 track.
+
+## Writing a new cell
+
+A cell source states its devices and nets; the generator computes every
+coordinate. For example `cells/sky130_gcg_sc__nand2_1.tcl`:
+
+    gcg::gen::cell sky130_gcg_sc__nand2_1 {
+        pins {A input B input Y output}
+        n {{w 0.65 chain {VGND A n1 B Y}}}
+        p {{w 1.00 chain {Y A VPWR B Y}}}
+    }
+
+- `n` and `p` list the diffusion strips of the nfet row (p-well, next to
+  VGND) and the pfet row (nwell, next to VPWR). A strip is transistors of
+  one width in series: `chain` names the net of each source/drain and each
+  gate from left to right (`d0 g1 d1 g2 d2 ...`), and neighbours share their
+  source/drain contact. Parallel devices are a chain that comes back to the
+  same net (`{Y A VPWR B Y}`); a two-finger device is `{VGND A Y A VGND}`.
+- Gate k of a strip sits on column `col + k` (columns are li1 tracks, the
+  kit's `nfet_01v8`/`pfet_01v8` gencells are placed there). Without `col` a
+  strip starts two columns after the end of the previous strip of its row
+  (a diffusion break). An nfet and a pfet on one column with one gate net
+  share a poly column; with two different nets (a transmission gate, a
+  clocked inverter, the tie cell `conb_1`) the poly is split and each half
+  gets its own poly contact. Two neighbouring columns of one gate net (a
+  multi-finger device) are joined by a poly strap.
+- VGND contacts of the n row and VPWR contacts of the p row go straight to
+  their rail. Every other net, and every pin's access point (an li1 node on
+  an li1 track and a met1 track), is wired by `generator/route.tcl` on a
+  grid: li1 first, met1 only when no net order routes on li1 alone (the
+  rule is in the `wiring` table of `rules/sky130_gcg.tcl`).
+- The width in sites follows from the strips (`sites` asks for more).
+- Write the hand-written CDL beside it (`cells/<name>.cdl`), the cell's
+  function in `characterization/config.tcl`, and `make` signs it off.
+
+Physical cells (tap, fill) use the primitives of `generator/gen.tcl`
+directly (`gcg::gen::begin`, `place tap`, `finish`).
