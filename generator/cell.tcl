@@ -88,7 +88,7 @@ proc gcg::gen::cell_place_row {strips} {
 
 proc gcg::gen::cell {name spec} {
     cell_check $name $spec
-    set pitch [gcg::track li1 pitch]
+    set pitch [snap [gcg::rule wiring column_pitch]]
     set half  [expr {$pitch / 2.0}]
     set x0    [gcg::rule wiring gate_x0]
     set keep  [gcg::rule template diff_keepout]
@@ -99,7 +99,7 @@ proc gcg::gen::cell {name spec} {
     # width: the rightmost diffusion edge plus the keep-out, in sites; the
     # extent of a contact's diffusion past its centre is read off the
     # kit's device below and checked against this estimate
-    set ext [expr {[gcg::drc licon_size] / 2.0 + [gcg::drc licon_diff_enc] + 0.02}]
+    set ext [expr {[gcg::drc licon_size] / 2.0 + [gcg::drc licon_diff_inset]}]
     set bmax 0
     dict for {row strips} $rows {
         foreach s $strips {
@@ -108,11 +108,25 @@ proc gcg::gen::cell {name spec} {
         }
     }
     set right [expr {$x0 - $half + $bmax * $pitch + $ext + $keep}]
-    set sites [expr {int(ceil($right / $pitch - 1e-6))}]
+    set sites [expr {int(ceil($right / [gcg::rule site width] - 1e-6))}]
     if {[dict exists $spec sites] && [dict get $spec sites] > $sites} { set sites [dict get $spec sites] }
     set class [expr {[dict exists $spec class] ? [dict get $spec class] : "CORE"}]
     begin $name [list sites $sites class $class]
     set w [cur width]
+    # the grid's x: every gate and contact column and every li1 track, at
+    # least an li1 width from the side edges
+    set xs {}
+    set lmin [gcg::drc li_width]
+    for {set b 0} {$b <= $bmax} {incr b} {
+        lappend xs [snap [expr {$x0 - $half + $b * $pitch}]] [snap [expr {$x0 + $b * $pitch}]]
+    }
+    for {set k 0} {[gcg::track li1 offset] + $k * [gcg::track li1 pitch] <= $w} {incr k} {
+        lappend xs [snap [expr {[gcg::track li1 offset] + $k * [gcg::track li1 pitch]}]]
+    }
+    set xs [lmap x [lsort -real -unique $xs] {
+        if {$x < $lmin - 1e-6 || $x > $w - $lmin + 1e-6} continue
+        set x
+    }]
 
     set fixed {}
     # rails
@@ -145,16 +159,12 @@ proc gcg::gen::cell {name spec} {
                 # the kit's contacts must sit half a column from the gate
                 foreach side {left right} b [list $c [expr {$c + 1}]] sgn {-1 1} {
                     lassign [dict get $m $side] cx1 cy1 cx2 cy2
-                    # neighbours on a column pitch share this contact: the
-                    # two contacts must overlap and stay within the half column
+                    # neighbours a column pitch apart share this contact:
+                    # it must sit half a pitch from the gate
                     set d [expr {abs(($cx1 + $cx2) / 2.0 - $x)}]
-                    if {2 * $d + ($cx2 - $cx1) < $pitch - 1e-6 || $d > $half + 1e-6} {
-                        return -code error "GCG-GEN-071 cell $name: the kit's $row device puts its $side contact $d from its gate; neighbours $pitch apart would not share it"
+                    if {abs($d - $half) > [gcg::drc grid] / 2.0} {
+                        return -code error "GCG-GEN-071 cell $name: the kit's $row device puts its $side contact $d from its gate, not half the column pitch ($half): neighbours would not share it"
                     }
-                    # li1 over the contact and over the grid column
-                    set gx [expr {$x + $sgn * $half}]
-                    set cx1 [expr {min($cx1, $gx - $lw2)}]
-                    set cx2 [expr {max($cx2, $gx + $lw2)}]
                     set net [lindex $ch [expr {2 * $k + ($side eq "left" ? 0 : 2)}]]
                     if {$net eq $other} {
                         return -code error "GCG-GEN-072 cell $name: $other contact on the $row row"
@@ -185,7 +195,7 @@ proc gcg::gen::cell {name spec} {
         if {$net eq "VPWR"} { set y2 $h }
         lappend fixed [list li1 $x1 $y1 $x2 $y2 $net]
         if {$net in {VGND VPWR}} continue
-        set i [expr {int(round(($x1 + $x2) / 2.0 / $half))}]
+        set i [lsearch -exact $xs [snap [expr {($x1 + $x2) / 2.0}]]]
         set nodes {}
         foreach j [gcg::rule wiring rows] {
             set y [track_y $j]
@@ -217,7 +227,7 @@ proc gcg::gen::cell {name spec} {
     # contact candidates on the rows of the grid
     dict for {c g} $gates {
         set x [expr {$x0 + $c * $pitch}]
-        set i [expr {int(round($x / $half))}]
+        set i [lsearch -exact $xs [snap $x]]
         set gn [expr {[dict exists $g n] ? [lindex [dict get $g n] 0] : ""}]
         set gp [expr {[dict exists $g p] ? [lindex [dict get $g p] 0] : ""}]
         set pw2 [expr {[gcg::drc poly_width] / 2.0}]
@@ -263,8 +273,7 @@ proc gcg::gen::cell {name spec} {
             return -code error "GCG-GEN-070 cell $name: pin $p is on no device"
         }
     }
-    set route [dict create cols {} dx $half rows [gcg::rule wiring rows] fixed $fixed nets {} pins $pins]
-    for {set i 1} {$i < 2 * $sites} {incr i} { dict lappend route cols $i }
+    set route [dict create xs $xs rows [gcg::rule wiring rows] fixed $fixed nets {} pins $pins]
     dict for {n terms} $nets {
         if {[llength $terms] > 1 || $n in $pins} { dict set route nets $n $terms }
     }
@@ -290,8 +299,8 @@ proc gcg::gen::cell {name spec} {
 }
 
 # gate_cands I X HALF -- poly contact candidates on column I (x X) for
-# every grid row: {i j {poly RECTS li1 RECT cut RECT}}, two for each row
-# (li1 pad across or along the column).  HALF {} for a
+# every grid row: {i j {poly RECTS li1 RECT cut RECT}}, for each pad offset
+# of the wiring table and both li1 pads (along or across the column).  HALF {} for a
 # shared column (the pad only), {n YTOP} for the nfet half (poly from the
 # gate top YTOP up to the pad), {p YBOT} for the pfet half.
 proc gcg::gen::gate_cands {i x halfcol} {
@@ -303,25 +312,30 @@ proc gcg::gen::gate_cands {i x halfcol} {
     set out {}
     foreach j [gcg::rule wiring rows] {
         set y [track_y $j]
-        set pad [list [expr {$x - $pex}] [expr {$y - $pey}] [expr {$x + $pex}] [expr {$y + $pey}]]
-        set poly [list $pad]
-        if {$halfcol ne {}} {
-            lassign $halfcol row yg
-            if {$row eq "n"} {
-                if {$y - $pey < $yg} continue
-                lappend poly [list [expr {$x - $pw2}] $yg [expr {$x + $pw2}] [expr {$y - $pey}]]
-            } else {
-                if {$y + $pey > $yg} continue
-                lappend poly [list [expr {$x - $pw2}] [expr {$y + $pey}] [expr {$x + $pw2}] $yg]
+        # the contact on the column, or beside it by a pad offset (the pad
+        # still covers the column's poly)
+        foreach dx [gcg::rule wiring pad_offsets] {
+            set xc [expr {$x + $dx}]
+            set pad [list [expr {$xc - $pex}] [expr {$y - $pey}] [expr {$xc + $pex}] [expr {$y + $pey}]]
+            set poly [list $pad]
+            if {$halfcol ne {}} {
+                lassign $halfcol row yg
+                if {$row eq "n"} {
+                    if {$y - $pey < $yg} continue
+                    lappend poly [list [expr {$x - $pw2}] $yg [expr {$x + $pw2}] [expr {$y - $pey}]]
+                } else {
+                    if {$y + $pey > $yg} continue
+                    lappend poly [list [expr {$x - $pw2}] [expr {$y + $pey}] [expr {$x + $pw2}] $yg]
+                }
             }
-        }
-        # li1 over the contact (li.5 on one pair of sides): across the
-        # column first, along it where a neighbour's pad is in the way
-        set cut [list [expr {$x - $hc}] [expr {$y - $hc}] [expr {$x + $hc}] [expr {$y + $hc}]]
-        foreach li [list \
-            [list [expr {$x - $lex}] [expr {$y - $hc}] [expr {$x + $lex}] [expr {$y + $hc}]] \
-            [list [expr {$x - $hc}] [expr {$y - $lex}] [expr {$x + $hc}] [expr {$y + $lex}]]] {
-            lappend out [list $i $j [dict create poly $poly li1 $li cut $cut]]
+            # li1 over the contact (li.5 on one pair of sides): along the
+            # column, or across it
+            set cut [list [expr {$xc - $hc}] [expr {$y - $hc}] [expr {$xc + $hc}] [expr {$y + $hc}]]
+            foreach li [list \
+                [list [expr {$xc - $hc}] [expr {$y - $lex}] [expr {$xc + $hc}] [expr {$y + $lex}]] \
+                [list [expr {$xc - $lex}] [expr {$y - $hc}] [expr {$xc + $lex}] [expr {$y + $hc}]]] {
+                lappend out [list $i $j [dict create poly $poly li1 $li cut $cut]]
+            }
         }
     }
     return $out

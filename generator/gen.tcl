@@ -16,6 +16,7 @@
 # Every template number comes from rules/sky130_gcg.tcl.
 
 source [file join [file dirname [info script]] .. common gcg.tcl]
+source [file join [file dirname [info script]] implants.tcl]
 
 namespace eval gcg::gen {
     variable cell {}          ;# dict: name width height sites class
@@ -279,9 +280,10 @@ proc gcg::gen::mos_draw {p} {
     set rel [mos_probe $gen $gparams $gate]
 
     set keep [gcg::rule template diff_keepout]
+    set rkeep [gcg::rule template diff_rail_keepout]
     set y [dict get $p y]
     if {$y eq ""} {
-        set y [expr {[dict get $p edge] eq "bottom" ? $keep : [cur height] - $keep}]
+        set y [expr {[dict get $p edge] eq "bottom" ? $rkeep : [cur height] - $rkeep}]
     }
     lassign [dict get $rel gate] gx1 - gx2 -
     lassign [dict get $rel diff] - dy1 - dy2
@@ -309,8 +311,15 @@ proc gcg::gen::mos_draw {p} {
     # check the keep-out of the template
     lassign [dict get $out diff] x1 y1 x2 y2
     if {$x1 < $keep - 1e-6 || $x2 > [cur width] - $keep + 1e-6 \
-        || $y1 < $keep - 1e-6 || $y2 > [cur height] - $keep + 1e-6} {
-        return -code error "GCG-GEN-025 mos: $inst diffusion ($x1 $y1 $x2 $y2) within $keep of the cell edge (implant keep-out)"
+        || $y1 < $rkeep - 1e-6 || $y2 > [cur height] - $rkeep + 1e-6} {
+        return -code error "GCG-GEN-025 mos: $inst diffusion ($x1 $y1 $x2 $y2) within $keep of a side edge or $rkeep of a rail (keep-out)"
+    }
+    # inside its implant band
+    set nband [gcg::rule template implant_split_n]
+    set pband [gcg::rule template implant_split_p]
+    set enc [gcg::drc implant_diff_enc]
+    if {($type eq "n" && $y2 > $nband - $enc + 1e-6) || ($type eq "p" && $y1 < $pband + $enc - 1e-6)} {
+        return -code error "GCG-GEN-026 mos: $inst diffusion ($y1..$y2) not enclosed by $enc in its implant band"
     }
     return $out
 }
@@ -425,11 +434,17 @@ proc gcg::gen::tap_defaults {} {
 #       (implant keep-out from the rail, difftap.10/.11 from the nwell edge)
 proc gcg::gen::tap_extent {p} {
     set nw [gcg::rule template nwell_y]
-    set keep [gcg::rule template diff_keepout]
+    set keep [gcg::rule template diff_rail_keepout]
+    # inside the tap cell's implant band by the implant enclosure
+    set enc [gcg::drc implant_diff_enc]
+    set strip [gcg::rule template tap_rail_implant]
+    set h [cur height]
     if {[dict get $p type] eq "p"} {
-        set d [list $keep [expr {$nw - [gcg::drc nwell_ptap_space]}]]
+        set d [list [expr {max($keep, $strip + $enc)}] \
+                    [expr {min($nw - [gcg::drc nwell_ptap_space], [gcg::rule template implant_split_n] - $enc)}]]
     } else {
-        set d [list [expr {$nw + [gcg::drc nwell_ntap_enc]}] [expr {[cur height] - $keep}]]
+        set d [list [expr {max($nw + [gcg::drc nwell_ntap_enc], [gcg::rule template implant_split_p] + $enc)}] \
+                    [expr {min($h - $keep, $h - $strip - $enc)}]]
     }
     foreach k {y1 y2} v $d {
         if {[dict get $p $k] eq ""} { dict set p $k [snap $v] }
@@ -458,16 +473,17 @@ proc gcg::gen::tap_draw {p} {
     set es [gcg::drc licon_diff_enc]
     set y1 [dict get $p y1]
     set y2 [dict get $p y2]
-    # diffusion keeps the template keep-out from the cell edges, like every
-    # other diffusion, so its implant stays implant_space/2 inside
-    set keep [gcg::rule template diff_keepout]
+    # diffusion keeps the tap keep-out from the side edges (difftap.10 in
+    # the nwell that ends there at the end of a row)
+    set keep [gcg::rule template tap_keepout]
     set dx1 $keep
     set dx2 [expr {$w - $keep}]
     if {$dx2 - $dx1 < $c + 2 * $es - 1e-6} {
         return -code error "GCG-GEN-063 tap: [cur sites] site(s) too narrow for a tap contact"
     }
-    if {$y1 < $keep - 1e-6 || $y2 > [cur height] - $keep + 1e-6} {
-        return -code error "GCG-GEN-065 tap: diffusion within $keep of the cell edge (implant keep-out)"
+    set rkeep [gcg::rule template diff_rail_keepout]
+    if {$y1 < $rkeep - 1e-6 || $y2 > [cur height] - $rkeep + 1e-6} {
+        return -code error "GCG-GEN-065 tap: diffusion within $rkeep of a rail (keep-out)"
     }
     lassign [dict get {p {psubdiff psubdiffcont}  n {nsubdiff nsubdiffcont}} [dict get $p type]] diff cont
     paint_rect $diff $dx1 $y1 $dx2 $y2
@@ -502,6 +518,7 @@ proc gcg::gen::finish {} {
     select top cell
     # given in microns: Magic converts to the grid of the moment
     property FIXED_BBOX "0um 0um [cur width]um [cur height]um"
+    gcg::implants::apply $name
     set d [gcg::build mag]
     file mkdir $d
     save [file join $d $name]

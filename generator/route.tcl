@@ -7,8 +7,8 @@
 #                                  polycons {{net col row} ...}
 #                                  access {net {x y} ...} met1 0|1}
 # SPEC keys:
-#   cols      the grid columns i that may carry wires (x = i * dx)
-#   dx        grid x step (half a column pitch)
+#   xs        the grid's x positions (sorted); a node's column i is an
+#             index into it
 #   rows      the grid rows j (y = track_y j, the met1 tracks)
 #   fixed     the drawn shapes {layer x1 y1 x2 y2 net}; layer li1, met1,
 #             poly or diff (net "" for diffusion)
@@ -32,6 +32,7 @@ namespace eval gcg::route {
     variable eps 1e-6
     variable shapes {}      ;# {layer x1 y1 x2 y2 net}
     variable spec {}
+    variable crowd {}       ;# gate net -> the li1 nodes near its contact places
 }
 
 # ---- geometry ---------------------------------------------------------------
@@ -68,8 +69,11 @@ proc gcg::route::fits {layer rect net} {
     variable shapes
     variable eps
     set sp [space $layer]
+    # a pin's access point reserves the router's mcon pad there (layer
+    # resv, never drawn): the cell's met1 keeps m1.2 from it
+    set also [expr {$layer eq "met1" ? "resv" : ""}]
     foreach s $shapes {
-        if {[lindex $s 0] ne $layer} continue
+        if {[lindex $s 0] ne $layer && [lindex $s 0] ne $also} continue
         set r [lrange $s 1 4]
         set d [gap $rect $r]
         if {$d >= $sp - $eps} continue
@@ -89,7 +93,7 @@ proc gcg::route::add {layer rect net} {
 proc gcg::route::xy {i j} {
     variable spec
     set y [expr {[gcg::track met1 offset] + $j * [gcg::track met1 pitch]}]
-    return [list [expr {$i * [dict get $spec dx]}] $y]
+    return [list [lindex [dict get $spec xs] $i] $y]
 }
 
 # the li1 square of a node, the met1 pad of an mcon at a node
@@ -121,9 +125,8 @@ proc gcg::route::search {net sources targets met1 {avoid {}}} {
     set w [gcg::rule wiring]
     set cost [dict create l,h [dict get $w cost_li1_h] l,v [dict get $w cost_li1_v] \
                   via [dict get $w cost_mcon] m,h [dict get $w cost_met1_h] m,v [dict get $w cost_met1_v]]
-    set cols [dict get $spec cols]
-    set imin [lindex $cols 0]
-    set imax [lindex $cols end]
+    set imin 0
+    set imax [expr {[llength [dict get $spec xs]] - 1}]
     set rows [dict get $spec rows]
     set mrows [dict get $w met1_rows]
     set dist [dict create]
@@ -218,6 +221,17 @@ proc gcg::route::cand_fits {net cand} {
     foreach r [dict get $poly poly] {
         if {![fits poly $r $net]} { return 0 }
     }
+    # a pad near poly of its own net: the gap between them must be filled
+    # by the net's poly (its own column) or be poly.2 wide
+    set sp [space poly]
+    foreach r [dict get $poly poly] {
+        foreach s $shapes {
+            if {[lindex $s 0] ne "poly" || [lindex $s 5] ne $net} continue
+            set q [lrange $s 1 4]
+            if {[joined $r $q] || [gap $r $q] >= $sp - 1e-6} continue
+            if {![covered [gap_region $r $q] $net poly [dict get $poly poly]]} { return 0 }
+        }
+    }
     if {![fits li1 [dict get $poly li1] $net]} { return 0 }
     foreach s $shapes {
         if {[lindex $s 0] ne "diff"} continue
@@ -234,6 +248,24 @@ proc gcg::route::cand_commit {net cand} {
     foreach r [dict get $poly poly] { add poly $r $net }
     add li1 [dict get $poly li1] $net
     add licon [dict get $poly cut] $net
+}
+
+# gap_region A B -- the region between two rectangles: across the gap in
+# x and y, or over their common span
+proc gcg::route::gap_region {ra rb} {
+    lassign $ra ax1 ay1 ax2 ay2
+    lassign $rb bx1 by1 bx2 by2
+    set br {}
+    foreach {p1 p2 q1 q2} [list $ax1 $ax2 $bx1 $bx2 $ay1 $ay2 $by1 $by2] {
+        if {$p2 < $q1} {
+            lappend br $p2 $q1
+        } elseif {$q2 < $p1} {
+            lappend br $q2 $p1
+        } else {
+            lappend br [expr {max($p1, $q1)}] [expr {min($p2, $q2)}]
+        }
+    }
+    return [list [lindex $br 0] [lindex $br 2] [lindex $br 1] [lindex $br 3]]
 }
 
 # bridge the notches between shapes of one net; 0 if a bridge would break
@@ -254,21 +286,7 @@ proc gcg::route::bridge {net} {
                     set rb [lindex $mine $b]
                     set d [gap $ra $rb]
                     if {$d >= $sp - 1e-6 || [joined $ra $rb]} continue
-                    # the gap region between the two (across the gap in x
-                    # and y, or their common span)
-                    lassign $ra ax1 ay1 ax2 ay2
-                    lassign $rb bx1 by1 bx2 by2
-                    set br {}
-                    foreach {p1 p2 q1 q2} [list $ax1 $ax2 $bx1 $bx2 $ay1 $ay2 $by1 $by2] {
-                        if {$p2 < $q1} {
-                            lappend br $p2 $q1
-                        } elseif {$q2 < $p1} {
-                            lappend br $q2 $p1
-                        } else {
-                            lappend br [expr {max($p1, $q1)}] [expr {min($p2, $q2)}]
-                        }
-                    }
-                    set br [list [lindex $br 0] [lindex $br 2] [lindex $br 1] [lindex $br 3]]
+                    set br [gap_region $ra $rb]
                     # already filled by other shapes of the net: no notch
                     if {[covered $br $net $layer]} continue
                     set br [widen $br $layer]
@@ -297,11 +315,13 @@ proc gcg::route::widen {r layer} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# an li1 node is an access point: odd column (li1 track), on a row (met1
-# track), and an mcon's met1 pad there keeps m1.2 from the cell's met1 of
-# other nets (rails included)
+# an li1 node is an access point: on an li1 track, on a row (met1 track),
+# and an mcon's met1 pad there keeps m1.2 from the cell's met1 of other
+# nets (rails included)
 proc gcg::route::access_ok {net i j} {
-    if {$i % 2 != 1} { return 0 }
+    lassign [xy $i $j] x
+    set k [expr {($x - [gcg::track li1 offset]) / [gcg::track li1 pitch]}]
+    if {abs($k - round($k)) > 1e-6} { return 0 }
     return [fits met1 [pad $i $j] $net]
 }
 
@@ -392,7 +412,7 @@ proc gcg::route::net {net terms ispin met1 {avoid {}}} {
         }
         if {!$have} {
             set targets [dict create]
-            foreach i [dict get $spec cols] {
+            for {set i 0} {$i < [llength [dict get $spec xs]]} {incr i} {
                 foreach j [dict get $spec rows] {
                     if {[access_ok $net $i $j] && [fits li1 [sq $i $j] $net]} {
                         dict set targets "$i $j l" 1
@@ -405,6 +425,12 @@ proc gcg::route::net {net terms ispin met1 {avoid {}}} {
             foreach k $path { dict set tree $k 1 }
             if {![bridge $net]} { return "notch of net $net cannot be bridged" }
         }
+        set a [access $net]
+        if {$a eq {}} { return "no access point for pin $net" }
+        lassign $a x y
+        set c [expr {[gcg::drc mcon_size] / 2.0}]
+        set ex [expr {$c + [gcg::drc m1_mcon_enc1]}]
+        add resv [list [expr {$x - $ex}] [expr {$y - $ex}] [expr {$x + $ex}] [expr {$y + $ex}]] $net
     }
     return ""
 }
@@ -417,8 +443,7 @@ proc gcg::route::access {net} {
     set best {}
     set rows [dict get $spec rows]
     set mid [lindex $rows [expr {[llength $rows] / 2}]]
-    foreach i [dict get $spec cols] {
-        if {$i % 2 != 1} continue
+    for {set i 0} {$i < [llength [dict get $spec xs]]} {incr i} {
         foreach j $rows {
             if {![access_ok $net $i $j]} continue
             # inside the net's li1
@@ -438,35 +463,61 @@ proc gcg::route::access {net} {
     return [lindex $best 1]
 }
 
-# avoid NETS NET DONE -- extra path cost on the poly contact places of the
-# gates of the nets not wired yet (and the columns beside them, which a
-# contact's li1 pad blocks), so that a wire leaves them room
+# avoid NETS NET DONE -- extra path cost on the li1 nodes that would crowd
+# a poly contact place of a gate of a net not wired yet (a node whose
+# square comes within li.3 of the contact's li1 pad), so that a wire
+# leaves them room
 proc gcg::route::avoid {nets net done} {
+    variable crowd
     set pen [gcg::rule wiring cost_gate_room]
     set out [dict create]
     dict for {n terms} $nets {
         if {$n eq $net || $n in $done} continue
-        foreach t $terms {
-            if {[lindex $t 0] ne "gate"} continue
-            foreach c [lindex $t 1] {
-                lassign $c i j
-                foreach di {-1 0 1} { dict incr out "[expr {$i + $di}] $j l" $pen }
-            }
-        }
+        if {![dict exists $crowd $n]} { dict set crowd $n [crowding $terms] }
+        foreach k [dict get $crowd $n] { dict set out $k $pen }
     }
     return $out
 }
 
-# covered R NET LAYER -- sample points of R all lie in shapes of the net
-proc gcg::route::covered {r net layer} {
+# crowding TERMS -- the li1 nodes within li.3 of a poly contact place of
+# the gate terminals among TERMS
+proc gcg::route::crowding {terms} {
+    variable spec
+    set sp [space li1]
+    set xs [dict get $spec xs]
+    set h [expr {[gcg::drc li_width] / 2.0}]
+    set out [dict create]
+    foreach t $terms {
+        if {[lindex $t 0] ne "gate"} continue
+        foreach c [lindex $t 1] {
+            lassign $c ci j poly
+            lassign [dict get $poly li1] x1 y1 x2 y2
+            foreach dj {-1 0 1} {
+                set jj [expr {$j + $dj}]
+                for {set i 0} {$i < [llength $xs]} {incr i} {
+                    set x [lindex $xs $i]
+                    if {$x + $h < $x1 - $sp || $x - $h > $x2 + $sp} continue
+                    if {[gap [sq $i $jj] [list $x1 $y1 $x2 $y2]] < $sp - 1e-6} { dict set out "$i $jj l" 1 }
+                }
+            }
+        }
+    }
+    return [dict keys $out]
+}
+
+# covered R NET LAYER ?MORE? -- sample points of R all lie in shapes of
+# the net (or in the rectangles MORE)
+proc gcg::route::covered {r net layer {more {}}} {
     variable shapes
+    set all $shapes
+    foreach m $more { lappend all [list $layer {*}$m $net] }
     lassign $r x1 y1 x2 y2
     foreach fx {0.01 0.5 0.99} {
         foreach fy {0.01 0.5 0.99} {
             set x [expr {$x1 + $fx * ($x2 - $x1)}]
             set y [expr {$y1 + $fy * ($y2 - $y1)}]
             set in 0
-            foreach s $shapes {
+            foreach s $all {
                 if {[lindex $s 0] ne $layer || [lindex $s 5] ne $net} continue
                 lassign [lrange $s 1 4] a b c d
                 if {$x >= $a && $x <= $c && $y >= $b && $y <= $d} { set in 1; break }
@@ -510,7 +561,9 @@ proc gcg::route::order {nets} {
 proc gcg::route::run {routespec} {
     variable shapes
     variable spec
+    variable crowd
     set spec $routespec
+    set crowd [dict create]
     set nets [dict get $spec nets]
     set pins [dict get $spec pins]
     set tries [gcg::rule wiring tries]
@@ -539,7 +592,7 @@ proc gcg::route::run {routespec} {
             if {$failed eq ""} {
                 set out {}
                 foreach s $shapes {
-                    if {$s ni [dict get $spec fixed]} { lappend out $s }
+                    if {$s ni [dict get $spec fixed] && [lindex $s 0] ne "resv"} { lappend out $s }
                 }
                 return [dict create shapes $out access $acc met1 $met1]
             }

@@ -27,6 +27,9 @@ dict set gcg::rules drc {
     licon_poly_enc    0.050   licon.8, poly enclosure of poly contact
     licon_poly_enc1   0.080   licon.8a, same, on one pair of opposite sides
     licon_diff_enc    0.040   licon.5a, diffusion enclosure of contact
+    licon_diff_inset  0.060   the kit's nfet/pfet generator: contact inset into the diffusion
+    licon_gate_space  0.060   the kit's nfet/pfet generator: contact to gate
+    mos_well_surround 0.310   the kit's pfet generator: its nwell past the diffusion
     licon_tap_enc1    0.120   licon.7, tap enclosure of contact, one direction
     licon_poly_diff   0.190   licon.14, poly contact to diffusion
     li_width          0.170   li.1
@@ -104,16 +107,15 @@ dict set gcg::rules template {
 # Cell wiring (generator/route.tcl, generator/cell.tcl).  A cell source
 # names devices and nets; the generator puts every gate on a column and
 # wires the nets on a grid:
-#   columns   gate k of a row sits at x = gate_x0 + k * column pitch (the
-#             column pitch is the li1 track pitch, so every gate, and the
-#             poly contact of its input, is on an li1 track); the
+#   columns   gate k of a row sits at x = gate_x0 + k * column_pitch; the
 #             source/drain contacts sit half a pitch to each side, where
-#             the kit's nfet/pfet generator puts them (checked on the
-#             generated device, GCG-GEN-071)
-#   grid x    half a column pitch: gate columns (odd) and contact columns
-#             (even)
+#             the kit's nfet/pfet generator puts them (licon_gate_space
+#             from the gate), so two neighbours share one contact (checked
+#             on the generated device, GCG-GEN-071).  gate_x0 puts the
+#             first contact's diffusion at the side keep-out
+#   grid x    the gate and contact columns and the li1 tracks
 #   grid y    the met1 tracks of the row (rows 1..7; rows 0 and 8 lie
-#             under the rails), so an li1 node on a gate column is a pin
+#             under the rails), so an li1 node on an li1 track is a pin
 #             access point
 #   li1       every net; horizontal and vertical
 #   met1      only for a net that li1 cannot reach: segments between grid
@@ -126,9 +128,13 @@ dict set gcg::rules template {
 #             extra cost of a node where a gate not yet wired may need its
 #             poly contact
 #   tries     how many net orders the router tries before it gives up
+#   pad_offsets  where a gate's poly contact may sit across its column (the
+#             pad, licon.8/8a around the contact, still covers the
+#             column's poly): neighbours a column pitch apart need offsets
+#             apart to keep poly.2 between their pads
 # ---------------------------------------------------------------------------
 dict set gcg::rules wiring {
-    gate_x0          0.72
+    gate_x0          0.50
     rows             {1 2 3 4 5 6 7}
     met1_rows        {1 2 3 4 5 6 7}
     cost_li1_h       2
@@ -138,6 +144,7 @@ dict set gcg::rules wiring {
     cost_met1_v      4
     cost_gate_room   30
     tries            24
+    pad_offsets      {0 -0.02 0.02 -0.04 0.04 -0.06 0.06}
 }
 
 # ---------------------------------------------------------------------------
@@ -187,14 +194,43 @@ dict set gcg::rules site width  [gcg::track li1 pitch]
 dict set gcg::rules site height [expr {[dict get $gcg::rules site met1_pitches] \
                                        * [gcg::track met1 pitch]}]
 
-# Implant edges.  Magic derives nsdm/psdm from the diffusion it encloses
-# (implant_diff_enc around it).  Two cells abut with each implant either
-# merged or at least implant_space apart: every non-tap diffusion keeps
-# diff_keepout from every cell edge, so each implant edge sits
-# implant_space/2 inside the boundary.  Taps are one site wide; their
-# implant spans the whole width and merges with a tap next to them.
-dict set gcg::rules template diff_keepout \
-    [expr {[gcg::drc implant_space] / 2.0 + [gcg::drc implant_diff_enc]}]
+# Implants.  Every cell with a device draws its implants as two bands
+# across its whole width (Magic mask hints MASKHINTS_NSDM/PSDM, added to
+# what Magic derives around each diffusion):
+#   logic cell  nsdm from the VGND edge up to implant_split_n, psdm from
+#               implant_split_p up to the VPWR edge
+#   tap cell    the other way round (its p+ tap sits in the p-well, its n+
+#               tap in the nwell), with a strip implant_space/2 high of the
+#               rail's implant at each rail, as the kit's taps have
+# The two splits are implant_space apart around the nwell edge, so a band
+# of one kind in a cell and the band of the same kind in its neighbour
+# (tap beside logic) are implant_space apart, and bands of two kinds touch
+# without overlapping.  Beside each other, two cells' bands merge; across a
+# rail, both rows have the same implant at the rail.  A diffusion then only
+# keeps difftap.3 (half of it) from the side edges of its cell
+# (diff_keepout), and the implant enclosure inside its band.  From the
+# rails a diffusion keeps diff_rail_keepout: its contact's li1 (li.5 past
+# the contact, which the kit's device insets licon_diff_inset into the
+# diffusion) keeps li.3 from the li1 rail, and the nwell the kit's pfet
+# generator draws around its diffusion stays inside the cell.
+# Magic keeps mask hints on its lambda grid (hint_grid, 0.01 um for the
+# sky130A tech's magscale 1 2), so the splits are rounded down to it.
+dict set gcg::rules template hint_grid 0.01
+dict set gcg::rules template implant_split_n \
+    [expr {floor(([dict get $gcg::rules template nwell_y] - [gcg::drc implant_space] / 2.0) \
+                 / [dict get $gcg::rules template hint_grid] + 1e-9) * [dict get $gcg::rules template hint_grid]}]
+dict set gcg::rules template implant_split_p \
+    [expr {[dict get $gcg::rules template implant_split_n] + [gcg::drc implant_space]}]
+dict set gcg::rules template tap_rail_implant [expr {[gcg::drc implant_space] / 2.0}]
+dict set gcg::rules template diff_keepout [expr {[gcg::drc diff_space] / 2.0}]
+dict set gcg::rules template diff_rail_keepout \
+    [expr {max([dict get $gcg::rules template rail_li_width] / 2.0 + [gcg::drc li_space] \
+               + [gcg::drc li_licon_enc1] - [gcg::drc licon_diff_inset], \
+               [gcg::drc mos_well_surround])}]
+# A tap's n+ diffusion keeps difftap.10 inside the nwell, which ends at the
+# side edge of a tap at the end of a row.
+dict set gcg::rules template tap_keepout \
+    [expr {max([gcg::drc diff_space] / 2.0, [gcg::drc nwell_ntap_enc])}]
 
 # ---------------------------------------------------------------------------
 # Tap spacing.  OpenROAD's tapcell takes this distance and staggers the
@@ -206,6 +242,11 @@ dict set gcg::rules template diff_keepout \
 # placed block and Magic's full DRC checks LU.2/LU.3 on the routed GDS.
 # ---------------------------------------------------------------------------
 dict set gcg::rules tap distance 14.0
+
+# The column pitch of the wiring table: a gate and one contact beside it,
+# each contact licon_gate_space from its gate (the kit's device generator).
+dict set gcg::rules wiring column_pitch \
+    [expr {[gcg::drc poly_width] + 2 * [gcg::drc licon_gate_space] + [gcg::drc licon_size]}]
 
 # ---------------------------------------------------------------------------
 # Library

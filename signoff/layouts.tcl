@@ -9,6 +9,7 @@
 #                cell beside itself, mirrored (MY) and beside every other
 #                cell, with taps within the tap distance
 source [file join [file dirname [info script]] .. common gcg.tcl]
+source [gcg::path generator implants.tcl]
 
 # name -> list of rows; a row is a list of {cell orient}, orient one of
 # N (as drawn), FN (mirrored in x, MY); rows alternate N / FS (MX)
@@ -82,6 +83,8 @@ proc build_layout {name rows {d ""}} {
 # build_layout NAME ROWS ?DIR? writes DIR/NAME.gds and DIR/NAME.mag
 if {[info exists ::gcg_layouts_lib]} return
 addpath [gcg::build mag]
+# the implant bands of every cell (not kept in the .mag files)
+foreach c [gcg::cells] { gcg::implants::apply $c }
 # between_taps: every cell alone between two taps, in one row
 set row [list [list $TAP N]]
 foreach c $others { lappend row [list $c N] [list $TAP N] }

@@ -5,6 +5,7 @@
 #   build/spice/<cell>.pex.spice  extracted netlist with every coupling and
 #                                 ground capacitance (ext2spice cthresh 0)
 source [file join [file dirname [info script]] .. common gcg.tcl]
+source [gcg::path generator implants.tcl]
 
 set lib   [gcg::rule library name]
 set cells [gcg::cells]
@@ -12,7 +13,7 @@ addpath [gcg::build mag]
 foreach d {gds lef spice} { file mkdir [gcg::build $d] }
 
 foreach c $cells {
-    load $c -quiet
+    gcg::implants::apply $c
     select top cell
     gds write [gcg::build gds $c.gds]
     lef write [gcg::build lef $c.lef]

@@ -34,6 +34,7 @@ proc damage_main {} {
     set arects [lef_pin_rects $lef A]
     set yrects [lef_pin_rects $lef Y]
     addpath [gcg::build mag]
+    foreach c [gcg::cells] { gcg::implants::apply $c }
     load $cell -quiet
     select top cell
     switch -exact -- $kind {

@@ -14,10 +14,15 @@ test gen-1.1 {rule file: a row is nine met1 pitches, a site one li1 pitch} -body
          [expr {[gcg::rule site width] == [gcg::track li1 pitch]}]
 } -result {1 1}
 
-test gen-1.2 {rule file: the implant keep-out is half the implant spacing plus its enclosure} -body {
-    expr {abs([gcg::rule template diff_keepout]
-              - ([gcg::drc implant_space] / 2.0 + [gcg::drc implant_diff_enc])) < 1e-9}
-} -result 1
+test gen-1.2 {rule file: implant bands implant_space apart around the nwell edge, on Magic's lambda grid; side keep-out half of difftap.3} -body {
+    set sn [gcg::rule template implant_split_n]
+    set sp [gcg::rule template implant_split_p]
+    set g [gcg::rule template hint_grid]
+    list [expr {abs($sp - $sn - [gcg::drc implant_space]) < 1e-9}] \
+         [expr {$sn < [gcg::rule template nwell_y] && $sp > [gcg::rule template nwell_y]}] \
+         [expr {abs($sn / $g - round($sn / $g)) < 1e-6 && abs($sp / $g - round($sp / $g)) < 1e-6}] \
+         [expr {abs([gcg::rule template diff_keepout] - [gcg::drc diff_space] / 2.0) < 1e-9}]
+} -result {1 1 1 1}
 
 test gen-1.3 {rule file: an unknown key is a numbered error} -body {
     catch {gcg::rule template nosuchkey} msg
@@ -78,7 +83,7 @@ test gen-3.5 {cell: a pin on no device is refused} -body {
 source [gcg::path generator route.tcl]
 # two contacts of net a on a 7-column grid, li1 only, nothing in the way
 proc route_spec {fixed nets {pins {}}} {
-    return [dict create cols {1 2 3 4 5 6 7} dx 0.24 rows {1 2 3 4 5 6 7} \
+    return [dict create xs {0.24 0.48 0.72 0.96 1.2 1.44 1.68} rows {1 2 3 4 5 6 7} \
         fixed $fixed nets $nets pins $pins]
 }
 test gen-4.1 {router: two contacts joined on li1, without met1} -body {
@@ -109,10 +114,11 @@ test gen-4.4 {router: every added shape keeps li.3 from the other net} -body {
     set bad
 } -result 0
 
-test gen-4.5 {router: a pin gets an access point on an odd column (li1 track)} -body {
-    set r [gcg::route::run [route_spec {} {a {{contact {{2 1} {2 2}}}}} a]]
+test gen-4.5 {router: a pin gets an access point on an li1 track} -body {
+    # the contact's li1 at x 0.72 (a track) over rows 1 and 2
+    set r [gcg::route::run [route_spec {{li1 0.635 0.47 0.805 1.01 a}} {a {{contact {{2 1} {2 2}}}}} a]]
     lassign [dict get $r access a] x y
-    expr {round($x / 0.24) % 2}
-} -result 1
+    expr {round(($x - [gcg::track li1 offset]) / [gcg::track li1 pitch] * 1000) % 1000}
+} -result 0
 
 cleanupTests

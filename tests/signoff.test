@@ -80,6 +80,30 @@ test signoff-1.6 {drc_magic: a missing layout is a numbered error} -body {
     regexp {GCG-MAG-001} $msg
 } -result 1
 
+test signoff-1.7 {implants: every logic cell's nsdm and psdm are the template bands, the tap's the other way round} -body {
+    source [gcg::path qa gds.tcl]
+    foreach c [gcg::cells] {
+        set g [gcg::gds::read [gcg::build gds $c.gds]]
+        foreach layer {nsdm psdm} {
+            set r [gcg::gds::shapes $g $c {*}[gcg::gdslayer $layer]]
+            set ys [lsort -real -unique [concat {*}[lmap q $r {list [lindex $q 1] [lindex $q 3]}]]]
+            set xs [lsort -real -unique [concat {*}[lmap q $r {list [lindex $q 0] [lindex $q 2]}]]]
+            dict set got $c $layer [list $xs $ys]
+        }
+    }
+    set L [gcg::rule library name]
+    set fmt {apply {{l} {lmap v $l {format %.3f $v}}}}
+    list [{*}$fmt [lindex [dict get $got ${L}__nand2_1 nsdm] 1]] [{*}$fmt [lindex [dict get $got ${L}__nand2_1 psdm] 1]] \
+         [{*}$fmt [lindex [dict get $got ${L}__nand2_1 nsdm] 0]] \
+         [{*}$fmt [lindex [dict get $got ${L}__tapvpwrvgnd_1 psdm] 1]] \
+         [dict get $got ${L}__fill_1 nsdm]
+} -result [list [list [format %.3f [expr {-[gcg::rule template tap_rail_implant]}]] [format %.3f [gcg::rule template implant_split_n]]] \
+             [list [format %.3f [gcg::rule template implant_split_p]] [format %.3f [expr {[gcg::rule site height] + [gcg::rule template tap_rail_implant]}]]] \
+             [list 0.000 1.440] \
+             [list [format %.3f [gcg::rule template tap_rail_implant]] [format %.3f [gcg::rule template implant_split_n]] \
+                   [format %.3f [expr {[gcg::rule site height] - [gcg::rule template tap_rail_implant]}]] \
+                   [format %.3f [expr {[gcg::rule site height] + [gcg::rule template tap_rail_implant]}]]] {{} {}}]
+
 # ---------------------------------------------------------------------------
 test signoff-2.1 {LVS: every cell matches its hand-written CDL uniquely} -body {
     set r {}
@@ -131,19 +155,24 @@ test signoff-3.2 {LEF: every pin lies on its drawn, labelled shape; sizes match}
 
 test signoff-3.3 {LEF: a pin moved off its shape is caught} -body {
     set text [gcg::readfile [gcg::path views lef $L.lef]]
-    # move pin A of inv_1 one micron to the right
+    # move every rectangle of pin A of inv_1 one micron to the right
     set macro [string first "MACRO $INV" $text]
     set pin [string first "PIN A" $text $macro]
-    regexp -start $pin -indices {\mRECT\M} $text where
-    set rect [lindex $where 0]
-    set eol [string first ";" $text $rect]
-    lassign [string range $text [expr {$rect + 4}] [expr {$eol - 1}]] x1 y1 x2 y2
-    set moved [format "RECT %.3f %.3f %.3f %.3f " [expr {$x1 + 1.0}] $y1 [expr {$x2 + 1.0}] $y2]
+    set end [string first "END A" $text $pin]
+    set body [string range $text $pin $end]
+    set n 0
+    while {[regexp -indices {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $body all]} {
+        regexp {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} [string range $body {*}$all] -> x1 y1 x2 y2
+        set body [string replace $body {*}$all [format "MOVED %.3f %.3f %.3f %.3f ;" \
+            [expr {$x1 + 1.0}] $y1 [expr {$x2 + 1.0}] $y2]]
+        incr n
+    }
+    set body [string map {MOVED RECT} $body]
     set bad [gcg::test::out lef_moved.lef]
-    gcg::writefile $bad [string replace $text $rect [expr {$eol - 1}] $moved]
+    gcg::writefile $bad [string replace $text $pin $end $body]
     set faults [gcg::qa::lef_vs_layout $bad [lmap c [gcg::cells] {gcg::build gds $c.gds}]]
-    lsort -unique [lmap f $faults {list [lindex $f 0] [lindex $f 1] [lindex [lindex $f 2] 0]}]
-} -result [list [list $INV label A:] [list $INV pin A:]]
+    list [expr {$n > 0}] [lsort -unique [lmap f $faults {list [lindex $f 0] [lindex $f 1] [lindex [lindex $f 2] 0]}]]
+} -result [list 1 [list [list $INV label A:] [list $INV pin A:]]]
 
 test signoff-3.4 {LEF reader: a malformed LEF is a numbered error with its line} -body {
     set bad [gcg::test::out lef_malformed.lef]

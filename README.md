@@ -47,12 +47,16 @@ Build outputs go under `build/`, laid out like the kit's `libs.ref`
 The site `gcg_site` is 0.48 × 3.33 µm (one li1 pitch by nine met1 pitches).
 VGND runs along y = 0 and VPWR along the top edge, as a 0.48 µm met1 rail
 over an li1 rail. The nwell band covers the upper half and the full width of
-the cell. Magic draws the implants around each diffusion, so every diffusion
-stays `implant_space/2 + implant_enclosure` (0.315 µm) clear of every cell
-edge. That way implants of abutting cells are either merged or at least
-0.38 µm apart, whether the rows are flipped or not. Taps are two sites wide
-for the same reason. Signal pins are li1 shapes, each holding an mcon-sized
-access point on an li1 track and a met1 track.
+the cell. Every cell with a device draws its implants as bands across its
+whole width (Magic mask hints, `generator/implants.tcl`): nsdm below
+y = 1.47 and psdm above y = 1.85 in a logic cell, the other way round in the
+tap (with the rail's implant in a strip at each rail, as the kit's taps
+have). Neighbours' bands merge or keep nsd.2/psd.2, so a diffusion only
+keeps half of difftap.3 (0.135 µm) from the side edges of its cell. Gates
+sit on columns 0.44 µm apart, the pitch at which two of the kit's
+`nfet_01v8`/`pfet_01v8` share one source/drain contact. Signal pins are li1
+shapes, each holding an mcon-sized access point on an li1 track and a met1
+track.
 
 ## Writing a new cell
 
