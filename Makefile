@@ -25,8 +25,8 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 GEN_SRC := rules/sky130_gcg.tcl common/gcg.tcl generator/gen.tcl
 
-.PHONY: all cells views test clean
-all: signoff block_signoff
+.PHONY: all cells views test clean accept
+all: signoff block_signoff hscompare
 
 # ---- layout -----------------------------------------------------------
 $(BUILD)/mag/%.mag: cells/%.tcl $(GEN_SRC)
@@ -56,6 +56,16 @@ include signoff/signoff.mk
 test:
 	-$(MAKE) -k -j$(NPROC) all
 	tclsh tests/all.tcl
+
+# the committed views and reports, taken from a finished build (review the
+# diff before committing it)
+accept:
+	cp $(BUILD)/lef/$(LIB).lef views/lef/
+	cp $(CHAR_LIBS) views/lib/
+	cp $(CHAR_V) views/verilog/
+	@mkdir -p reports
+	cp $(BUILD)/reports/hs_compare.md reports/
+	cp $(BUILD)/reports/unmet.txt tests/unmet.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -43,7 +43,7 @@ block: $(BLK_GDS)
 
 $(BLK_SO)/block_flow.rpt: $(BLK_GDS) block/flowcheck.tcl block/cli.tcl qa/lefdef.tcl qa/def.tcl qa/strm.tcl
 	@mkdir -p $(BLK_SO)
-	tclsh $(TOP)/block/flowcheck.tcl $(BLK_RES)/6_final.def $(BLK_RES)/1_synth.v $(BLK_GDS) $(BLK_NAME) $@
+	tclsh $(TOP)/block/flowcheck.tcl $(BLK_RES)/6_final.def $(BLK_RES)/6_final.v $(BLK_GDS) $(BLK_NAME) $@
 	$(BLK_VERDICT) $@ || { mv -f $@ $@.fail; exit 1; }
 
 $(BLK_SO)/block_drc_magic.rpt: $(BLK_GDS) signoff/drc_magic.tcl
@@ -60,11 +60,12 @@ $(BLK_SO)/block_drc_klayout.rpt: $(BLK_GDS) signoff/klayout/drc.tcl
 
 # LVS: Magic extraction of the merged GDS against the flow's netlist with
 # power pins (every instance) in SPICE, which includes the library CDL
-$(BLK_SO)/block_lvs.rpt: $(BLK_GDS) block/extract.tcl block/pwr_verilog.tcl block/v2spice.tcl signoff/lvs.tcl
+$(BLK_SO)/block_lvs.rpt: $(BLK_GDS) block/extract.tcl block/pwr_verilog.tcl block/v2spice.tcl signoff/lvs.tcl qa/lef.tcl
 	@mkdir -p $(BLK_RUN)/block_lvs $(BLK_SO)
 	cd $(BLK_RUN)/block_lvs && GCG_ODB=$(BLK_RES)/6_final.odb GCG_VERILOG=$(BLK_RUN)/block_lvs/$(BLK_NAME).pwr.v \
 	  openroad -no_init -exit $(TOP)/block/pwr_verilog.tcl > pwr_verilog.log 2>&1 || { tail -5 pwr_verilog.log; exit 1; }
-	tclsh $(TOP)/block/v2spice.tcl $(BLK_RUN)/block_lvs/$(BLK_NAME).pwr.v $(BUILD)/cdl/$(LIB).cdl $(BLK_NAME) $(BLK_RUN)/block_lvs/$(BLK_NAME).ref.spice
+	tclsh $(TOP)/block/v2spice.tcl $(BLK_RUN)/block_lvs/$(BLK_NAME).pwr.v $(BUILD)/cdl/$(LIB).cdl $(BUILD)/lef/$(LIB).lef \
+	  $(BLK_NAME) $(BLK_RUN)/block_lvs/$(BLK_NAME).ref.spice
 	cd $(BLK_RUN)/block_lvs && GCG_LAYOUT=$(BLK_GDS) GCG_TOP=$(BLK_NAME) GCG_NETLIST=$(BLK_RUN)/block_lvs/$(BLK_NAME).ext.spice \
 	  $(MAGIC) $(TOP)/block/extract.tcl > extract.log 2>&1 || { tail -5 extract.log; exit 1; }
 	cd $(BLK_RUN)/block_lvs && GCG_LAYOUT_NETLIST=$(BLK_RUN)/block_lvs/$(BLK_NAME).ext.spice \

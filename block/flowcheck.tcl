@@ -3,7 +3,7 @@
 #   tclsh block/flowcheck.tcl DEF NETLIST GDS TOP REPORT
 #
 # DEF      the flow's final DEF (6_final.def)
-# NETLIST  the block's gate-level Verilog (block/gcg_inv_chain.v)
+# NETLIST  the flow's final gate-level Verilog (6_final.v)
 # GDS      the merged GDS (6_final.gds)
 #
 # The report counts the placed instances per cell and passes ("result

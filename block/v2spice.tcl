@@ -2,13 +2,19 @@
 # a SPICE netlist for netgen: one X line per instance, pins in the order of
 # the cell's .SUBCKT in the library CDL, which the netlist .include's.
 #
-#   tclsh block/v2spice.tcl VERILOG CDL TOP OUT
+#   tclsh block/v2spice.tcl VERILOG CDL LEF TOP OUT
+#
+# An output pin that the netlist leaves unconnected (the unused output of
+# the tie cell conb_1) gets a net of its own, <instance>__<pin>_nc; an
+# unconnected input or power pin (the directions come from the LEF) is an
+# error (GCG-BLK-034).
 #
 # Only the structural subset that OpenROAD's write_verilog produces is read:
 # input/output/inout/wire declarations and instances with named connections
 # (.PIN(net)).  Anything else in the module body is an error (GCG-BLK-03x).
 source [file join [file dirname [file normalize [info script]]] .. common gcg.tcl]
 source [gcg::path block cli.tcl]
+source [gcg::path qa lef.tcl]
 
 namespace eval gcg::v2spice {}
 
@@ -77,13 +83,14 @@ proc gcg::v2spice::parse {verilog top} {
     return [dict create ports $ports insts $insts]
 }
 
-proc gcg::v2spice::convert {verilog cdl top out} {
-    foreach f [list $verilog $cdl] {
+proc gcg::v2spice::convert {verilog cdl lef top out} {
+    foreach f [list $verilog $cdl $lef] {
         if {![file readable $f]} {
             return -code error "GCG-BLK-002 v2spice: cannot read '$f'"
         }
     }
     set ports [cdl_ports $cdl]
+    set macros [gcg::lef::read $lef]
     set d [parse $verilog $top]
     set lines [list "* $top from [file tail $verilog] (block/v2spice.tcl)" \
                    ".include [file normalize $cdl]" \
@@ -95,13 +102,21 @@ proc gcg::v2spice::convert {verilog cdl top out} {
         }
         set nets {}
         foreach p [dict get $ports $cell] {
-            if {![dict exists $conns $p]} {
+            if {[dict exists $conns $p]} {
+                lappend nets [dict get $conns $p]
+                continue
+            }
+            if {![dict exists $macros $cell pins $p direction]
+                || [dict get $macros $cell pins $p direction] ne "OUTPUT"
+                || [dict get $macros $cell pins $p use] in {POWER GROUND}} {
                 return -code error "GCG-BLK-034 v2spice: pin $p of $name ($cell) is not connected"
             }
-            lappend nets [dict get $conns $p]
+            lappend nets ${name}__${p}_nc
         }
-        if {[dict size $conns] != [llength $nets]} {
-            return -code error "GCG-BLK-036 v2spice: instance $name has pins that $cell does not have in the CDL"
+        foreach p [dict keys $conns] {
+            if {$p ni [dict get $ports $cell]} {
+                return -code error "GCG-BLK-036 v2spice: instance $name has a pin $p that $cell does not have in the CDL"
+            }
         }
         lappend lines "X$name [join $nets { }] $cell"
     }
@@ -110,4 +125,4 @@ proc gcg::v2spice::convert {verilog cdl top out} {
     return [llength [dict get $d insts]]
 }
 
-gcg::block::cli [info script] {VERILOG CDL TOP OUT} 0 gcg::v2spice::convert
+gcg::block::cli [info script] {VERILOG CDL LEF TOP OUT} 3 gcg::v2spice::convert

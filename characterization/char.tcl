@@ -42,9 +42,11 @@ namespace eval gcg::char {
         return -code error "GCG-CHAR-013 no tt corner among the library corners in rules/sky130_gcg.tcl"
     }
 
-    # libname -- the Liberty library name, e.g. sky130_gcg_sc__tt_025C_1v80
-    proc libname {} {
-        return "[gcg::rule library name]__[dict get [libcorner] name]"
+    # libname ?CORNER? -- the Liberty library name of a corner (default
+    # the tt corner), e.g. sky130_gcg_sc__tt_025C_1v80
+    proc libname {{corner ""}} {
+        if {$corner eq ""} { set corner [dict get [libcorner] name] }
+        return "[gcg::rule library name]__[dict get [corner $corner] name]"
     }
 
     # ---- cell views -------------------------------------------------------
@@ -221,9 +223,22 @@ namespace eval gcg::char {
         return $out
     }
 
-    # arcs SPEC -- timing arcs of a logic cell: a list of dicts {in out sense
-    # side} with side the values of the other inputs that let in switch out
-    # (the first such vector) and sense negative_unate or positive_unate
+    # when VECTOR -- Liberty condition of an input state, e.g. "!A&B"
+    proc when {v} {
+        set t {}
+        dict for {p x} $v { lappend t [expr {$x ? $p : "!$p"}] }
+        return [join $t &]
+    }
+
+    # arcs SPEC -- timing arcs of a logic cell, a list of dicts
+    #   {id in out sense side when}
+    # side is the values of the other inputs under which in switches out.
+    # A unate arc (one sense under every such side state) is one arc,
+    # characterized at the first side state, with when "".  A binate arc
+    # (XOR: positive under one side state, negative under another) is one
+    # arc per side state, each unate, with when the side state's condition
+    # (as the kit's Liberty writes xor2: timing groups with when/sdf_cond).
+    # id names the arc: "in,out" or "in,out,when".
     proc arcs {spec} {
         set out {}
         dict for {o f} [dict get $spec outputs] {
@@ -231,24 +246,36 @@ namespace eval gcg::char {
             set ins [dict get $spec inputs]
             foreach i $ins {
                 set others [lsearch -all -inline -exact -not $ins $i]
-                set side {}
-                set senses {}
+                set states {}
                 foreach v [vectors $others] {
                     set f0 [feval $tree [dict merge $v [list $i 0]]]
                     set f1 [feval $tree [dict merge $v [list $i 1]]]
                     if {$f0 == $f1} continue
-                    if {$side eq {}} { set side [list $v] }
-                    lappend senses [expr {$f1 ? "positive_unate" : "negative_unate"}]
+                    lappend states $v [expr {$f1 ? "positive_unate" : "negative_unate"}]
                 }
-                if {$side eq {}} continue
-                set senses [lsort -unique $senses]
-                if {[llength $senses] != 1} {
-                    return -code error "GCG-CHAR-034 arc $i -> $o is not unate; only unate arcs are characterized"
+                if {$states eq {}} continue
+                set senses [lsort -unique [dict values $states]]
+                if {[llength $senses] == 1} {
+                    lappend out [dict create id "$i,$o" in $i out $o sense [lindex $senses 0] \
+                                     side [lindex $states 0] when ""]
+                    continue
                 }
-                lappend out [dict create in $i out $o sense [lindex $senses 0] side [lindex $side 0]]
+                foreach {v sense} $states {
+                    set w [when $v]
+                    lappend out [dict create id "$i,$o,$w" in $i out $o sense $sense side $v when $w]
+                }
             }
         }
         return $out
+    }
+
+    # constant SPEC -- 1 if every output of a logic cell is a constant
+    # (a tie cell: no timing arc)
+    proc constant {spec} {
+        dict for {o f} [dict get $spec outputs] {
+            if {[fvars [fparse $f]] ne {}} { return 0 }
+        }
+        return 1
     }
 
     # spec CELL -- what the cell is, checked against its views:

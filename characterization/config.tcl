@@ -32,13 +32,19 @@ namespace eval gcg::char {
     # Transient simulation, ns: time step, largest internal step, the time
     # before the first edge and the settling time after each input ramp
     # (long enough for the largest load; the deck checks that the output
-    # reached its rail before the next edge).
+    # reached its rail before the next edge).  Loading the kit's models
+    # takes ngspice about 5 s, so a deck holds every slew and load of an
+    # arc; the largest step, 10 ps, keeps that deck's run near 15 s and
+    # moves delays by less than 0.3 ps and transitions by less than 1 %
+    # against a 2 ps step (measured on xor2_1 at tt).
     dict set cfg sim tstep  0.001
-    dict set cfg sim tmax   0.002
+    dict set cfg sim tmax   0.01
     dict set cfg sim tstart 0.2
     dict set cfg sim settle 8.0
     # a node within this fraction of the supply from a rail is settled
     dict set cfg sim settled 0.02
+    # leakage below this (nW, 1 fW) is the solver's noise, written as 0
+    dict set cfg sim leak_floor 1e-6
 
     # Extracted simulation (extsim): each input vector is held this long
     # (ns), the inputs switch with this ramp (ns); a level is 1 at or above
@@ -48,16 +54,30 @@ namespace eval gcg::char {
     dict set cfg extsim vhigh  0.8
     dict set cfg extsim vlow   0.2
 
+    # Internal energy (rise_power / fall_power tables, pJ = pF * V^2): the
+    # energy drawn from the cell's own supply (VPWR and VPB, one source per
+    # instance) over the event, from the start of the input ramp to the
+    # start of the next one, minus the output load's share, 1/2 * C_load *
+    # VDD^2, on both edges, as the kit's Liberty defines it (its fall_power
+    # goes negative at large loads by that half).  Over a rise and a fall
+    # the two halves add up to the C_load * VDD^2 the supply gives the load,
+    # which OpenSTA counts as switching power; what is left is the cell's
+    # own internal and short-circuit energy.  The leakage over the window
+    # (about 1 nW * 8 ns = 1e-5 pJ) is left in.
+    dict set cfg units energy 1pJ
+
     # Liberty check: a figure may differ by rel (fraction) of the committed
     # value or by the absolute floor of its kind, whichever is larger.
     #   time     0.0005 ns  = 0.5 ps
     #   cap      0.00001 pF = 0.01 fF (2 % of the smallest load index)
     #   leakage  0.0001 nW  = 0.1 pW
+    #   energy   0.00005 pJ = 0.05 fJ (internal energy crosses zero)
     #   other    no floor (area, voltages, ...: 1 % only)
     dict set cfg tolerance rel     0.01
     dict set cfg tolerance time    0.0005
     dict set cfg tolerance cap     0.00001
     dict set cfg tolerance leakage 0.0001
+    dict set cfg tolerance energy  0.00005
     dict set cfg tolerance other   0.0
 
     # Power and ground pins: Liberty pg_type and the rail they sit on.
@@ -71,15 +91,37 @@ namespace eval gcg::char {
     # function; the inputs are the pins the functions name.  This is the
     # specification the extracted netlist is checked against (extsim), so
     # it is written here by hand and never derived from the layout.
-    dict set cfg cells sky130_gcg_sc__inv_1 {
-        kind logic footprint inv outputs {Y "!A"}
+    # A logic cell whose outputs are all constant (the tie cell conb_1) has
+    # no timing arc: only its leakage is characterized.
+    dict set cfg cells sky130_gcg_sc__inv_1   {kind logic footprint inv   outputs {Y "!A"}}
+    dict set cfg cells sky130_gcg_sc__buf_2   {kind logic footprint buf   outputs {X "A"}}
+    dict set cfg cells sky130_gcg_sc__nand2_1 {kind logic footprint nand2 outputs {Y "!(A&B)"}}
+    dict set cfg cells sky130_gcg_sc__nor2_1  {kind logic footprint nor2  outputs {Y "!(A|B)"}}
+    dict set cfg cells sky130_gcg_sc__xor2_1  {kind logic footprint xor2  outputs {X "A^B"}}
+    dict set cfg cells sky130_gcg_sc__xnor2_1 {kind logic footprint xnor2 outputs {Y "!(A^B)"}}
+    dict set cfg cells sky130_gcg_sc__conb_1  {kind logic footprint conb  outputs {HI "1" LO "0"}}
+    dict set cfg cells sky130_gcg_sc__tapvpwrvgnd_1 {kind tap footprint tapvpwrvgnd}
+    dict set cfg cells sky130_gcg_sc__fill_1  {kind fill footprint fill}
+    dict set cfg cells sky130_gcg_sc__fill_2  {kind fill footprint fill}
+    dict set cfg cells sky130_gcg_sc__fill_4  {kind fill footprint fill}
+    dict set cfg cells sky130_gcg_sc__fill_8  {kind fill footprint fill}
+
+    # The cell of sky130_fd_sc_hs each of ours is compared with
+    # (reports/hs_compare.md), and the targets of that comparison: our area
+    # at most area_max times the hs cell's, our delay at most delay_max
+    # times (tt, middle slew and load).
+    dict set cfg hs cells {
+        sky130_gcg_sc__inv_1   sky130_fd_sc_hs__inv_1
+        sky130_gcg_sc__buf_2   sky130_fd_sc_hs__buf_2
+        sky130_gcg_sc__nand2_1 sky130_fd_sc_hs__nand2_1
+        sky130_gcg_sc__nor2_1  sky130_fd_sc_hs__nor2_1
+        sky130_gcg_sc__xor2_1  sky130_fd_sc_hs__xor2_1
+        sky130_gcg_sc__xnor2_1 sky130_fd_sc_hs__xnor2_1
+        sky130_gcg_sc__conb_1  sky130_fd_sc_hs__conb_1
     }
-    dict set cfg cells sky130_gcg_sc__tapvpwrvgnd_1 {
-        kind tap footprint tapvpwrvgnd
-    }
-    dict set cfg cells sky130_gcg_sc__fill_1 {
-        kind fill footprint fill
-    }
+    dict set cfg hs area_max  1.0
+    dict set cfg hs delay_max 1.2
+    dict set cfg hs issue     5
 
     # LEF CLASS of each physical-only kind
     dict set cfg lefclass tap  {CORE WELLTAP}

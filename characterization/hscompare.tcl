@@ -1,15 +1,48 @@
-# hscompare.tcl -- inv_1 at the middle slew/load of our tables beside
-# sky130_fd_sc_hs__inv_1 from the flow's hs Liberty file (interpolated
-# there at the same point):
-#   tclsh characterization/hscompare.tcl ?OUR.lib?
-# Prints one line per figure (cell_rise, cell_fall, rise/fall_transition).
+# hscompare.tcl -- our cells beside the cells of sky130_fd_sc_hs they are
+# paired with (issue 5, item 5): a short markdown report and the rows of
+# tests/unmet.txt for the targets not met.
+#
+#   tclsh characterization/hscompare.tcl -lib OUR.lib -out REPORT.md ?-unmet FILE?
+#
+# OUR.lib is our tt Liberty file; the hs file is the flow's
+# (gcg::flowfile hs_lib).  The pairs, the targets and the issue number are
+# `hs` settings of characterization/config.tcl.  Every figure is taken at
+# the middle input transition and load of our table indices (conf slews,
+# conf loads), interpolated bilinearly in both libraries' tables.  With
+# -unmet, the rows of FILE of that issue whose figure names one of the
+# pairs are replaced by the misses found (other lines are kept as they
+# are), so a second run changes nothing.
+#
+# Procedures (namespace gcg::char):
+#   hscell NAME            tree of one cell of the hs Liberty file
+#   hsfigures CELLNODE     the figures of one cell (see below)
+#   hsrows OURLIB          one dict per pair: cell hscell ours hs ourlib hslib
+#   hsmisses ROWS          unmet rows (figure TAB target TAB measured TAB issue)
+#   hsreport ROWS          the markdown report
+#   hsunmet TEXT ROWS      TEXT of an unmet file with this report's rows redone
+#   hsmain ARGS            the command line; returns a one-line summary
+#
+# Errors are GCG-HSCMP-0NN (001 is a usage error: exit 2; others exit 1).
 source [file join [file dirname [file normalize [info script]]] liberty.tcl]
 
 namespace eval gcg::char {
+    # text of the hs Liberty file, read once per process: {path text}
+    variable hstext {}
+
+    # HsText -- the whole text of the hs Liberty file (read on first use)
+    proc HsText {} {
+        variable hstext
+        set f [gcg::flowfile hs_lib]
+        if {[lindex $hstext 0] ne $f} {
+            set hstext [list $f [gcg::readfile $f]]
+        }
+        return [lindex $hstext 1]
+    }
+
     # hscell NAME -- the tree of one cell of the hs Liberty file (only that
     # cell's text is parsed; the file is large)
     proc hscell {name} {
-        set text [gcg::readfile [gcg::flowfile hs_lib]]
+        set text [HsText]
         set i [string first "cell (\"$name\")" $text]
         if {$i < 0} {
             return -code error "GCG-CHAR-080 the hs Liberty file has no cell $name"
@@ -20,28 +53,408 @@ namespace eval gcg::char {
         return [gcg::lib::cell $lib $name]
     }
 
-    proc hscompare {ours} {
+    # HsHeader -- the library group of the hs file without its cells
+    proc HsHeader {} {
+        set text [HsText]
+        set j [string first "\n    cell (" $text]
+        if {$j < 0} {
+            return -code error "GCG-HSCMP-011 the hs Liberty file [gcg::flowfile hs_lib] has no cell"
+        }
+        return [gcg::lib::parse "[string range $text 0 $j]\}\n"]
+    }
+
+    # Units TREE WHAT -- GCG-HSCMP-006 unless the library writes time in
+    # ns, capacitance in pF, voltage in V and leakage in nW (the units of
+    # every figure of the report; internal energy is then in pJ)
+    proc Units {tree what} {
+        set bad {}
+        foreach {attr want} {time_unit 1ns voltage_unit 1V leakage_power_unit 1nW} {
+            if {[catch {gcg::lib::attr $tree $attr} v] || $v ne $want} {
+                lappend bad "$attr is '$v', not '$want'"
+            }
+        }
+        set c [lindex [gcg::lib::kids $tree capacitive_load_unit] 0]
+        set a [expr {$c eq "" ? {} : [dict get $c args]}]
+        if {[llength $a] != 2 || ![string is double -strict [lindex $a 0]]
+            || [lindex $a 0] != 1 || [string tolower [lindex $a 1]] ne "pf"} {
+            lappend bad "capacitive_load_unit is ([join $a ,]), not (1,pf)"
+        }
+        if {[llength $bad]} {
+            return -code error "GCG-HSCMP-006 $what: [join $bad {; }]"
+        }
+    }
+
+    # Pins CELLNODE DIRECTION -- the pin groups of that direction
+    proc Pins {cellnode dir} {
+        set out {}
+        foreach p [gcg::lib::kids $cellnode pin] {
+            if {![catch {gcg::lib::attr $p direction} d] && $d eq $dir} {
+                lappend out $p
+            }
+        }
+        return $out
+    }
+
+    # Arc GROUP -- "related -> out when ..." of a timing/internal_power group
+    proc Arc {cellnode pin group} {
+        set r [expr {[catch {gcg::lib::attr $group related_pin} x] ? "?" : $x}]
+        set w [gcg::lib::when $group]
+        return "[lindex [dict get $cellnode args] 0] $r -> [lindex [dict get $pin args] 0][expr {$w eq "" ? "" : " when $w"}]"
+    }
+
+    # hsfigures CELLNODE -- the figures of one cell at the middle input
+    # transition and load of conf slews / conf loads:
+    #   area             um^2, the Liberty area
+    #   cell_rise cell_fall rise_transition fall_transition
+    #                    ns, the largest over every timing group of every
+    #                    output pin ("" for a cell without timing)
+    #   energy           fJ, the mean over every internal_power group of the
+    #                    output pins of (rise_power + fall_power) / 2 (""
+    #                    without internal_power)
+    #   cap              fF, the largest capacitance of an input pin (""
+    #                    without input)
+    #   leakage          nW, cell_leakage_power
+    proc hsfigures {cellnode} {
         set slew [middle [conf slews]]
         set load [middle [conf loads]]
-        set our [gcg::lib::cell [gcg::lib::readlib $ours] sky130_gcg_sc__inv_1]
-        set hs [hscell sky130_fd_sc_hs__inv_1]
-        set out "inv_1 at input transition $slew ns, load $load pF (ns):\n"
-        foreach k {cell_rise cell_fall rise_transition fall_transition} {
-            set a [gcg::lib::interp [gcg::lib::table $our Y A $k] $slew $load]
-            set b [gcg::lib::interp [gcg::lib::table $hs Y A $k] $slew $load]
-            append out [format "  %-16s sky130_gcg_sc %.4f   sky130_fd_sc_hs %.4f\n" $k $a $b]
+        set f [dict create area [gcg::lib::attr $cellnode area]]
+        set kinds {cell_rise cell_fall rise_transition fall_transition}
+        foreach k $kinds { dict set f $k "" }
+        set energies {}
+        foreach pin [Pins $cellnode output] {
+            foreach t [gcg::lib::kids $pin timing] {
+                foreach k $kinds {
+                    set tab [gcg::lib::gtable $t $k]
+                    if {$tab eq ""} {
+                        return -code error "GCG-HSCMP-008 [Arc $cellnode $pin $t]: the timing group has no $k table"
+                    }
+                    set v [gcg::lib::interp $tab $slew $load]
+                    if {[dict get $f $k] eq "" || $v > [dict get $f $k]} {
+                        dict set f $k $v
+                    }
+                }
+            }
+            foreach g [gcg::lib::kids $pin internal_power] {
+                set e {}
+                foreach k {rise_power fall_power} {
+                    set tab [gcg::lib::gtable $g $k]
+                    if {$tab eq ""} {
+                        return -code error "GCG-HSCMP-008 [Arc $cellnode $pin $g]: the internal_power group has no $k table"
+                    }
+                    lappend e [gcg::lib::interp $tab $slew $load]
+                }
+                lappend energies [expr {([lindex $e 0] + [lindex $e 1]) / 2.0}]
+            }
         }
-        set ca [gcg::lib::attr [gcg::lib::pin $our A] capacitance]
-        set cb [gcg::lib::attr [gcg::lib::pin $hs A] capacitance]
-        append out [format "  %-16s sky130_gcg_sc %.5f  sky130_fd_sc_hs %.5f (pF)\n" "A capacitance" $ca $cb]
+        if {[llength $energies]} {
+            dict set f energy [expr {1000.0 * [tcl::mathop::+ {*}$energies] / [llength $energies]}]
+        } else {
+            dict set f energy ""
+        }
+        set cap ""
+        foreach pin [Pins $cellnode input] {
+            set c [gcg::lib::attr $pin capacitance]
+            if {$cap eq "" || $c > $cap} { set cap $c }
+        }
+        dict set f cap [expr {$cap eq "" ? "" : 1000.0 * $cap}]
+        dict set f leakage [gcg::lib::attr $cellnode cell_leakage_power]
+        return $f
+    }
+
+    # Pairs -- the pairs of conf hs cells, {ours hs ...} in their order
+    proc Pairs {} {
+        set p [conf hs cells]
+        if {[llength $p] == 0 || [llength $p] % 2} {
+            return -code error "GCG-HSCMP-010 conf hs cells in characterization/config.tcl is not a list of pairs of cells"
+        }
+        return $p
+    }
+
+    # hsrows OURLIB -- one dict per pair of conf hs cells:
+    #   cell hscell      our cell and its hs cell
+    #   ours hs          their hsfigures
+    #   ourlib hslib     the names of the two libraries
+    proc hsrows {ourlib} {
+        if {![file isfile $ourlib]} {
+            return -code error "GCG-HSCMP-002 no Liberty file '$ourlib'"
+        }
+        if {[catch {gcg::lib::readlib $ourlib} tree]} {
+            return -code error "GCG-HSCMP-011 $ourlib: $tree"
+        }
+        Units $tree $ourlib
+        if {[catch {HsHeader} hshead]} {
+            if {![string match GCG-HSCMP-* $hshead]} {
+                set hshead "GCG-HSCMP-011 the hs Liberty file: $hshead"
+            }
+            return -code error $hshead
+        }
+        Units $hshead "the hs Liberty file"
+        set rows {}
+        foreach {ours hs} [Pairs] {
+            if {[catch {gcg::lib::cell $tree $ours} oc]} {
+                return -code error "GCG-HSCMP-004 $ourlib has no cell $ours (paired with $hs in conf hs cells)"
+            }
+            if {[catch {hscell $hs} hc]} {
+                return -code error "GCG-HSCMP-005 $hc (paired with $ours in conf hs cells)"
+            }
+            set of [hsfigures $oc]
+            set hf [hsfigures $hc]
+            if {([dict get $of cell_rise] eq "") != ([dict get $hf cell_rise] eq "")} {
+                return -code error "GCG-HSCMP-007 one of $ours and $hs has timing arcs and the other has none"
+            }
+            foreach k {area cell_rise cell_fall} {
+                set v [dict get $hf $k]
+                if {$v ne "" && $v <= 0} {
+                    return -code error "GCG-HSCMP-009 $hs: $k is $v; no ratio to it"
+                }
+            }
+            lappend rows [dict create cell $ours hscell $hs ours $of hs $hf \
+                ourlib [lindex [dict get $tree args] 0] \
+                hslib [lindex [dict get $hshead args] 0]]
+        }
+        return $rows
+    }
+
+    # ---- targets -----------------------------------------------------------
+    # Ratios ROW -- {area R delay R delaykind KIND}: our area / hs area and
+    # the larger of the worst-rise and worst-fall delay ratios (delay ""
+    # for a cell without timing)
+    proc Ratios {row} {
+        set o [dict get $row ours]
+        set h [dict get $row hs]
+        set r [dict create area [expr {double([dict get $o area]) / [dict get $h area]}] \
+            delay "" delaykind ""]
+        if {[dict get $o cell_rise] ne ""} {
+            foreach k {cell_rise cell_fall} {
+                set x [expr {double([dict get $o $k]) / [dict get $h $k]}]
+                if {[dict get $r delay] eq "" || $x > [dict get $r delay]} {
+                    dict set r delay $x
+                    dict set r delaykind $k
+                }
+            }
+        }
+        return $r
+    }
+
+    # Over RATIO MAX -- 1 when RATIO exceeds MAX (a ratio equal to MAX, up
+    # to the rounding of the division, meets the target)
+    proc Over {ratio max} {
+        return [expr {$ratio > $max * (1.0 + 1e-9)}]
+    }
+
+    # Fx RATIO MAX -- the ratio with two decimals, more when two would put
+    # it on the other side of MAX than it is
+    proc Fx {ratio max} {
+        set over [Over $ratio $max]
+        foreach d {2 3 4 5 6} {
+            set s [format %.${d}f $ratio]
+            if {[Over $s $max] == $over} { return $s }
+        }
+        return $s
+    }
+
+    # hsmisses ROWS -- the unmet rows, one line each:
+    #   figure TAB target TAB measured TAB issue
+    # in the order of the pairs, area before delay
+    proc hsmisses {rows} {
+        set amax [conf hs area_max]
+        set dmax [conf hs delay_max]
+        set issue [conf hs issue]
+        set out {}
+        foreach row $rows {
+            set c [dict get $row cell]
+            set h [dict get $row hscell]
+            set o [dict get $row ours]
+            set s [dict get $row hs]
+            set r [Ratios $row]
+            set a [dict get $r area]
+            if {[Over $a $amax]} {
+                lappend out [join [list "$c area vs $h" "<= ${amax}x hs" \
+                    [format "%sx (%.2f um^2 vs %.2f um^2)" [Fx $a $amax] [dict get $o area] [dict get $s area]] \
+                    $issue] \t]
+            }
+            set d [dict get $r delay]
+            if {$d ne "" && [Over $d $dmax]} {
+                set k [dict get $r delaykind]
+                lappend out [join [list "$c delay vs $h" "<= ${dmax}x hs" \
+                    [format "%sx (worst %s %.3f ns vs %.3f ns)" [Fx $d $dmax] $k [dict get $o $k] [dict get $s $k]] \
+                    $issue] \t]
+            }
+        }
         return $out
+    }
+
+    # ---- report ------------------------------------------------------------
+    proc F {fmt v} {
+        if {$v eq ""} { return "-" }
+        return [format $fmt $v]
+    }
+
+    # hsreport ROWS -- the markdown report
+    proc hsreport {rows} {
+        set amax [conf hs area_max]
+        set dmax [conf hs delay_max]
+        set issue [conf hs issue]
+        set slew [middle [conf slews]]
+        set load [middle [conf loads]]
+        set row0 [lindex $rows 0]
+        set ourlib [dict get $row0 ourlib]
+        set hslib [dict get $row0 hslib]
+        set misses [hsmisses $rows]
+        set t "# sky130_gcg_sc beside sky130_fd_sc_hs\n\n"
+        append t "Generated by `make hscompare` (characterization/hscompare.tcl) from our\n"
+        append t "`$ourlib` and the flow's `$hslib`; do not edit.\n"
+        append t "The pairs and the targets are `hs` settings of characterization/config.tcl\n"
+        append t "(issue $issue).\n\n"
+        append t "Every figure is read from the two Liberty files at input transition\n"
+        append t "$slew ns and output load $load pF (the middle of our table indices),\n"
+        append t "interpolated bilinearly in each table as OpenSTA does:\n\n"
+        append t "- area: the Liberty `area`, um^2;\n"
+        append t "- delay rise / fall: the largest `cell_rise` and the largest `cell_fall`\n"
+        append t "  over every timing group of the output pins (every related pin and\n"
+        append t "  every `when`), ns;\n"
+        append t "- transition rise / fall: the largest `rise_transition` and\n"
+        append t "  `fall_transition` likewise, ns;\n"
+        append t "- energy: internal energy per transition, the mean over every\n"
+        append t "  `internal_power` group of the output pins of\n"
+        append t "  (`rise_power` + `fall_power`) / 2, fJ.  Both libraries write internal\n"
+        append t "  energy as the energy drawn from the supply minus half of\n"
+        append t "  C_load * VDD^2 on each edge (so a `fall_power` can be negative): the\n"
+        append t "  load's own C_load * VDD^2 per rise and fall is not in it;\n"
+        append t "- Cin: the largest `capacitance` of an input pin, fF;\n"
+        append t "- leakage: `cell_leakage_power`, nW.\n\n"
+        append t "A cell without timing (the tie cell) shows \"-\" for delay, transition\n"
+        append t "and energy.  Targets: area at most ${amax}x the hs cell's; delay ratio,\n"
+        append t "the larger of worst rise / hs worst rise and worst fall / hs worst fall,\n"
+        append t "at most ${dmax}x.\n\n"
+        append t "| cell | area | delay rise | delay fall | tran rise | tran fall | energy | Cin | leakage | area ratio | delay ratio | targets |\n"
+        append t "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |\n"
+        foreach row $rows {
+            set r [Ratios $row]
+            set verdict {}
+            if {[Over [dict get $r area] $amax]} { lappend verdict "area missed" }
+            set d [dict get $r delay]
+            if {$d ne "" && [Over $d $dmax]} { lappend verdict "delay missed" }
+            if {![llength $verdict]} { set verdict met }
+            foreach side {ours hs} name [list [dict get $row cell] [dict get $row hscell]] {
+                set f [dict get $row $side]
+                set cols [list $name [F %.2f [dict get $f area]]]
+                foreach k {cell_rise cell_fall rise_transition fall_transition} {
+                    lappend cols [F %.3f [dict get $f $k]]
+                }
+                lappend cols [F %.2f [dict get $f energy]] [F %.2f [dict get $f cap]] \
+                    [F %#.3g [dict get $f leakage]]
+                if {$side eq "ours"} {
+                    lappend cols [Fx [dict get $r area] $amax] \
+                        [expr {$d eq "" ? "-" : [Fx $d $dmax]}] [join $verdict ", "]
+                } else {
+                    lappend cols "" "" ""
+                }
+                append t "| [join $cols { | }] |\n"
+            }
+        }
+        append t "\n## Unmet\n\n"
+        if {[llength $misses]} {
+            append t "Each is a row of tests/unmet.txt (issue $issue):\n\n"
+            foreach m $misses {
+                lassign [split $m \t] fig target measured
+                append t "- $fig: $measured, target $target\n"
+            }
+        } else {
+            append t "Every target is met.\n"
+        }
+        return $t
+    }
+
+    # ---- tests/unmet.txt -----------------------------------------------------
+    # Ours LINE PAIRS -- 1 when LINE is a row of issue conf hs issue whose
+    # figure is "OURS <what> vs HS" of one of PAIRS
+    proc Ours {line pairs} {
+        set f [split $line \t]
+        if {[string match "#*" $line] || [llength $f] != 4} { return 0 }
+        if {[string trim [lindex $f 3]] ne [conf hs issue]} { return 0 }
+        set w [split [string trim [lindex $f 0]] " "]
+        if {[llength $w] != 4 || [lindex $w 2] ne "vs"} { return 0 }
+        foreach {o h} $pairs {
+            if {[lindex $w 0] eq $o && [lindex $w 3] eq $h} { return 1 }
+        }
+        return 0
+    }
+
+    # hsunmet TEXT ROWS -- TEXT (an unmet file) with this report's rows
+    # (issue conf hs issue, figure naming one of the pairs of ROWS) replaced
+    # by hsmisses ROWS, where the first of them stood (at the end when none
+    # did); every other line is kept as it is
+    proc hsunmet {text rows} {
+        set pairs {}
+        foreach row $rows { lappend pairs [dict get $row cell] [dict get $row hscell] }
+        set misses [hsmisses $rows]
+        set nl [expr {[string index $text end] eq "\n"}]
+        set lines [split [expr {$nl ? [string range $text 0 end-1] : $text}] \n]
+        if {$text eq ""} { set lines {} }
+        set out {}
+        set at -1
+        foreach l $lines {
+            if {[Ours $l $pairs]} {
+                if {$at < 0} { set at [llength $out] }
+                continue
+            }
+            lappend out $l
+        }
+        if {$at < 0} { set at [llength $out] }
+        set out [linsert $out $at {*}$misses]
+        return "[join $out \n][expr {$nl || [llength $misses] ? "\n" : ""}]"
+    }
+
+    # ---- command line ------------------------------------------------------
+    proc hsmain {argv} {
+        set usage "GCG-HSCMP-001 usage: tclsh characterization/hscompare.tcl -lib OUR.lib -out REPORT.md ?-unmet FILE?"
+        set opts [dict create]
+        if {[llength $argv] % 2} { return -code error $usage }
+        foreach {k v} $argv {
+            if {$k ni {-lib -out -unmet} || $v eq "" || [dict exists $opts $k]} {
+                return -code error $usage
+            }
+            dict set opts $k $v
+        }
+        foreach k {-lib -out} {
+            if {![dict exists $opts $k]} { return -code error $usage }
+        }
+        set lib [dict get $opts -lib]
+        set out [dict get $opts -out]
+        if {![file isfile $lib]} {
+            return -code error "GCG-HSCMP-002 no Liberty file '$lib'"
+        }
+        set unmet ""
+        if {[dict exists $opts -unmet]} {
+            set unmet [dict get $opts -unmet]
+            if {![file isfile $unmet]} {
+                return -code error "GCG-HSCMP-003 no unmet file '$unmet'"
+            }
+        }
+        set rows [hsrows $lib]
+        set report [hsreport $rows]
+        if {[catch {gcg::writefile $out $report} msg]} {
+            return -code error "GCG-HSCMP-012 cannot write '$out': $msg"
+        }
+        set n [llength [hsmisses $rows]]
+        set s "$out: [llength $rows] pairs, $n unmet"
+        if {$unmet ne ""} {
+            set old [gcg::readfile $unmet]
+            set new [hsunmet $old $rows]
+            if {$new ne $old && [catch {gcg::writefile $unmet $new} msg]} {
+                return -code error "GCG-HSCMP-012 cannot write '$unmet': $msg"
+            }
+            append s " (rows of issue [conf hs issue] in $unmet [expr {$new eq $old ? "unchanged" : "rewritten"}])"
+        }
+        return $s
     }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "hscompare.tcl"} {
-    set f [expr {[llength $argv] ? [lindex $argv 0] : [gcg::build lib [gcg::char::libname].lib]}]
-    if {[catch {puts -nonewline [gcg::char::hscompare $f]} msg]} {
+    if {[catch {gcg::char::hsmain $argv} msg]} {
         puts stderr $msg
-        exit 1
+        exit [expr {[string match "GCG-HSCMP-001 *" $msg] ? 2 : 1}]
     }
+    puts $msg
 }

@@ -210,33 +210,57 @@ namespace eval gcg::lib {
         return $out
     }
 
-    # table CELL OUT RELATED KIND -- {index_1 {..} index_2 {..} values {{row}..}}
-    # of a table (cell_rise, cell_fall, rise_transition, fall_transition)
-    # of the arc RELATED -> OUT
-    proc table {cellnode out related kind} {
-        foreach t [kids [pin $cellnode $out] timing] {
-            if {[attr $t related_pin] ne $related} continue
-            foreach g [kids $t $kind] {
-                set d [dict create]
-                foreach c [dict get $g children] {
-                    set n [dict get $c name]
-                    if {$n in {index_1 index_2}} {
-                        dict set d $n [numbers [lindex [dict get $c args] 0]]
-                    } elseif {$n eq "values"} {
-                        set rows {}
-                        foreach r [dict get $c args] { lappend rows [numbers $r] }
-                        dict set d values $rows
-                    }
+    # when NODE -- the when condition of a timing or internal_power group,
+    # "" when it has none
+    proc when {node} {
+        if {[catch {attr $node when} w]} { return "" }
+        return $w
+    }
+
+    # gtable GROUP KIND -- {index_1 {..} index_2 {..} values {{row}..}} of
+    # the table KIND (cell_rise, rise_power, ...) of a timing or
+    # internal_power group; "" when the group has no such table
+    proc gtable {group kind} {
+        foreach g [kids $group $kind] {
+            set d [dict create]
+            foreach c [dict get $g children] {
+                set n [dict get $c name]
+                if {$n in {index_1 index_2}} {
+                    dict set d $n [numbers [lindex [dict get $c args] 0]]
+                } elseif {$n eq "values"} {
+                    set rows {}
+                    foreach r [dict get $c args] { lappend rows [numbers $r] }
+                    dict set d values $rows
                 }
-                foreach k {index_1 index_2 values} {
-                    if {![dict exists $d $k]} {
-                        return -code error "GCG-LIB-014 table $kind of $related -> $out has no $k"
-                    }
-                }
-                return $d
             }
+            foreach k {index_1 index_2 values} {
+                if {![dict exists $d $k]} {
+                    return -code error "GCG-LIB-014 table $kind of $group has no $k"
+                }
+            }
+            return $d
         }
-        return -code error "GCG-LIB-015 no $kind table for $related -> $out"
+        return ""
+    }
+
+    # table CELL OUT RELATED KIND ?WHEN? -- the table KIND of the arc
+    # RELATED -> OUT: a timing table (cell_rise, cell_fall,
+    # rise_transition, fall_transition) or an internal energy table
+    # (rise_power, fall_power).  With WHEN, the group of that condition
+    # ("" for the group without one); without, the first group of the arc.
+    proc table {cellnode out related kind args} {
+        if {[llength $args] > 1} {
+            return -code error "GCG-LIB-017 usage: table CELL OUT RELATED KIND ?WHEN?"
+        }
+        set group [expr {$kind in {rise_power fall_power} ? "internal_power" : "timing"}]
+        foreach t [kids [pin $cellnode $out] $group] {
+            if {[attr $t related_pin] ne $related} continue
+            if {[llength $args] == 1 && [when $t] ne [lindex $args 0]} continue
+            set d [gtable $t $kind]
+            if {$d ne ""} { return $d }
+        }
+        set w [expr {[llength $args] ? " when '[lindex $args 0]'" : ""}]
+        return -code error "GCG-LIB-015 no $kind table for $related -> $out$w"
     }
 
     # interp TABLE X1 X2 -- bilinear interpolation (extrapolation outside)
@@ -270,11 +294,15 @@ namespace eval gcg::lib {
     # ---- comparison --------------------------------------------------------
     # kind of a figure, for the absolute floor of its tolerance
     proc FigureKind {path name} {
-        if {$name in {index_1 values} && [regexp {(cell_rise|cell_fall|rise_transition|fall_transition|lu_table_template)} $path]} {
+        set tables {(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power|lu_table_template|power_lut_template)}
+        if {$name eq "values" && [regexp {(rise_power|fall_power)} $path]} {
+            return energy
+        }
+        if {$name in {index_1 values} && [regexp $tables $path]} {
             return time
         }
         if {$name in {max_transition default_max_transition}} { return time }
-        if {$name eq "index_2" && [regexp {(cell_rise|cell_fall|rise_transition|fall_transition|lu_table_template)} $path]} {
+        if {$name eq "index_2" && [regexp $tables $path]} {
             return cap
         }
         if {$name in {capacitance rise_capacitance fall_capacitance max_capacitance}} { return cap }
@@ -287,11 +315,13 @@ namespace eval gcg::lib {
     proc Label {node} {
         set n [dict get $node name]
         set a [dict get $node args]
-        if {$n eq "timing" && [dict get $node kind] eq "group"} {
+        if {$n in {timing internal_power} && [dict get $node kind] eq "group"} {
             catch {set a [attr $node related_pin]}
+            if {[when $node] ne ""} { lappend a [when $node] }
         }
         if {$n eq "leakage_power" && [dict get $node kind] eq "group"} {
-            catch {set a [attr $node when]}
+            set a [when $node]
+            catch {lappend a [attr $node related_pg_pin]}
         }
         if {$a eq {}} { return $n }
         return "${n}([join $a ,])"

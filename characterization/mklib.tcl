@@ -1,21 +1,26 @@
-# mklib.tcl -- the Liberty file of the library at its tt corner, from our
-# own ngspice runs on the extracted netlists with parasitics
+# mklib.tcl -- the Liberty files of the library, one per corner of the rule
+# file, from our own ngspice runs on the extracted netlists with parasitics
 # (build/spice/<cell>.pex.spice).
 #
-#   tclsh characterization/mklib.tcl -jobs N -out FILE.lib
+#   tclsh characterization/mklib.tcl -jobs N -dir FOLDER ?-corners {..}?
+#     writes FOLDER/<library>__<corner>.lib for each corner (default: every
+#     corner of rules/sky130_gcg.tcl)
 #
-# One run folder per deck, build/run/char/<cell>_<n>/ (deck.sp and
-# ngspice.out), at most N ngspice processes at a time, each with one
-# thread.  Figures: NLDM cell_rise/cell_fall/rise_transition/
-# fall_transition over the slews x loads of config.tcl, input pin
-# capacitance, leakage per input state and its mean, area from the LEF.
+# One run folder per deck, build/run/char/<corner>/<cell>_<n>/ (deck.sp and
+# ngspice.out), at most N ngspice processes at a time over all corners,
+# each with one thread.  Figures: NLDM cell_rise/cell_fall/rise_transition/
+# fall_transition and internal energy rise_power/fall_power over the slews
+# x loads of config.tcl per arc (binate arcs per side state, with when),
+# input pin capacitance (rise, fall and their mean), leakage per input
+# state and power pin and its mean, area from the LEF.
 source [file join [file dirname [file normalize [info script]]] sim.tcl]
 
 namespace eval gcg::char {
 
     proc f6 {v} { return [format %.6f $v] }
 
-    # plan CELLS CORNER -- the runs: a list of {dir kind cell arc slew}
+    # plan CELLS CORNER -- the runs: a list of {dir kind cell arc}, one
+    # timing run per arc and one static run per cell
     proc plan {cells corner} {
         set runs {}
         foreach cell $cells {
@@ -23,19 +28,17 @@ namespace eval gcg::char {
             if {[dict get $spec kind] ne "logic"} continue
             set n 0
             set arcs [arcs $spec]
-            if {[llength $arcs] == 0} {
+            if {[llength $arcs] == 0 && ![constant $spec]} {
                 return -code error "GCG-CHAR-070 logic cell $cell has no timing arc"
             }
             foreach arc $arcs {
-                foreach slew [conf slews] {
-                    set dir [gcg::build run char ${cell}_$n]
-                    file mkdir $dir
-                    gcg::writefile [file join $dir deck.sp] [timing_deck $cell $spec $arc $slew $corner]
-                    lappend runs [dict create dir $dir kind timing cell $cell arc $arc slew $slew]
-                    incr n
-                }
+                set dir [gcg::build run char $corner ${cell}_$n]
+                file mkdir $dir
+                gcg::writefile [file join $dir deck.sp] [timing_deck $cell $spec $arc $corner]
+                lappend runs [dict create dir $dir kind timing cell $cell arc $arc]
+                incr n
             }
-            set dir [gcg::build run char ${cell}_$n]
+            set dir [gcg::build run char $corner ${cell}_$n]
             file mkdir $dir
             gcg::writefile [file join $dir deck.sp] [static_deck $cell $spec $arcs $corner]
             lappend runs [dict create dir $dir kind static cell $cell arcs $arcs]
@@ -43,11 +46,13 @@ namespace eval gcg::char {
         return $runs
     }
 
-    # collect RUNS -- per cell: {tables {in,out {cell_rise {rows} ...}}
-    # leak {K W} cap {pin pF}}; checks that every output settled
+    # collect RUNS VDD -- per cell: {tables {ID {cell_rise {SLEW {row}} ..}}
+    # arcs {ID arc} leak {K {PIN W}} cap {PIN {rise pF fall pF}}}; checks
+    # that every output settled
     proc collect {runs vdd} {
         set data [dict create]
         set settled [conf sim settled]
+        set loads [conf loads]
         foreach r $runs {
             set dir [dict get $r dir]
             set cell [dict get $r cell]
@@ -55,63 +60,83 @@ namespace eval gcg::char {
             if {[dict get $r kind] eq "timing"} {
                 set arc [dict get $r arc]
                 set pos [expr {[dict get $arc sense] eq "positive_unate"}]
-                set key "[dict get $arc in],[dict get $arc out]"
-                set row [dict create cell_rise {} cell_fall {} rise_transition {} fall_transition {}]
-                for {set j 0} {$j < [llength [conf loads]]} {incr j} {
-                    set d1 [figure $res m_d1_$j $dir]; set t1 [figure $res m_t1_$j $dir]
-                    set d2 [figure $res m_d2_$j $dir]; set t2 [figure $res m_t2_$j $dir]
-                    set s1 [figure $res m_s1_$j $dir]; set s2 [figure $res m_s2_$j $dir]
-                    # after the input rise the output sits at 1 (positive
-                    # unate) or 0; after the fall at the other rail
-                    set want1 [expr {$pos ? $vdd : 0.0}]
-                    set want2 [expr {$pos ? 0.0 : $vdd}]
-                    if {abs($s1 - $want1) > $settled * $vdd || abs($s2 - $want2) > $settled * $vdd} {
-                        return -code error "GCG-CHAR-071 $dir: the output did not settle (load $j: [format %.3f $s1] V and [format %.3f $s2] V); raise sim settle in characterization/config.tcl"
+                set key [dict get $arc id]
+                set si 0
+                foreach slew [conf slews] {
+                    set row [dict create cell_rise {} cell_fall {} rise_transition {} fall_transition {} \
+                                 rise_power {} fall_power {}]
+                    for {set j 0} {$j < [llength $loads]} {incr j} {
+                        set k ${si}_$j
+                        foreach m {d1 t1 d2 t2 s1 s2 q1 q2} {
+                            set $m [figure $res m_${m}_$k $dir]
+                        }
+                        # after the input rise the output sits at 1
+                        # (positive unate) or 0; after the fall at the other
+                        set want1 [expr {$pos ? $vdd : 0.0}]
+                        set want2 [expr {$pos ? 0.0 : $vdd}]
+                        if {abs($s1 - $want1) > $settled * $vdd || abs($s2 - $want2) > $settled * $vdd} {
+                            return -code error "GCG-CHAR-071 $dir: the output did not settle (slew $slew, load $j: [format %.3f $s1] V and [format %.3f $s2] V); raise sim settle in characterization/config.tcl"
+                        }
+                        # internal energy of each event (config.tcl, units
+                        # energy): the supply's energy minus half of the
+                        # load's C V^2.  The source's current is negative
+                        # while it delivers charge; V * C -> pJ: * 1e12
+                        set half [expr {0.5 * [lindex $loads $j] * $vdd * $vdd}]
+                        set e1 [expr {-$vdd * $q1 * 1e12 - $half}]
+                        set e2 [expr {-$vdd * $q2 * 1e12 - $half}]
+                        # first edge: the output rises if positive unate
+                        if {$pos} {
+                            lassign [list $d1 $t1 $e1 $d2 $t2 $e2] dr tr er df tf ef
+                        } else {
+                            lassign [list $d2 $t2 $e2 $d1 $t1 $e1] dr tr er df tf ef
+                        }
+                        # seconds -> ns
+                        dict lappend row cell_rise [expr {$dr * 1e9}]
+                        dict lappend row rise_transition [expr {$tr * 1e9}]
+                        dict lappend row cell_fall [expr {$df * 1e9}]
+                        dict lappend row fall_transition [expr {$tf * 1e9}]
+                        dict lappend row rise_power $er
+                        dict lappend row fall_power $ef
                     }
-                    # first edge: output rises if positive unate
-                    if {$pos} {
-                        lassign [list $d1 $t1 $d2 $t2] dr tr df tf
-                    } else {
-                        lassign [list $d2 $t2 $d1 $t1] dr tr df tf
+                    dict for {t v} $row {
+                        dict set data $cell tables $key $t $slew $v
                     }
-                    # seconds -> ns
-                    dict lappend row cell_rise [expr {$dr * 1e9}]
-                    dict lappend row rise_transition [expr {$tr * 1e9}]
-                    dict lappend row cell_fall [expr {$df * 1e9}]
-                    dict lappend row fall_transition [expr {$tf * 1e9}]
+                    incr si
                 }
-                dict for {k v} $row {
-                    dict set data $cell tables $key $k [dict get $r slew] $v
-                }
-                dict set data $cell sense $key [dict get $arc sense]
+                dict set data $cell arcs $key $arc
             } else {
                 set spec [spec $cell]
                 set k 0
                 foreach v [vectors [dict get $spec inputs]] {
-                    # W -> nW
-                    dict set data $cell leak $k [expr {[figure $res m_leak_$k $dir] * 1e9}]
+                    foreach p [dict get $spec pg] {
+                        if {[conf pg $p rail] ne "vdd"} continue
+                        # W -> nW.  A pin with no path to ground (the tie
+                        # cell's) shows the solver's noise, a few 1e-8 nW of
+                        # either sign: below leak_floor it is 0, and a more
+                        # negative figure is an error
+                        set w [expr {[figure $res m_leak_${k}_$p $dir] * 1e9}]
+                        if {$w < -[conf sim leak_floor]} {
+                            return -code error "GCG-CHAR-074 $dir: $p delivers power ($w nW) in input state $k"
+                        }
+                        if {abs($w) < [conf sim leak_floor]} { set w 0.0 }
+                        dict set data $cell leak $k $p $w
+                    }
                     incr k
                 }
                 foreach i [dict get $spec inputs] {
                     set qr [figure $res m_qr_$i $dir]
                     set qf [figure $res m_qf_$i $dir]
                     # charge drawn on the rise, returned on the fall: C -> pF
-                    set c [expr {(-$qr + $qf) / 2.0 / $vdd * 1e12}]
-                    if {$c <= 0} {
+                    set cr [expr {-$qr / $vdd * 1e12}]
+                    set cf [expr {$qf / $vdd * 1e12}]
+                    if {$cr <= 0 || $cf <= 0} {
                         return -code error "GCG-CHAR-072 $dir: input $i shows no capacitance ($qr C, $qf C)"
                     }
-                    dict set data $cell cap $i $c
+                    dict set data $cell cap $i [dict create rise $cr fall $cf]
                 }
             }
         }
         return $data
-    }
-
-    # when VECTOR -- Liberty when string of an input state
-    proc when {v} {
-        set t {}
-        dict for {p x} $v { lappend t [expr {$x ? $p : "!$p"}] }
-        return [join $t &]
     }
 
     proc liberty_header {corner} {
@@ -119,10 +144,13 @@ namespace eval gcg::char {
         set vdd [dict get $c vdd]
         set ns [llength [conf slews]]
         set nl [llength [conf loads]]
-        set s "/* [libname] -- generated by characterization/mklib.tcl from ngspice\n"
+        set s "/* [libname $corner] -- generated by characterization/mklib.tcl from ngspice\n"
         append s "   runs on the extracted netlists with parasitics (build/spice/*.pex.spice).\n"
-        append s "   Delays 50 % in to 50 % out; transitions [conf threshold slew_lower]-[conf threshold slew_upper] % of the supply. */\n"
-        append s "library (\"[libname]\") \{\n"
+        append s "   Delays 50 % in to 50 % out; transitions [conf threshold slew_lower]-[conf threshold slew_upper] % of the supply.\n"
+        append s "   Internal energy (rise_power, fall_power, [conf units energy]): the energy drawn from the\n"
+        append s "   cell's VPWR and VPB over the event minus half of C_load * VDD^2, on\n"
+        append s "   both edges, as the kit's Liberty defines it (characterization/config.tcl). */\n"
+        append s "library (\"[libname $corner]\") \{\n"
         append s "    technology (cmos);\n"
         append s "    delay_model : table_lookup;\n"
         append s "    time_unit : \"[conf units time]\";\n"
@@ -159,6 +187,12 @@ namespace eval gcg::char {
             set v [expr {[conf pg $p rail] eq "vdd" ? $vdd : 0}]
             append s "    voltage_map (\"$p\", $v);\n"
         }
+        append s "    power_lut_template (\"power_template${ns}x$nl\") {\n"
+        append s "        variable_1 : input_transition_time;\n"
+        append s "        variable_2 : total_output_net_capacitance;\n"
+        append s "        index_1 (\"[join [lmap x [conf slews] {f6 $x}] {, }]\");\n"
+        append s "        index_2 (\"[join [lmap x [conf loads] {f6 $x}] {, }]\");\n"
+        append s "    }\n"
         append s "    lu_table_template (\"delay_template${ns}x$nl\") {\n"
         append s "        variable_1 : input_net_transition;\n"
         append s "        variable_2 : total_output_net_capacitance;\n"
@@ -214,48 +248,71 @@ namespace eval gcg::char {
         set k 0
         set lp ""
         foreach v [vectors $ins] {
-            set w [dict get $data $cell leak $k]
-            set total [expr {$total + $w}]
-            append lp "        leakage_power () {\n"
-            append lp "            value : [format %.6g $w];\n"
-            append lp "            when : \"[when $v]\";\n"
-            append lp "        }\n"
+            dict for {p w} [dict get $data $cell leak $k] {
+                set total [expr {$total + $w}]
+                append lp "        leakage_power () {\n"
+                append lp "            related_pg_pin : \"$p\";\n"
+                append lp "            value : [format %.6g $w];\n"
+                if {$ins ne {}} { append lp "            when : \"[when $v]\";\n" }
+                append lp "        }\n"
+            }
             incr k
         }
+        # the mean over the input states of the sum over the power pins
         append s "        cell_leakage_power : [format %.6g [expr {$total / $k}]];\n"
         append s $lp
         append s [pg_pins $spec]
         foreach i $ins {
+            set cr [dict get $data $cell cap $i rise]
+            set cf [dict get $data $cell cap $i fall]
             append s "        pin (\"$i\") {\n"
             append s "            direction : input;\n"
-            append s "            capacitance : [f6 [dict get $data $cell cap $i]];\n"
+            append s "            capacitance : [f6 [expr {($cr + $cf) / 2.0}]];\n"
+            append s "            rise_capacitance : [f6 $cr];\n"
+            append s "            fall_capacitance : [f6 $cf];\n"
             append s "            max_transition : [f6 [lindex [conf slews] end]];\n"
             append s [related $spec]
             append s "        }\n"
         }
+        set idx "                    index_1 (\"[join [lmap x [conf slews] {f6 $x}] {, }]\");\n"
+        append idx "                    index_2 (\"[join [lmap x [conf loads] {f6 $x}] {, }]\");\n"
         dict for {o f} [dict get $spec outputs] {
             append s "        pin (\"$o\") {\n"
             append s "            direction : output;\n"
             append s "            function : \"($f)\";\n"
-            append s "            max_capacitance : [f6 [lindex [conf loads] end]];\n"
+            set arcs {}
+            if {[dict exists $data $cell arcs]} {
+                dict for {key arc} [dict get $data $cell arcs] {
+                    if {[dict get $arc out] eq $o} { lappend arcs $key $arc }
+                }
+            }
+            if {$arcs ne {}} {
+                # the characterized range: the tables' largest load
+                append s "            max_capacitance : [f6 [lindex [conf loads] end]];\n"
+            }
             append s [related $spec]
-            foreach i $ins {
-                set key "$i,$o"
-                if {![dict exists $data $cell tables $key]} continue
+            foreach {key arc} $arcs {
+                set w [dict get $arc when]
+                append s "            internal_power () {\n"
+                append s "                related_pin : \"[dict get $arc in]\";\n"
+                if {$w ne ""} { append s "                when : \"$w\";\n" }
+                foreach t {rise_power fall_power} {
+                    append s [Table $t power_template${ns}x$nl $idx [dict get $data $cell tables $key $t]]
+                }
+                append s "            }\n"
+            }
+            foreach {key arc} $arcs {
+                set w [dict get $arc when]
                 append s "            timing () {\n"
-                append s "                related_pin : \"$i\";\n"
-                append s "                timing_sense : [dict get $data $cell sense $key];\n"
+                append s "                related_pin : \"[dict get $arc in]\";\n"
+                append s "                timing_sense : [dict get $arc sense];\n"
                 append s "                timing_type : combinational;\n"
+                if {$w ne ""} {
+                    append s "                when : \"$w\";\n"
+                    append s "                sdf_cond : \"$w\";\n"
+                }
                 foreach t {cell_rise rise_transition cell_fall fall_transition} {
-                    append s "                $t (\"delay_template${ns}x$nl\") {\n"
-                    append s "                    index_1 (\"[join [lmap x [conf slews] {f6 $x}] {, }]\");\n"
-                    append s "                    index_2 (\"[join [lmap x [conf loads] {f6 $x}] {, }]\");\n"
-                    set rows {}
-                    foreach slew [conf slews] {
-                        lappend rows "\"[join [lmap x [dict get $data $cell tables $key $t $slew] {f6 $x}] {, }]\""
-                    }
-                    append s "                    values ([join $rows ", \\\n                            "]);\n"
-                    append s "                }\n"
+                    append s [Table $t delay_template${ns}x$nl $idx [dict get $data $cell tables $key $t]]
                 }
                 append s "            }\n"
             }
@@ -265,47 +322,72 @@ namespace eval gcg::char {
         return $s
     }
 
-    # mklib OUT NPROC -- characterize every cell, write the Liberty file
-    proc mklib {out nproc} {
-        set corner [dict get [libcorner] name]
-        set vdd [dict get [libcorner] vdd]
-        set cells [gcg::cells]
-        file delete -force [gcg::build run char]
-        set runs [plan $cells $corner]
-        runjobs [lmap r $runs {dict get $r dir}] $nproc
-        set data [collect $runs $vdd]
-        set text [liberty_header $corner]
-        foreach cell $cells {
-            append text [liberty_cell $cell [spec $cell] $data]
+    # Table KIND TEMPLATE INDEX ROWS -- one table group; ROWS is a dict
+    # slew -> values over the loads
+    proc Table {kind template idx rows} {
+        set s "                $kind (\"$template\") {\n$idx"
+        set vals {}
+        foreach slew [conf slews] {
+            lappend vals "\"[join [lmap x [dict get $rows $slew] {f6 $x}] {, }]\""
         }
-        append text "\}\n"
-        # written whole, then moved: a failed run leaves no partial file
-        gcg::writefile $out.tmp $text
-        file rename -force $out.tmp $out
-        return [llength $runs]
+        append s "                    values ([join $vals ", \\\n                            "]);\n"
+        append s "                }\n"
+        return $s
+    }
+
+    # mklib DIR NPROC ?CORNERS? -- characterize every cell at every corner
+    # (one pool of runs), write DIR/<library>__<corner>.lib; returns the
+    # number of ngspice runs
+    proc mklib {dir nproc {corners ""}} {
+        if {$corners eq ""} { set corners [gcg::rule library corners] }
+        set cells [gcg::cells]
+        set runs [dict create]
+        set all {}
+        foreach corner $corners {
+            corner $corner
+            file delete -force [gcg::build run char $corner]
+            dict set runs $corner [plan $cells $corner]
+            lappend all {*}[lmap r [dict get $runs $corner] {dict get $r dir}]
+        }
+        runjobs $all $nproc
+        foreach corner $corners {
+            set data [collect [dict get $runs $corner] [dict get [corner $corner] vdd]]
+            set text [liberty_header $corner]
+            foreach cell $cells {
+                append text [liberty_cell $cell [spec $cell] $data]
+            }
+            append text "\}\n"
+            # written whole, then moved: a failed run leaves no partial file
+            set out [file join $dir [libname $corner].lib]
+            gcg::writefile $out.tmp $text
+            file rename -force $out.tmp $out
+        }
+        return [llength $all]
     }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "mklib.tcl"} {
-    set opts [dict create -jobs 1 -out ""]
+    set usage "usage: tclsh mklib.tcl -jobs N -dir FOLDER ?-corners {..}?"
+    set opts [dict create -jobs 1 -dir "" -corners ""]
     if {[llength $argv] % 2 != 0} {
-        puts stderr "GCG-CHAR-002 usage: tclsh mklib.tcl -jobs N -out FILE.lib"
+        puts stderr "GCG-CHAR-002 $usage"
         exit 2
     }
     foreach {k v} $argv {
         if {![dict exists $opts $k]} {
-            puts stderr "GCG-CHAR-002 unknown option '$k'; usage: tclsh mklib.tcl -jobs N -out FILE.lib"
+            puts stderr "GCG-CHAR-002 unknown option '$k'; $usage"
             exit 2
         }
         dict set opts $k $v
     }
-    if {[dict get $opts -out] eq ""} {
-        puts stderr "GCG-CHAR-002 -out FILE.lib is required"
+    if {[dict get $opts -dir] eq ""} {
+        puts stderr "GCG-CHAR-002 -dir FOLDER is required; $usage"
         exit 2
     }
-    if {[catch {gcg::char::mklib [file normalize [dict get $opts -out]] [dict get $opts -jobs]} msg]} {
+    if {[catch {gcg::char::mklib [file normalize [dict get $opts -dir]] [dict get $opts -jobs] \
+                    [dict get $opts -corners]} msg]} {
         puts stderr $msg
         exit 1
     }
-    puts "[dict get $opts -out]: $msg ngspice runs"
+    puts "[dict get $opts -dir]: $msg ngspice runs"
 }

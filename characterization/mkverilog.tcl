@@ -73,9 +73,12 @@ namespace eval gcg::char {
         foreach {o f} $outs {
             foreach t [gcg::lib::kids [gcg::lib::pin $cellnode $o] timing] {
                 set i [gcg::lib::attr $t related_pin]
-                lassign [midpoint [gcg::lib::table $cellnode $o $i cell_rise]] sl ld rise
-                lassign [midpoint [gcg::lib::table $cellnode $o $i cell_fall]] sl2 ld2 fall
-                append paths "        ($i => $o) = ($rise, $fall);  // cell_rise, cell_fall at $sl ns, $ld pF, [gcg::lib::attr $t timing_sense]\n"
+                set w [gcg::lib::when $t]
+                lassign [midpoint [gcg::lib::table $cellnode $o $i cell_rise $w]] sl ld rise
+                lassign [midpoint [gcg::lib::table $cellnode $o $i cell_fall $w]] sl2 ld2 fall
+                # a conditional arc (when) is a state-dependent path
+                set cond [expr {$w eq "" ? "" : "if ([fverilog [fparse $w]]) "}]
+                append paths "        ${cond}($i => $o) = ($rise, $fall);  // cell_rise, cell_fall at $sl ns, $ld pF, [gcg::lib::attr $t timing_sense]\n"
             }
         }
         if {$paths ne ""} {

@@ -3,7 +3,7 @@
 #
 #   gcg::char::header CORNER          models, temperature, supplies
 #   gcg::char::instance ...           one cell instance, ports by name
-#   gcg::char::timing_deck ...        NLDM deck: one input slew, every load
+#   gcg::char::timing_deck ...        NLDM deck of one arc: every slew and load
 #   gcg::char::static_deck ...        leakage per state + input capacitance
 #   gcg::char::runjobs DIRS NPROC     ngspice -b deck.sp in each DIR, at
 #                                     most NPROC at a time
@@ -72,53 +72,83 @@ namespace eval gcg::char {
         return "tran [ns [conf sim tstep]] [ns $tstop] 0 [ns [conf sim tmax]]\n"
     }
 
-    # timing_deck CELL SPEC ARC SLEW CORNER -- one instance per load, the
-    # arc's input rising then falling with this transition; measures
-    #   m_d1_J m_t1_J  delay and transition of the output edge after the
-    #                  input rise (load J), m_d2_J m_t2_J after the fall,
-    #   m_s1_J m_s2_J  output level before the next edge / at the end
-    proc timing_deck {cell spec arc slew corner} {
+    # supplies SPEC NODE PREFIX -- the power pins of the cell (rail vdd) on
+    # their own node NODE fed by one source V<NODE>; returns {nodes deck}
+    # with nodes the port -> node map of those pins.  The source's current
+    # is the cell's supply current alone.
+    proc supplies {spec node vdd} {
+        set nodes [dict create]
+        foreach p [dict get $spec pg] {
+            if {[conf pg $p rail] eq "vdd"} { dict set nodes $p $node }
+        }
+        return [list $nodes "V$node $node 0 $vdd\n"]
+    }
+
+    # timing_deck CELL SPEC ARC CORNER -- one instance per input transition
+    # S and load J of the tables, each fed by its own supply Vp<S>_<J> and
+    # driven by its own input source Vin<S>, the arc's input rising then
+    # falling; measures (suffix _S_J)
+    #   m_d1 m_t1  delay and transition of the output edge after the input
+    #              rise, m_d2 m_t2 after the fall,
+    #   m_s1 m_s2  output level before the next edge / at the end,
+    #   m_q1 m_q2  charge through the supply over each event (from the start
+    #              of its input ramp to the start of the next)
+    # All slews share one deck: loading the kit's models costs more than
+    # the simulation of one slew.
+    proc timing_deck {cell spec arc corner} {
         set vdd [dict get [corner $corner] vdd]
         set in  [dict get $arc in]
         set out [dict get $arc out]
         set pos [expr {[dict get $arc sense] eq "positive_unate"}]
-        lassign [edges $slew] full t1 t2 tstop
         set vm [expr {$vdd * [conf threshold delay] / 100.0}]
         set vl [expr {$vdd * [conf threshold slew_lower] / 100.0}]
         set vu [expr {$vdd * [conf threshold slew_upper] / 100.0}]
-        set d [header $corner [gcg::build spice $cell.pex.spice] "$cell $in -> $out, input transition $slew ns, $corner"]
-        append d "Vin in 0 [ramp 0 $vdd $t1 $t2 $full]\n"
+        set d [header $corner [gcg::build spice $cell.pex.spice] "$cell [dict get $arc id], $corner"]
+        # output edge after the input rise (e1) and after its fall (e2)
+        set e1 [expr {$pos ? "rise" : "fall"}]
+        set e2 [expr {$pos ? "fall" : "rise"}]
         set meas ""
-        set j 0
-        foreach load [conf loads] {
-            set nodes [dict create $in in]
-            dict for {p v} [dict get $arc side] { dict set nodes $p [expr {$v ? "hi" : "lo"}] }
-            foreach o [dict keys [dict get $spec outputs]] { dict set nodes $o "o${j}_$o" }
-            append d [instance $j $cell $spec $nodes]
-            set y "v(o${j}_$out)"
-            append d "C$j o${j}_$out 0 [pf $load]\n"
-            # output edge after the input rise (e1) and after its fall (e2)
-            set e1 [expr {$pos ? "rise" : "fall"}]
-            set e2 [expr {$pos ? "fall" : "rise"}]
-            foreach k {1 2} e [list $e1 $e2] ie {rise fall} {
-                append meas "meas tran m_d${k}_$j trig v(in) val=$vm $ie=1 targ $y val=$vm $e=1\n"
-                if {$e eq "rise"} {
-                    append meas "meas tran m_t${k}_$j trig $y val=$vl rise=1 targ $y val=$vu rise=1\n"
-                } else {
-                    append meas "meas tran m_t${k}_$j trig $y val=$vu fall=1 targ $y val=$vl fall=1\n"
+        set end 0.0
+        set si 0
+        foreach slew [conf slews] {
+            lassign [edges $slew] full t1 t2 tstop
+            set end [expr {max($end, $tstop)}]
+            append d "Vin$si in$si 0 [ramp 0 $vdd $t1 $t2 $full]\n"
+            set j 0
+            foreach load [conf loads] {
+                set k ${si}_$j
+                lassign [supplies $spec p$k $vdd] nodes src
+                append d $src
+                dict set nodes $in in$si
+                dict for {p v} [dict get $arc side] { dict set nodes $p [expr {$v ? "hi" : "lo"}] }
+                foreach o [dict keys [dict get $spec outputs]] { dict set nodes $o "o${k}_$o" }
+                append d [instance $k $cell $spec $nodes]
+                set y "v(o${k}_$out)"
+                append d "C$k o${k}_$out 0 [pf $load]\n"
+                foreach n {1 2} e [list $e1 $e2] ie {rise fall} {
+                    append meas "meas tran m_d${n}_$k trig v(in$si) val=$vm $ie=1 targ $y val=$vm $e=1\n"
+                    if {$e eq "rise"} {
+                        append meas "meas tran m_t${n}_$k trig $y val=$vl rise=1 targ $y val=$vu rise=1\n"
+                    } else {
+                        append meas "meas tran m_t${n}_$k trig $y val=$vu fall=1 targ $y val=$vl fall=1\n"
+                    }
                 }
+                append meas "meas tran m_s1_$k find $y at=[ns $t2]\n"
+                append meas "meas tran m_s2_$k find $y at=[ns $tstop]\n"
+                append meas "meas tran m_q1_$k integ i(Vp$k) from=[ns $t1] to=[ns $t2]\n"
+                append meas "meas tran m_q2_$k integ i(Vp$k) from=[ns $t2] to=[ns $tstop]\n"
+                incr j
             }
-            append meas "meas tran m_s1_$j find $y at=[ns $t2]\n"
-            append meas "meas tran m_s2_$j find $y at=[ns $tstop]\n"
-            incr j
+            incr si
         }
-        append d [control "[tran $tstop]$meas"]
+        append d [control "[tran $end]$meas"]
         return $d
     }
 
-    # static_deck CELL SPEC ARCS CORNER -- leakage of every input state
-    # (m_leak_K, W, K the vector number) and the charge into each input on
-    # a ramp of the middle transition (m_qr_PIN, m_qf_PIN, C)
+    # static_deck CELL SPEC ARCS CORNER -- leakage of every input state,
+    # per power pin (m_leak_K_PIN, W, K the vector number), and the charge
+    # into each input on a ramp of the middle transition (m_qr_PIN,
+    # m_qf_PIN, C)
     proc static_deck {cell spec arcs corner} {
         set vdd [dict get [corner $corner] vdd]
         set d [header $corner [gcg::build spice $cell.pex.spice] "$cell leakage and input capacitance, $corner"]
@@ -129,17 +159,15 @@ namespace eval gcg::char {
             set nodes [dict create]
             dict for {p x} $v { dict set nodes $p [expr {$x ? "hi" : "lo"}] }
             foreach o [dict keys [dict get $spec outputs]] { dict set nodes $o "l${k}_$o" }
-            set srcs {}
             foreach p [dict get $spec pg] {
                 if {[conf pg $p rail] eq "vdd"} {
                     dict set nodes $p "l${k}_$p"
                     append d "Vl${k}_$p l${k}_$p 0 $vdd\n"
-                    lappend srcs "vl${k}_$p#branch"
+                    # power drawn from this pin: V * current out of its + node
+                    append ctl "let m_leak_${k}_$p = -$vdd * vl${k}_$p#branch\nprint m_leak_${k}_$p\n"
                 }
             }
             append d [instance L$k $cell $spec $nodes]
-            # power drawn from the supplies: V * current out of the + node
-            append ctl "let m_leak_$k = -$vdd * ([join $srcs { + }])\nprint m_leak_$k\n"
             incr k
         }
         lassign [edges [middle [conf slews]]] full t1 t2 tstop
@@ -160,7 +188,12 @@ namespace eval gcg::char {
             append meas "meas tran m_qr_$i integ i(Vc_$i) from=0 to=[ns $t2]\n"
             append meas "meas tran m_qf_$i integ i(Vc_$i) from=[ns $t2] to=[ns $tstop]\n"
         }
-        append d [control "$ctl[tran $tstop]$meas"]
+        if {$ins eq {}} {
+            # a tie cell: no input, so no transient
+            append d [control $ctl]
+        } else {
+            append d [control "$ctl[tran $tstop]$meas"]
+        }
         return $d
     }
 

@@ -5,7 +5,8 @@
 # Tcl), within the time tolerance of config.tcl.
 #
 #   stacheck LIB NETLIST TOP       -> {paths {..} lines {..}}
-#   tclsh characterization/sta.tcl -lib FILE.lib -netlist FILE.v -top NAME -out REPORT
+#   stareads LIB                   OpenSTA reads LIB without a warning
+#   tclsh characterization/sta.tcl -lib FILE.lib -netlist FILE.v -top NAME -out REPORT ?-read {LIB ..}?
 #
 # The input port gets the middle transition of the tables, the output port
 # the middle load; both edges of the input are timed (-rise_from,
@@ -213,24 +214,54 @@ proc stacheck {args} {
     return $lines
 }
 
+# stareads LIB -- user command: OpenSTA reads one Liberty file; returns
+# "read FILE: no warning"; GCG-STA-020 with every warning or error line
+# OpenSTA printed
+proc stareads {args} {
+    if {[llength $args] != 1} {
+        return -code error "GCG-STA-001 usage: stareads LIB"
+    }
+    set lib [lindex $args 0]
+    if {![file isfile $lib]} {
+        return -code error "GCG-STA-002 no file '$lib'"
+    }
+    set dir [gcg::build run sta]
+    file mkdir $dir
+    set script [file join $dir read_[file rootname [file tail $lib]].tcl]
+    gcg::writefile $script "read_liberty {[file normalize $lib]}\nputs \"== read\"\nexit\n"
+    set code [catch {exec sta -no_init -no_splash -exit $script 2>@1} text]
+    set bad [lsearch -all -inline -regexp [split $text \n] {(?i)warning|error}]
+    if {$code || $bad ne {} || ![regexp {== read} $text]} {
+        return -code error "GCG-STA-020 OpenSTA reading [file tail $lib]:\n  [join [expr {$bad eq {} ? [list $text] : $bad}] "\n  "]"
+    }
+    return "read [file tail $lib]: no warning"
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "sta.tcl"} {
-    set opts [dict create -lib "" -netlist "" -top "" -out ""]
+    set usage "usage: tclsh sta.tcl -lib FILE.lib -netlist FILE.v -top NAME -out REPORT ?-read {LIB ..}?"
+    set opts [dict create -lib "" -netlist "" -top "" -out "" -read ""]
     foreach {k v} $argv {
         if {![dict exists $opts $k]} {
-            puts stderr "GCG-STA-001 usage: tclsh sta.tcl -lib FILE.lib -netlist FILE.v -top NAME -out REPORT"
+            puts stderr "GCG-STA-001 $usage"
             exit 2
         }
         dict set opts $k $v
     }
-    if {[llength $argv] != 8} {
-        puts stderr "GCG-STA-001 usage: tclsh sta.tcl -lib FILE.lib -netlist FILE.v -top NAME -out REPORT"
+    if {[llength $argv] % 2 != 0 || "" in [dict values [dict remove $opts -read]]} {
+        puts stderr "GCG-STA-001 $usage"
         exit 2
     }
-    if {[catch {stacheck [dict get $opts -lib] [dict get $opts -netlist] [dict get $opts -top]} r]} {
+    # every Liberty file of -read, then the chain through the -lib file
+    set reads {}
+    if {[catch {
+        foreach f [dict get $opts -read] { lappend reads [stareads $f] }
+        set r [stacheck [dict get $opts -lib] [dict get $opts -netlist] [dict get $opts -top]]
+    } r]} {
         gcg::writefile [dict get $opts -out] "sta: [string map {\" '} $r]\nresult fail\n"
         puts stderr $r
         exit 1
     }
+    set r [concat $reads $r]
     set rpt "sta: OpenSTA on [file tail [dict get $opts -netlist]] with [file tail [dict get $opts -lib]]\n[join $r \n]\nresult pass\n"
     gcg::writefile [dict get $opts -out] $rpt
     puts -nonewline $rpt

@@ -13,6 +13,9 @@ configure {*}$argv
 # it to a file, print it, and read the counts back from it
 set out [gcg::build tests all.out]
 file mkdir [file dirname $out]
+# tcltest appends to its outfile: start from an empty one, so that an
+# earlier run's failures are not read as this run's
+file delete -force $out
 configure -outfile $out
 runAllTests
 close [outputChannel]

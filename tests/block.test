@@ -1,5 +1,5 @@
-# block.test -- the routed block: ORFS platform of the library, OpenROAD
-# place and route of block/gcg_inv_chain, and sign-off of its merged GDS
+# block.test -- the routed block: ORFS platform of the library, yosys and
+# OpenROAD synthesize, place and route block/gcg_logic.v, and sign-off of its merged GDS
 # (Magic DRC, the kit's KLayout deck, Magic extraction + netgen LVS, tap
 # reach).  The sign-off run is `make block_signoff` (build/signoff/block_*).
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -8,7 +8,7 @@ source [gcg::path block v2spice.tcl]
 source [gcg::path block flowcheck.tcl]
 
 set so      [gcg::build signoff]
-set top     gcg_inv_chain
+set top     gcg_logic
 set res     [gcg::build block results sky130gcg $top base]
 set plat    [gcg::build platform sky130gcg]
 set cases   [gcg::path tests cases block]
@@ -72,17 +72,39 @@ test block-1.2 {the platform is ours: site, tracks, tap distance, rail width fro
     set ok
 } -result {1 1 1 1 1 1 1 1 1}
 
-test block-1.3 {routed GDS with the netlist's inverters, taps and fill (counted in the DEF)} -constraints signed -body {
+# the logic instances of the flow's final netlist: dict cell -> count
+proc final_logic {} {
+    global res top
+    set n [dict create]
+    dict for {name cell} [gcg::flowcheck::netlist_insts [file join $res 6_final.v] $top] {
+        if {[gcg::char::conf cells $cell kind] eq "logic"} { dict incr n $cell }
+    }
+    return $n
+}
+source [gcg::path characterization config.tcl]
+
+test block-1.3 {routed GDS with every logic cell of the library (synthesized from RTL), taps and fill (counted in the DEF)} -constraints signed -body {
     set d [gcg::tapreach::def [file join $res 6_final.def]]
     set n [dict create]
     dict for {name c} [dict get $d comps] { dict incr n [lindex $c 0] }
-    set want [dict size [gcg::flowcheck::netlist_insts [gcg::path block $top.v] $top]]
-    list [expr {[dict get $n sky130_gcg_sc__inv_1] == $want}] $want \
+    set want [final_logic]
+    set logic [lmap c [gcg::cells] {expr {[gcg::char::conf cells $c kind] eq "logic" ? $c : [continue]}}]
+    set same 1
+    dict for {cell k} $want { if {[dict get $n $cell] != $k} { set same 0 } }
+    list $same [lsort [dict keys $want]] \
         [expr {[dict get $n sky130_gcg_sc__tapvpwrvgnd_1] >= 2}] \
         [expr {[dict get $n sky130_gcg_sc__fill_1] > 0}] \
-        [dict size $n] [expr {[file size [file join $res 6_final.gds]] > 0}] \
+        [expr {[file size [file join $res 6_final.gds]] > 0}] \
         [report_value [file join $so block_flow.rpt] unrouted] [report_value [file join $so block_flow.rpt] faults]
-} -result {1 8 1 1 3 1 0 0}
+} -result [list 1 [lsort [lmap c [gcg::cells] {expr {[gcg::char::conf cells $c kind] eq "logic" ? $c : [continue]}}]] 1 1 1 0 0]
+
+test block-1.3a {the block is synthesized by yosys from the RTL (no netlist bypass), with repair_design on} -constraints signed -body {
+    set cfg [gcg::readfile [gcg::path block config.mk]]
+    set log [glob -nocomplain [gcg::build block logs sky130gcg $top base 1_*yosys*.log]]
+    set rsz [gcg::readfile [gcg::build block logs sky130gcg $top base 3_4_place_resized.log]]
+    list [regexp {VERILOG_FILES\s*=\s*\S*gcg_logic\.v} $cfg] [regexp {SYNTH_NETLIST_FILES} $cfg] \
+        [expr {[llength $log] > 0}] [regexp {(?n)^repair_design } $rsz] [regexp {Iteration \|\s+Area} $rsz]
+} -result {1 0 1 1 1}
 
 test block-1.4 {Magic full DRC of the merged GDS: zero errors} -constraints signed -body {
     set r [file join $so block_drc_magic.rpt]
@@ -99,7 +121,7 @@ test block-1.5 {the kit's KLayout deck (feol beol offgrid floating_met) on the m
 test block-1.6 {Magic extraction + netgen LVS against the flow's netlist with power pins: unique match} -constraints signed -body {
     set t [gcg::readfile [file join $so block_lvs.rpt]]
     list [regexp {Final result: Circuits match uniquely\.} $t] [report_value [file join $so block_lvs.rpt] result] \
-        [regexp {Number of devices: 8 +\|Number of devices: 8} $t]
+        [regexp "Number of devices: [tcl::mathop::+ {*}[dict values [final_logic]]] +\\|Number of devices: [tcl::mathop::+ {*}[dict values [final_logic]]]" $t]
 } -result {1 match 1}
 
 test block-1.7 {latch-up: every well point of the placed block is within reach of a tap in its own well} -constraints signed -body {
@@ -167,7 +189,7 @@ test block-2.5 {LVS: the reference with one inverter input moved to another net 
 
 test block-2.6 {v2spice: a cell the CDL does not define is a numbered error} -body {
     catch {gcg::v2spice::convert [file join $cases bad_cell.v] [gcg::build cdl [gcg::rule library name].cdl] \
-               bad_cell [gcg::test::out block bad_cell.spice]} msg
+               [gcg::build lef [gcg::rule library name].lef] bad_cell [gcg::test::out block bad_cell.spice]} msg
     set msg
 } -match glob -result {GCG-BLK-035 *sky130_fd_sc_hd__inv_1*}
 

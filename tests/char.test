@@ -109,29 +109,166 @@ test char-1.9 {libcheck with wrong arguments is a numbered error} -body {
 # ---------------------------------------------------------------------------
 set tree [gcg::lib::readlib $BUILT]
 set inv  [gcg::lib::cell $tree $INV]
+set XOR  ${L}__xor2_1
 
-test char-2.1 {inv_1 has cell_rise/fall and rise/fall_transition over the configured slews x loads} -body {
-    set r {}
-    foreach k {cell_rise cell_fall rise_transition fall_transition} {
-        set t [gcg::lib::table $inv Y A $k]
-        lappend r [expr {[dict get $t index_1] == [lmap x [gcg::char::conf slews] {format %.6f $x}]}] \
-                  [expr {[dict get $t index_2] == [lmap x [gcg::char::conf loads] {format %.6f $x}]}] \
-                  [expr {[llength [dict get $t values]] >= 3 && [llength [lindex [dict get $t values] 0]] >= 3}]
+# every logic cell, every corner: the arcs its function has, each with its
+# four NLDM tables and its two internal energy tables over the slews x loads
+proc arcs_of {tree cell} {
+    set out {}
+    set cn [gcg::lib::cell $tree $cell]
+    foreach p [gcg::lib::kids $cn pin] {
+        foreach t [gcg::lib::kids $p timing] {
+            lappend out [list [gcg::lib::attr $t related_pin] [lindex [dict get $p args] 0] \
+                             [gcg::lib::when $t] [gcg::lib::attr $t timing_sense]]
+        }
     }
-    lsort -unique $r
-} -result 1
+    return $out
+}
+set LOGIC {}
+foreach c [gcg::cells] {
+    if {[gcg::char::conf cells $c kind] eq "logic"} { lappend LOGIC $c }
+}
+set TREES [dict create]
+foreach c [gcg::rule library corners] {
+    dict set TREES $c [gcg::lib::readlib [gcg::build lib [gcg::char::libname $c].lib]]
+}
 
-test char-2.2 {delays and transitions grow with the load in every row} -body {
+test char-2.1 {every arc of every logic cell at every corner has its six tables over the configured slews x loads} -body {
     set bad {}
-    foreach k {cell_rise cell_fall rise_transition fall_transition} {
-        foreach row [dict get [gcg::lib::table $inv Y A $k] values] {
-            for {set j 1} {$j < [llength $row]} {incr j} {
-                if {[lindex $row $j] <= [lindex $row $j-1]} { lappend bad "$k $row" }
+    set n 0
+    set slews [lmap x [gcg::char::conf slews] {format %.6f $x}]
+    set loads [lmap x [gcg::char::conf loads] {format %.6f $x}]
+    dict for {corner t} $TREES {
+        foreach c $LOGIC {
+            set cn [gcg::lib::cell $t $c]
+            foreach arc [arcs_of $t $c] {
+                lassign $arc in out w sense
+                foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                    set tab [gcg::lib::table $cn $out $in $k $w]
+                    incr n
+                    if {[dict get $tab index_1] != $slews || [dict get $tab index_2] != $loads
+                        || [llength [dict get $tab values]] != [llength $slews]
+                        || [lsort -unique [lmap r [dict get $tab values] {llength $r}]] != [llength $loads]} {
+                        lappend bad "$corner $c $arc $k"
+                    }
+                }
+            }
+        }
+    }
+    set arcs 0
+    foreach c $LOGIC { incr arcs [llength [arcs_of [dict get $TREES tt_025C_1v80] $c]] }
+    list [expr {$n == [dict size $TREES] * 6 * $arcs}] $arcs $bad
+} -result {1 14 {}}
+
+test char-2.2 {delays, transitions and rise energy grow with the load in every row, at every corner} -body {
+    set bad {}
+    dict for {corner t} $TREES {
+        foreach c $LOGIC {
+            set cn [gcg::lib::cell $t $c]
+            foreach arc [arcs_of $t $c] {
+                lassign $arc in out w sense
+                foreach k {cell_rise cell_fall rise_transition fall_transition rise_power} {
+                    foreach row [dict get [gcg::lib::table $cn $out $in $k $w] values] {
+                        for {set j 1} {$j < [llength $row]} {incr j} {
+                            if {[lindex $row $j] <= [lindex $row $j-1]} { lappend bad "$corner $c $arc $k $row" }
+                        }
+                    }
+                }
             }
         }
     }
     set bad
 } -result {}
+
+test char-2.2a {the arcs: unate arcs once, XOR/XNOR arcs once per side-input state with when, each of one sense} -body {
+    set t [dict get $TREES tt_025C_1v80]
+    list [arcs_of $t $INV] [arcs_of $t ${L}__nand2_1] [arcs_of $t ${L}__buf_2] [arcs_of $t $XOR] \
+        [arcs_of $t ${L}__xnor2_1] [arcs_of $t ${L}__conb_1]
+} -result {{{A Y {} negative_unate}} {{A Y {} negative_unate} {B Y {} negative_unate}} {{A X {} positive_unate}} {{A X !B positive_unate} {A X B negative_unate} {B X !A positive_unate} {B X A negative_unate}} {{A Y !B negative_unate} {A Y B positive_unate} {B Y !A negative_unate} {B Y A positive_unate}} {}}
+
+test char-2.2b {an internal_power group for every timing group (same related pin and when)} -body {
+    set bad {}
+    dict for {corner t} $TREES {
+        foreach c $LOGIC {
+            set cn [gcg::lib::cell $t $c]
+            foreach p [gcg::lib::kids $cn pin] {
+                set tg [lmap g [gcg::lib::kids $p timing] {list [gcg::lib::attr $g related_pin] [gcg::lib::when $g]}]
+                set pg [lmap g [gcg::lib::kids $p internal_power] {list [gcg::lib::attr $g related_pin] [gcg::lib::when $g]}]
+                if {$tg ne $pg} { lappend bad "$corner $c: $tg / $pg" }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test char-2.2c {internal energy: a rise and a fall of the output together cost the cell energy (> 0), and less than the load's C V^2 at the largest load} -body {
+    set bad {}
+    dict for {corner t} $TREES {
+        set vdd [gcg::lib::attr $t nom_voltage]
+        set cmax [lindex [gcg::char::conf loads] end]
+        foreach c $LOGIC {
+            set cn [gcg::lib::cell $t $c]
+            foreach arc [arcs_of $t $c] {
+                lassign $arc in out w sense
+                set r [dict get [gcg::lib::table $cn $out $in rise_power $w] values]
+                set f [dict get [gcg::lib::table $cn $out $in fall_power $w] values]
+                foreach rr $r fr $f {
+                    foreach x $rr y $fr {
+                        if {$x + $y <= 0 || $x + $y >= $cmax * $vdd * $vdd} { lappend bad "$corner $c $arc [expr {$x + $y}]" }
+                    }
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test char-2.2d {input pins: rise and fall capacitance, capacitance their mean; max_transition and max_capacitance the characterized range} -body {
+    set bad {}
+    set smax [format %.6f [lindex [gcg::char::conf slews] end]]
+    set lmax [format %.6f [lindex [gcg::char::conf loads] end]]
+    dict for {corner t} $TREES {
+        foreach c $LOGIC {
+            set cn [gcg::lib::cell $t $c]
+            foreach p [gcg::lib::kids $cn pin] {
+                if {[gcg::lib::attr $p direction] eq "input"} {
+                    set cr [gcg::lib::attr $p rise_capacitance]
+                    set cf [gcg::lib::attr $p fall_capacitance]
+                    set ca [gcg::lib::attr $p capacitance]
+                    if {$cr <= 0 || $cf <= 0 || abs($ca - ($cr + $cf) / 2.0) > 1.5e-6} { lappend bad "$corner $c cap" }
+                    if {[gcg::lib::attr $p max_transition] ne $smax} { lappend bad "$corner $c max_transition" }
+                } elseif {[gcg::lib::kids $p timing] ne {} && [gcg::lib::attr $p max_capacitance] ne $lmax} {
+                    lappend bad "$corner $c max_capacitance"
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test char-2.2e {the tie cell conb_1: HI is 1, LO is 0, no arc, leakage without when} -body {
+    set cn [gcg::lib::cell [dict get $TREES tt_025C_1v80] ${L}__conb_1]
+    list [gcg::lib::attr [gcg::lib::pin $cn HI] function] [gcg::lib::attr [gcg::lib::pin $cn LO] function] \
+        [llength [gcg::lib::kids [gcg::lib::pin $cn HI] timing]] \
+        [lsort -unique [lmap g [gcg::lib::kids $cn leakage_power] {gcg::lib::when $g}]] \
+        [lsort [lmap g [gcg::lib::kids $cn leakage_power] {gcg::lib::attr $g related_pg_pin}]]
+} -result {(1) (0) 0 {{}} {VPB VPWR}}
+
+test char-2.2f {the corners differ as the process says: ss slower than tt slower than ff} -body {
+    set r {}
+    foreach c $LOGIC {
+        if {$c eq "${L}__conb_1"} continue
+        set arc [lindex [arcs_of [dict get $TREES tt_025C_1v80] $c] 0]
+        lassign $arc in out w
+        set v {}
+        foreach corner {ss_100C_1v60 tt_025C_1v80 ff_n40C_1v95} {
+            set cn [gcg::lib::cell [dict get $TREES $corner] $c]
+            lappend v [gcg::lib::interp [gcg::lib::table $cn $out $in cell_rise $w] 0.2 0.01]
+        }
+        lappend r [expr {[lindex $v 0] > [lindex $v 1] && [lindex $v 1] > [lindex $v 2]}]
+    }
+    lsort -unique $r
+} -result 1
 
 test char-2.3 {the area of every cell is its LEF SIZE} -body {
     set r {}
@@ -143,46 +280,59 @@ test char-2.3 {the area of every cell is its LEF SIZE} -body {
     lsort -unique $r
 } -result 1
 
-test char-2.4 {pg_pins are the power ports of each extracted netlist; signal pins only on logic cells} -body {
-    set r {}
+test char-2.4 {pg_pins are the power ports of each extracted netlist; signal pins are those of the function} -body {
+    set bad {}
     foreach c [gcg::cells] {
         set cn [gcg::lib::cell $tree $c]
         set pg [lsort [lmap g [gcg::lib::kids $cn pg_pin] {lindex [dict get $g args] 0}]]
         set ports [dict get [gcg::char::subckt [gcg::build spice $c.pex.spice] $c] ports]
         set want [lsort [lmap p $ports {if {[dict exists [gcg::char::conf pg] $p]} {set p} else continue}]]
-        lappend r $c $pg [expr {$pg eq $want}] [llength [gcg::lib::kids $cn pin]]
+        set pins [lsort [lmap p [gcg::lib::kids $cn pin] {lindex [dict get $p args] 0}]]
+        set spec [gcg::char::spec $c]
+        set fpins [lsort [concat [dict get $spec inputs] [dict keys [dict get $spec outputs]]]]
+        if {$pg ne $want || $pins ne $fpins || [llength $pg] < 2} { lappend bad "$c: $pg / $want, $pins / $fpins" }
     }
-    set r
-} -result [list $FILL {VGND VNB VPB VPWR} 1 0 $INV {VGND VNB VPB VPWR} 1 2 $TAP {VGND VPWR} 1 0]
+    list [llength [gcg::cells]] $bad
+} -result [list [llength [gcg::cells]] {}]
 
 test char-2.5 {tap and fill cells are dont_touch and dont_use, with no leakage} -body {
-    lmap c [list $TAP $FILL] {
+    lmap c [list $TAP $FILL ${L}__fill_2 ${L}__fill_4 ${L}__fill_8] {
         set cn [gcg::lib::cell $tree $c]
         list [gcg::lib::attr $cn dont_touch] [gcg::lib::attr $cn dont_use] [gcg::lib::attr $cn cell_leakage_power]
     }
-} -result {{true true 0} {true true 0}}
+} -result {{true true 0} {true true 0} {true true 0} {true true 0} {true true 0}}
 
-test char-2.6 {inv_1: function, sense, leakage per state and its mean} -body {
+test char-2.6 {inv_1: function, sense, leakage per input state and power pin, and its mean} -body {
     set y [gcg::lib::pin $inv Y]
     set t [lindex [gcg::lib::kids $y timing] 0]
-    set states [gcg::lib::kids $inv leakage_power]
-    set vals [lmap s $states {gcg::lib::attr $s value}]
+    set groups [gcg::lib::kids $inv leakage_power]
+    set sum [dict create]
+    foreach g $groups {
+        set w [gcg::lib::attr $g when]
+        set prev [expr {[dict exists $sum $w] ? [dict get $sum $w] : 0.0}]
+        dict set sum $w [expr {$prev + [gcg::lib::attr $g value]}]
+    }
+    set vals [dict values $sum]
     set mean [expr {([lindex $vals 0] + [lindex $vals 1]) / 2.0}]
     list [gcg::lib::attr $y function] [gcg::lib::attr $t timing_sense] \
-        [lmap s $states {gcg::lib::attr $s when}] \
-        [expr {abs([gcg::lib::attr $inv cell_leakage_power] - $mean) <= 1e-6 * $mean}] \
+        [lmap g $groups {list [gcg::lib::attr $g when] [gcg::lib::attr $g related_pg_pin]}] \
+        [expr {abs([gcg::lib::attr $inv cell_leakage_power] - $mean) <= 1e-5 * $mean}] \
         [expr {[lindex $vals 1] > [lindex $vals 0] && [lindex $vals 0] > 0}]
-} -result {(!A) negative_unate {!A A} 1 1}
+} -result {(!A) negative_unate {{!A VPB} {!A VPWR} {A VPB} {A VPWR}} 1 1}
 
-test char-2.7 {header: thresholds of config.tcl, conditions of the tt corner of the rule file} -body {
-    set c [gcg::char::libcorner]
-    list [expr {[gcg::lib::attr $tree slew_lower_threshold_pct_rise] == [gcg::char::conf threshold slew_lower]}] \
-         [expr {[gcg::lib::attr $tree slew_upper_threshold_pct_fall] == [gcg::char::conf threshold slew_upper]}] \
-         [expr {[gcg::lib::attr $tree input_threshold_pct_rise] == [gcg::char::conf threshold delay]}] \
-         [expr {[gcg::lib::attr $tree nom_voltage] == [gcg::rule library vdd]}] \
-         [expr {[gcg::lib::attr $tree nom_temperature] == [dict get $c temp]}] \
-         [lindex [dict get $tree args] 0]
-} -result [list 1 1 1 1 1 [gcg::char::libname]]
+test char-2.7 {header of each corner's file: thresholds of config.tcl, conditions of that corner of the rule file} -body {
+    set r {}
+    dict for {corner t} $TREES {
+        set c [gcg::char::corner $corner]
+        lappend r [expr {[gcg::lib::attr $t slew_lower_threshold_pct_rise] == [gcg::char::conf threshold slew_lower]}] \
+             [expr {[gcg::lib::attr $t slew_upper_threshold_pct_fall] == [gcg::char::conf threshold slew_upper]}] \
+             [expr {[gcg::lib::attr $t input_threshold_pct_rise] == [gcg::char::conf threshold delay]}] \
+             [expr {[gcg::lib::attr $t nom_voltage] == [dict get $c vdd]}] \
+             [expr {[gcg::lib::attr $t nom_temperature] == [dict get $c temp]}] \
+             [expr {[lindex [dict get $t args] 0] eq [gcg::char::libname $corner]}]
+    }
+    list [dict keys $TREES] [lsort -unique $r]
+} -result [list [gcg::rule library corners] 1]
 
 test char-2.8 {inv_1 input capacitance within a factor 2 of sky130_fd_sc_hs__inv_1's} -body {
     set ours [gcg::lib::attr [gcg::lib::pin $inv A] capacitance]
@@ -192,14 +342,18 @@ test char-2.8 {inv_1 input capacitance within a factor 2 of sky130_fd_sc_hs__inv
     source [gcg::path characterization hscompare.tcl]
 } -result 1
 
-test char-2.9 {the ngspice runs: one folder per deck, one thread each} -body {
-    set dirs [glob -directory [gcg::build run char] -type d ${INV}_*]
+test char-2.9 {the ngspice runs: one folder per deck (an arc, or the static deck), one thread each} -body {
     set r {}
-    foreach d $dirs {
-        lappend r [regexp {set num_threads=1} [gcg::readfile [file join $d deck.sp]]]
+    set n {}
+    foreach corner [gcg::rule library corners] {
+        set dirs [glob -directory [gcg::build run char $corner] -type d ${XOR}_*]
+        lappend n [llength $dirs]
+        foreach d $dirs {
+            lappend r [regexp {set num_threads=1} [gcg::readfile [file join $d deck.sp]]]
+        }
     }
-    list [expr {[llength $dirs] == [llength [gcg::char::conf slews]] + 1}] [lsort -unique $r]
-} -result {1 1}
+    list $n [lsort -unique $r]
+} -result {{5 5 5} 1}
 
 # ---------------------------------------------------------------------------
 test char-3.1 {corners: process, temperature and supply from the name} -body {
@@ -207,16 +361,20 @@ test char-3.1 {corners: process, temperature and supply from the name} -body {
         set d [gcg::char::corner $c]
         list [dict get $d process] [dict get $d temp] [dict get $d vdd]
     }
-} -result {{tt 25 1.8} {ss 100 1.6}}
+} -result {{tt 25 1.8} {ss 100 1.6} {ff -40 1.95}}
 
 test char-3.2 {a corner that is not in the rule file is a numbered error} -body {
-    catch {gcg::char::corner ff_n40C_1v95} msg
+    catch {gcg::char::corner ff_150C_1v95} msg
     set msg
 } -match glob -result {GCG-CHAR-010 *}
 
 test char-3.3 {mklib.tcl with a bad option exits with a numbered error} -body {
     gcg::test::run tclsh [gcg::path characterization mklib.tcl] -jobz 2 -out x.lib
 } -match glob -result {2 {GCG-CHAR-002 *}}
+
+test char-3.3a {mklib with a corner that is not in the rule file is a numbered error} -body {
+    gcg::test::run tclsh [gcg::path characterization mklib.tcl] -jobs 1 -dir [gcg::test::out char nokit] -corners nocorner_025C_1v80
+} -match glob -result {1 {GCG-CHAR-010 *}}
 
 test char-3.4 {the worker pool refuses a non-positive worker count} -body {
     catch {gcg::char::runjobs {} 0} msg

@@ -52,6 +52,19 @@ test sta-1.1 {make sta: OpenSTA times the inv_1 chain, the report passes} -body 
     list $code [dict get [gcg::test::report [gcg::build signoff sta.rpt]] result]
 } -result {0 pass}
 
+test sta-1.1a {OpenSTA reads the Liberty file of every corner without a warning} -body {
+    lmap c [gcg::rule library corners] { stareads [gcg::build lib [gcg::char::libname $c].lib] }
+} -result [lmap c [gcg::rule library corners] { string cat "read [gcg::char::libname $c].lib: no warning" }]
+
+test sta-1.1b {a Liberty copy whose table names an undefined template makes OpenSTA warn, and the read check fails} -body {
+    set text [gcg::readfile $LIBF]
+    set i [string first {rise_power ("power_template} $text]
+    set f [gcg::test::out sta badtemplate.lib]
+    gcg::writefile $f [string replace $text $i [expr {$i + [string length {rise_power ("power_template}] - 1}] {rise_power ("no_template}]
+    set code [catch {stareads $f} msg]
+    list $code [regexp {^GCG-STA-020 .*(?i)warning.*no_template} $msg]
+} -result {1 1}
+
 test sta-1.2 {the arrival through three inv_1 is the sum of the Liberty delays (both edges)} -body {
     stacheck $LIBF $CHAIN inv_chain
     set tol [gcg::char::conf tolerance time]

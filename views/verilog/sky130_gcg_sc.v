@@ -6,7 +6,139 @@
 `default_nettype none
 
 `celldefine
+module sky130_gcg_sc__buf_2 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+  , VGND
+  , VNB
+  , VPB
+  , VPWR
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign X = A;
+    specify
+        (A => X) = (0.137029, 0.161358);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, positive_unate
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_gcg_sc__conb_1 (
+    HI,
+    LO
+`ifdef USE_POWER_PINS
+  , VGND
+  , VNB
+  , VPB
+  , VPWR
+`endif
+);
+    output HI;
+    output LO;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
 module sky130_gcg_sc__fill_1 (
+`ifdef USE_POWER_PINS
+    VGND
+  , VNB
+  , VPB
+  , VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    // no logic: a physical-only cell
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_gcg_sc__fill_2 (
+`ifdef USE_POWER_PINS
+    VGND
+  , VNB
+  , VPB
+  , VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    // no logic: a physical-only cell
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_gcg_sc__fill_4 (
+`ifdef USE_POWER_PINS
+    VGND
+  , VNB
+  , VPB
+  , VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    // no logic: a physical-only cell
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_gcg_sc__fill_8 (
 `ifdef USE_POWER_PINS
     VGND
   , VNB
@@ -55,7 +187,75 @@ module sky130_gcg_sc__inv_1 (
 `endif
     assign Y = ~A;
     specify
-        (A => Y) = (0.147369, 0.107252);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, negative_unate
+        (A => Y) = (0.146888, 0.106788);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, negative_unate
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_gcg_sc__nand2_1 (
+    Y,
+    A,
+    B
+`ifdef USE_POWER_PINS
+  , VGND
+  , VNB
+  , VPB
+  , VPWR
+`endif
+);
+    output Y;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign Y = ~(A & B);
+    specify
+        (A => Y) = (0.160022, 0.136354);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, negative_unate
+        (B => Y) = (0.152089, 0.141801);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, negative_unate
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_gcg_sc__nor2_1 (
+    Y,
+    A,
+    B
+`ifdef USE_POWER_PINS
+  , VGND
+  , VNB
+  , VPB
+  , VPWR
+`endif
+);
+    output Y;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign Y = ~(A | B);
+    specify
+        (A => Y) = (0.227620, 0.119084);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, negative_unate
+        (B => Y) = (0.219790, 0.112084);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, negative_unate
     endspecify
 endmodule
 `endcelldefine
@@ -75,6 +275,78 @@ module sky130_gcg_sc__tapvpwrvgnd_1 (
     supply1 VPWR;
 `endif
     // no logic: a physical-only cell
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_gcg_sc__xnor2_1 (
+    Y,
+    A,
+    B
+`ifdef USE_POWER_PINS
+  , VGND
+  , VNB
+  , VPB
+  , VPWR
+`endif
+);
+    output Y;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign Y = ~(A ^ B);
+    specify
+        if (~B) (A => Y) = (0.244619, 0.144044);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, negative_unate
+        if (B) (A => Y) = (0.189050, 0.214990);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, positive_unate
+        if (~A) (B => Y) = (0.254002, 0.154020);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, negative_unate
+        if (A) (B => Y) = (0.192089, 0.202462);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, positive_unate
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_gcg_sc__xor2_1 (
+    X,
+    A,
+    B
+`ifdef USE_POWER_PINS
+  , VGND
+  , VNB
+  , VPB
+  , VPWR
+`endif
+);
+    output X;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign X = (A ^ B);
+    specify
+        if (~B) (A => X) = (0.256371, 0.227908);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, positive_unate
+        if (B) (A => X) = (0.237009, 0.156187);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, negative_unate
+        if (~A) (B => X) = (0.236506, 0.223195);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, positive_unate
+        if (A) (B => X) = (0.253595, 0.150947);  // cell_rise, cell_fall at 0.200000 ns, 0.010000 pF, negative_unate
+    endspecify
 endmodule
 `endcelldefine
 
