@@ -147,6 +147,19 @@ proc gcg::tapreach::check {deffile leffile} {
     # edges meet (flipped rows share a well) join where they overlap in x
     set n [llength $wells]
     for {set i 0} {$i < $n} {incr i} { set parent($i) $i }
+    # the rectangles of one well pin of one instance (Magic's LEF writes a
+    # well as several) are one well where they touch
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $wells $i] ki ri - oi
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $wells $j] kj rj - oj
+            if {$ki eq $kj && $oi eq $oj && [touch $ri $rj]} {
+                set a [find parent $i]
+                set b [find parent $j]
+                if {$a != $b} { set parent($a) $b }
+            }
+        }
+    }
     set bands [dict create]
     for {set i 0} {$i < $n} {incr i} {
         lassign [lindex $wells $i] kind r
@@ -210,8 +223,11 @@ proc gcg::tapreach::check {deffile leffile} {
         if {$logic < 0} continue
         set root [find parent $i]
         if {![dict exists $cw $root]} {
-            # a well with no tap: a latch-up fault, reported as such
-            lappend untapped "$kind under $name"
+            # a well with no tap: a latch-up fault, reported once per well
+            if {![info exists seen($root)]} {
+                set seen($root) 1
+                lappend untapped "$kind under $name"
+            }
             continue
         }
         set cand [dict get $cw $root]

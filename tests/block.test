@@ -161,19 +161,27 @@ test block-2.3 {tap reach: a DEF without any tap cell is a numbered error} -body
     set msg
 } -match glob -result {GCG-BLK-046 *}
 
-test block-2.4 {flow check: a DEF that lost an inverter is caught} -constraints signed -body {
+test block-2.4 {flow check: a DEF that lost the inverter is caught} -constraints signed -body {
     set def [gcg::readfile [file join $res 6_final.def]]
     regexp {\nCOMPONENTS (\d+) ;} $def -> n
-    regsub {\n\s*- u8 [^\n]*} $def "" def
+    if {![regexp {\n\s*- (\S+) sky130_gcg_sc__inv_1 [^\n]*} $def line inst]} { error "no inv_1 in the DEF" }
+    set def [string map [list $line ""] $def]
     regsub {\nCOMPONENTS \d+ ;} $def "\nCOMPONENTS [expr {$n - 1}] ;" def
-    set bad [gcg::writefile [gcg::test::out block lost_u8.def] $def]
-    set r [gcg::flowcheck::check $bad [gcg::path block $top.v] [file join $res 6_final.gds] $top]
-    dict get $r faults
-} -match glob -result {*netlist instance u8 is not placed*}
+    set bad [gcg::writefile [gcg::test::out block lost_inv.def] $def]
+    set r [gcg::flowcheck::check $bad [file join $res 6_final.v] [file join $res 6_final.gds] $top]
+    list [expr {[string first "netlist instance $inst is not placed" [dict get $r faults]] >= 0}] \
+        [expr {[string first "library cell sky130_gcg_sc__inv_1 is not used" [dict get $r faults]] >= 0}]
+} -result {1 1}
 
-test block-2.5 {LVS: the reference with one inverter input moved to another net does not match} -constraints signed -body {
+test block-2.5 {LVS: the reference with the inverter's input moved to another net does not match} -constraints signed -body {
     set ref [gcg::readfile [gcg::build run block_lvs $top.ref.spice]]
-    if {![regsub {\nXu3 n2 } $ref "\nXu3 n1 " ref]} { error "no Xu3 n2 line in the reference" }
+    # the inv_1 instance's input A (its first port) moved to the net of the
+    # xor2_1 instance's input B (its second port)
+    if {![regexp {\nX(\S+) (\S+) [^\n]* sky130_gcg_sc__inv_1\n} $ref -> inst from]
+        || ![regexp {\nX\S+ \S+ (\S+) [^\n]* sky130_gcg_sc__xor2_1\n} $ref -> to] || $from eq $to} {
+        error "no inv_1 and xor2_1 instances in the reference"
+    }
+    regsub "\nX$inst $from " $ref "\nX$inst $to " ref
     set dir [gcg::test::out block lvs_bad]
     file mkdir $dir
     set bad [gcg::writefile [file join $dir ref.spice] $ref]

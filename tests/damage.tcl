@@ -25,6 +25,17 @@ proc lef_pin_rects {lef pin} {
     return $rects
 }
 
+# the lower y (um) of the label of PIN in a Magic .mag file (sky130A's
+# magscale 1 2: 0.005 um a unit)
+proc label_y {mag pin} {
+    foreach line [split [gcg::readfile $mag] \n] {
+        if {[lindex $line 0] in {flabel rlabel} && [lindex $line end] eq $pin} {
+            return [expr {[lindex $line 3] * 0.005}]
+        }
+    }
+    return -code error "GCG-DMG-004 no label $pin in $mag"
+}
+
 proc damage_main {} {
     gcg::envs GCG-DMG-001 damage {GCG_DAMAGE GCG_CELL GCG_OUT}
     set kind $::env(GCG_DAMAGE)
@@ -56,12 +67,14 @@ proc damage_main {} {
             }
         }
         outcut {
-            # Y's li1 cut across the nwell edge, between the two drains
-            set nw [gcg::rule template nwell_y]
+            # Y's li1 cut between the two drains: a band just below Y's
+            # label (which sits between the rows), so that the label stays
+            # on the p drain's side and the port is kept
+            set ly [label_y [gcg::build mag $cell.mag] Y]
             foreach r $yrects {
                 lassign $r yx1 yy1 yx2 yy2
-                set b1 [expr {max($yy1, $nw - 0.1)}]
-                set b2 [expr {min($yy2, $nw + 0.1)}]
+                set b1 [expr {max($yy1, $ly - 0.17)}]
+                set b2 [expr {min($yy2, $ly - 0.02)}]
                 if {$b2 <= $b1} continue
                 box ${yx1}um ${b1}um ${yx2}um ${b2}um
                 erase li1

@@ -62,7 +62,7 @@ test sta-1.1b {a Liberty copy whose table names an undefined template makes Open
     set f [gcg::test::out sta badtemplate.lib]
     gcg::writefile $f [string replace $text $i [expr {$i + [string length {rise_power ("power_template}] - 1}] {rise_power ("no_template}]
     set code [catch {stareads $f} msg]
-    list $code [regexp {^GCG-STA-020 .*(?i)warning.*no_template} $msg]
+    list $code [regexp -nocase {^GCG-STA-020 .*warning.*no_template} $msg]
 } -result {1 1}
 
 test sta-1.2 {the arrival through three inv_1 is the sum of the Liberty delays (both edges)} -body {

@@ -38,6 +38,32 @@ passed/failed line.
 | `views/` | committed small views: LEF, Liberty, Verilog |
 | `tests/` | tcltest files, `cases/` (inputs we write), `fixtures/` (taken from elsewhere), `golden/`, `unmet.txt` |
 
+## Views and reports
+
+- `views/lib/sky130_gcg_sc__<corner>.lib`, one Liberty file per corner of
+  the rule file (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), from our own
+  ngspice runs on the extracted netlists (`make lib`, one deck per arc
+  holding every slew and load). Per arc: cell_rise/fall and
+  rise/fall_transition (7x7), rise_power/fall_power (internal energy, pJ:
+  the energy drawn from VPWR and VPB over the event minus half of
+  C_load·VDD² on each edge, as the kit's Liberty writes it); XOR/XNOR
+  arcs once per side-input state with `when`/`sdf_cond`. Input pins carry
+  rise, fall and mean capacitance; leakage is given per input state and
+  power pin (`when`, `related_pg_pin`); max_transition and max_capacitance
+  are the characterized range.
+- `views/verilog/sky130_gcg_sc.v`, the models with a specify block from
+  the tt Liberty file (state-dependent paths for the `when` arcs).
+- `views/lef/sky130_gcg_sc.lef`, the cell LEF.
+- `reports/hs_compare.md`, each cell beside the sky130_fd_sc_hs cell of
+  the same function (area, delay, transition, internal energy, input
+  capacitance, leakage at tt); a missed target is a row of
+  `tests/unmet.txt`.
+
+`make` rebuilds all of them under `build/` and the tests compare each with
+the committed copy; after a change that moves a figure, `make accept`
+copies the rebuilt views, the report and the unmet rows into the tree, to
+be reviewed and committed.
+
 Build outputs go under `build/`, laid out like the kit's `libs.ref`
 (`gds`, `mag`, `lef`, `lib`, `spice`, `cdl`, `verilog`); reports under
 `build/signoff/`.
