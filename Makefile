@@ -3,6 +3,10 @@
 #   make test   run every test (tests/all.tcl)
 # Build outputs go under build/ (laid out like the kit's libs.ref).
 
+# a recipe that fails leaves no target behind (a half-written or failing
+# report is never up to date for the next make)
+.DELETE_ON_ERROR:
+
 SHELL      := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 TOP        := $(abspath .)
@@ -26,7 +30,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 GEN_SRC := rules/sky130_gcg.tcl common/gcg.tcl generator/gen.tcl
 
 .PHONY: all cells views test clean accept
-all: signoff block_signoff hscompare
+all: signoff block_signoff hscompare specify resim
 
 # ---- layout -----------------------------------------------------------
 $(BUILD)/mag/%.mag: cells/%.tcl $(GEN_SRC)
@@ -50,10 +54,16 @@ include signoff/signoff.mk
 -include signoff/klayout.mk
 -include characterization/char.mk
 -include block/block.mk
+-include block/equiv.mk
+-include characterization/specify.mk
+-include signoff/resim.mk
 
-# build and sign off everything in parallel first (a miss does not stop the
-# tests, which report it), then run the tests
+# build and sign off everything first (a miss does not stop the tests,
+# which report it), then run the tests.  The characterization runs alone
+# first: its own pool already keeps NPROC ngspice runs going.
 test:
+	-$(MAKE) -k -j$(NPROC) views
+	-$(MAKE) -k lib
 	-$(MAKE) -k -j$(NPROC) all
 	tclsh tests/all.tcl
 

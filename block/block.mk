@@ -10,6 +10,10 @@
 #                         block_drc_klayout.rpt the kit's KLayout deck
 #                         block_lvs.rpt         Magic extraction + netgen
 #                         block_tapreach.rpt    latch-up tap reach
+#                         block_limits.rpt      max transition and
+#                                               capacitance (OpenSTA)
+#                         block_equiv.rpt       routed netlist = RTL (yosys,
+#                                               block/equiv.mk)
 # BLOCK_CORES: OpenROAD threads (CI has 2 cores).
 BLOCK_CORES ?= 2
 BLK_NAME    := gcg_logic
@@ -78,5 +82,13 @@ $(BLK_SO)/block_tapreach.rpt: $(BLK_GDS) block/tapreach.tcl block/cli.tcl qa/lef
 	tclsh $(TOP)/block/tapreach.tcl $(BLK_RES)/6_final.def $(BUILD)/lef/$(LIB).lef $@
 	$(BLK_VERDICT) $@ || { mv -f $@ $@.fail; exit 1; }
 
-BLK_REPORTS := $(addprefix $(BLK_SO)/block_,flow.rpt drc_magic.rpt drc_klayout.rpt lvs.rpt tapreach.rpt)
+# the Liberty limits (max_transition, max_capacitance) on the
+# routed block, parasitics estimated from its placement
+$(BLK_SO)/block_limits.rpt: $(BLK_GDS) block/limits.tcl
+	@mkdir -p $(BLK_RUN)/block_limits $(BLK_SO)
+	cd $(BLK_RUN)/block_limits && GCG_LIB=$(BLK_LIB) GCG_SDC=$(BLK_RES)/6_final.sdc GCG_ODB=$(BLK_RES)/6_final.odb \
+	  GCG_RC=$(BLK_PLAT)/setRC.tcl GCG_REPORT=$@ openroad -no_init -exit $(TOP)/block/limits.tcl > limits.log 2>&1 || { tail -5 limits.log; exit 1; }
+	$(BLK_VERDICT) $@ || { mv -f $@ $@.fail; exit 1; }
+
+BLK_REPORTS := $(addprefix $(BLK_SO)/block_,flow.rpt drc_magic.rpt drc_klayout.rpt lvs.rpt tapreach.rpt limits.rpt equiv.rpt)
 block_signoff: $(BLK_REPORTS)

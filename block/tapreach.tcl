@@ -142,62 +142,30 @@ proc gcg::tapreach::check {deffile leffile} {
     if {$ntaps == 0} {
         return -code error "GCG-BLK-046 tapreach: no tap cell (CLASS CORE WELLTAP) in '$deffile'"
     }
-    # merge touching well halves of one kind into wells: halves of one row
-    # band (same kind and y range) chain along x; bands of one kind whose
-    # edges meet (flipped rows share a well) join where they overlap in x
+    # wells: rectangles of one kind that overlap or share an edge are one
+    # well (the rectangles of one instance's well pin, neighbours in a row,
+    # the flipped row that shares the well): a sweep along x over the
+    # rectangles sorted by their left edge
     set n [llength $wells]
     for {set i 0} {$i < $n} {incr i} { set parent($i) $i }
-    # the rectangles of one well pin of one instance (Magic's LEF writes a
-    # well as several) are one well where they touch
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $wells $i] ki ri - oi
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $wells $j] kj rj - oj
-            if {$ki eq $kj && $oi eq $oj && [touch $ri $rj]} {
-                set a [find parent $i]
-                set b [find parent $j]
-                if {$a != $b} { set parent($a) $b }
-            }
-        }
-    }
-    set bands [dict create]
+    set order {}
     for {set i 0} {$i < $n} {incr i} {
         lassign [lindex $wells $i] kind r
-        lassign $r x1 y1 x2 y2
-        dict lappend bands [list $kind [format %.4f $y1] [format %.4f $y2]] [list $x1 $x2 $i]
+        lappend order [list [lindex $r 0] $i]
     }
-    dict for {key members} $bands {
-        set members [lsort -real -index 0 $members]
-        dict set bands $key $members
-        set reach -Inf
-        set last -1
-        foreach m $members {
-            lassign $m x1 x2 i
-            if {$last >= 0 && $x1 <= $reach + 1e-6} {
-                set a [find parent $i]
-                set b [find parent $last]
-                if {$a != $b} { set parent($a) $b }
-            }
-            if {$x2 > $reach} { set reach $x2 }
-            set last $i
-        }
-    }
-    dict for {ka ma} $bands {
-        lassign $ka kind ya1 ya2
-        dict for {kb mb} $bands {
-            lassign $kb kindb yb1 yb2
-            if {$kind ne $kindb || $ya2 ne $yb1} continue
-            foreach a $ma {
-                lassign $a ax1 ax2 ia
-                foreach b $mb {
-                    lassign $b bx1 bx2 ib
-                    if {$bx1 >= $ax2 - 1e-6} break
-                    if {$bx2 > $ax1 + 1e-6} {
-                        set ra [find parent $ia]
-                        set rb [find parent $ib]
-                        if {$ra != $rb} { set parent($ra) $rb }
-                    }
-                }
+    set order [lmap e [lsort -real -index 0 $order] {lindex $e 1}]
+    for {set a 0} {$a < $n} {incr a} {
+        set i [lindex $order $a]
+        lassign [lindex $wells $i] ki ri
+        set xr [lindex $ri 2]
+        for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
+            set j [lindex $order $b]
+            lassign [lindex $wells $j] kj rj
+            if {[lindex $rj 0] > $xr + 1e-6} break
+            if {$ki eq $kj && [touch $ri $rj]} {
+                set ra [find parent $i]
+                set rb [find parent $j]
+                if {$ra != $rb} { set parent($ra) $rb }
             }
         }
     }

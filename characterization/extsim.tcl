@@ -38,6 +38,14 @@ namespace eval gcg::char {
         return [dict create inputs $ins outputs $outs]
     }
 
+    # level V VDD -- the logic level of a settled output voltage: 1 at or
+    # above extsim vhigh of the supply, 0 at or below vlow, x between
+    proc level {v vdd} {
+        if {$v >= [conf extsim vhigh] * $vdd} { return 1 }
+        if {$v <= [conf extsim vlow] * $vdd} { return 0 }
+        return x
+    }
+
     # verilog_levels CELL INS OUTS DIR -- list, per vector of INS (binary
     # counting order), of the output values (0/1/x/z) the Verilog model gives
     proc verilog_levels {cell ins outs dir} {
@@ -169,13 +177,11 @@ proc extsim {args} {
     file mkdir $dir
     set want [gcg::char::verilog_levels $cell $ins $outs $dir]
     set got [gcg::char::spice_levels $cell [file normalize $netlist] $corner $ins $outs $dir]
-    set hi [expr {[gcg::char::conf extsim vhigh] * $vdd}]
-    set lo [expr {[gcg::char::conf extsim vlow] * $vdd}]
     set bad {}
     set k 0
     foreach vec [gcg::char::vectors $ins] w $want g $got {
         foreach o $outs wv $w gv $g {
-            set lvl [expr {$gv >= $hi ? 1 : ($gv <= $lo ? 0 : "x")}]
+            set lvl [gcg::char::level $gv $vdd]
             if {$lvl ne $wv} {
                 set in [join [lmap {pn pv} $vec {string cat $pn=$pv}] " "]
                 lappend bad "$cell $corner: $in -> $o is $lvl ([format %.3f $gv] V) in the netlist, $wv in the Verilog model"

@@ -128,6 +128,40 @@ namespace eval gcg::char {
     }
 }
 
+namespace eval gcg::char {
+    # stacompare EDGE OUT GOT ARRIVAL WANT TOL -- {lines bad}: OpenSTA's
+    # stages GOT ({inst cell edge delay slew} ...) and ARRIVAL at OUT
+    # against the stages the Liberty tables give, WANT ({inst cell edge
+    # delay slew load input-slew} ...); a delay or slew more than TOL (ns)
+    # off, or an arrival more than TOL off the sum of the delays, is bad
+    proc stacompare {edge out got arrival want tol} {
+        set lines {}
+        set bad {}
+        if {[llength $got] != [llength $want]} {
+            return [list {} [list "$edge: OpenSTA path has [llength $got] stages, the netlist [llength $want]"]]
+        }
+        set sum 0.0
+        foreach g $got w $want {
+            lassign $g gi gc ge gd gs
+            lassign $w wi wc we wd ws wcap wslew
+            set sum [expr {$sum + $wd}]
+            if {$gi ne $wi || $gc ne $wc || $ge ne $we} {
+                lappend bad "$edge: stage $gi ($gc, $ge) where the netlist gives $wi ($wc, $we)"
+                continue
+            }
+            if {abs($gd - $wd) > $tol || abs($gs - $ws) > $tol} {
+                lappend bad "$edge: $gi delay $gd slew $gs, Liberty gives delay [format %.6f $wd] slew [format %.6f $ws]"
+            }
+            lappend lines "$edge $gi ($gc) $ge: delay $gd ns (Liberty [format %.6f $wd] at input slew [format %.6f $wslew] ns, load [format %.6f $wcap] pF)"
+        }
+        if {abs($arrival - $sum) > $tol} {
+            lappend bad "$edge: arrival $arrival ns, sum of the Liberty delays [format %.6f $sum] ns"
+        }
+        lappend lines "$edge arrival at $out: $arrival ns, sum of Liberty delays [format %.6f $sum] ns"
+        return [list $lines $bad]
+    }
+}
+
 # stacheck LIB NETLIST TOP -- user command: OpenSTA times NETLIST (module
 # TOP) with LIB; returns the report lines; GCG-STA-0NN when OpenSTA fails,
 # reports no path through a cell of the library, or a delay differs from
@@ -185,28 +219,9 @@ proc stacheck {args} {
             return -code error "GCG-STA-011 OpenSTA reported no timed path from $in ($edge)"
         }
         set want [gcg::char::expected $tree $net $edge $slew $load]
-        if {[llength $got] != [llength $want]} {
-            lappend bad "$edge: OpenSTA path has [llength $got] stages, the netlist [llength $want]"
-            continue
-        }
-        set sum 0.0
-        foreach g $got w $want {
-            lassign $g gi gc ge gd gs
-            lassign $w wi wc we wd ws wcap wslew
-            set sum [expr {$sum + $wd}]
-            if {$gi ne $wi || $gc ne $wc || $ge ne $we} {
-                lappend bad "$edge: stage $gi ($gc, $ge) where the netlist gives $wi ($wc, $we)"
-                continue
-            }
-            if {abs($gd - $wd) > $tol || abs($gs - $ws) > $tol} {
-                lappend bad "$edge: $gi delay $gd slew $gs, Liberty gives delay [format %.6f $wd] slew [format %.6f $ws]"
-            }
-            lappend lines "$edge $gi ($gc) $ge: delay $gd ns (Liberty [format %.6f $wd] at input slew [format %.6f $wslew] ns, load [format %.6f $wcap] pF)"
-        }
-        if {abs($arrival - $sum) > $tol} {
-            lappend bad "$edge: arrival $arrival ns, sum of the Liberty delays [format %.6f $sum] ns"
-        }
-        lappend lines "$edge arrival at $out: $arrival ns, sum of Liberty delays [format %.6f $sum] ns"
+        lassign [gcg::char::stacompare $edge $out $got $arrival $want $tol] l b
+        lappend lines {*}$l
+        lappend bad {*}$b
     }
     if {[llength $bad] > 0} {
         return -code error "GCG-STA-012 OpenSTA and the Liberty tables disagree:\n  [join $bad "\n  "]"

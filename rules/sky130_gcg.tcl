@@ -303,3 +303,13 @@ namespace eval gcg {
         return $v
     }
 }
+
+# ---------------------------------------------------------------------------
+# XOR against the kit's cells (signoff/klayout/xor.tcl).  Per layer group,
+# area(ours XOR kit) / area(ours OR kit), boundaries aligned lower-left in
+# R0/MX/MY/R180; a cell is equal to a kit cell (a copy) when its diff/tap
+# and poly fractions are both below equal_fraction.
+# ---------------------------------------------------------------------------
+dict set gcg::rules xor {
+    equal_fraction 0.05
+}

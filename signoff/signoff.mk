@@ -28,8 +28,10 @@ $(SO)/lvs_%.rpt: $(BUILD)/views.stamp signoff/lvs.tcl
 lvs: $(CELLS:%=$(SO)/lvs_%.rpt)
 
 # the LEF against the layout, and the built LEF against the committed one
-$(SO)/lefcheck.rpt: $(BUILD)/views.stamp qa/lefcheck.tcl qa/lef.tcl qa/lefdef.tcl qa/gds.tcl views/lef/$(LIB).lef
-	tclsh qa/lefcheck.tcl $(BUILD)/lef/$(LIB).lef $(CELLS:%=$(BUILD)/gds/%.gds) -report $@ > /dev/null || true
+# lefcheck exits 1 on findings (its report says "result fail", which the
+# verdict reads) and 2 when it could not check (no report): only 1 goes on
+$(SO)/lefcheck.rpt: $(BUILD)/views.stamp qa/lefcheck.tcl qa/lef.tcl qa/lefdef.tcl qa/gds.tcl qa/strm.tcl views/lef/$(LIB).lef
+	tclsh qa/lefcheck.tcl $(BUILD)/lef/$(LIB).lef $(CELLS:%=$(BUILD)/gds/%.gds) -report $@ > $(SO)/lefcheck.log || [ $$? -eq 1 ]
 	cmp -s $(BUILD)/lef/$(LIB).lef views/lef/$(LIB).lef && echo "result match (views/lef/$(LIB).lef)" >> $@ \
 	  || echo "result mismatch (build/lef/$(LIB).lef differs from views/lef/$(LIB).lef)" >> $@
 	$(VERDICT) $@

@@ -47,10 +47,10 @@ proc report_value {file key} {
 }
 
 test block-1.1 {make block_signoff runs the flow and passes every sign-off step} -body {
-    set reports [lmap s {flow drc_magic drc_klayout lvs tapreach} {file join $so block_$s.rpt}]
+    set reports [lmap s {flow drc_magic drc_klayout lvs tapreach limits equiv} {file join $so block_$s.rpt}]
     set v [gcg::test::run tclsh [gcg::path signoff verdict.tcl] {*}$reports]
     list [lindex $signoff 0] [lindex $v 0] [regexp -all {(?n)^pass +block_} [lindex $v 1]]
-} -result {0 0 5}
+} -result {0 0 7}
 
 test block-1.2 {the platform is ours: site, tracks, tap distance, rail width from the rule file} -constraints signed -body {
     set tlef [gcg::readfile [file join $plat lef sky130gcg.tlef]]
@@ -145,6 +145,65 @@ test block-2.1 {tap reach: an inverter 80 fill sites from the only tap fails} -b
     set r [gcg::tapreach::report $def $lef $out]
     list [expr {[dict get $r max_logic] > [gcg::drc latchup_reach]}] [report_value $out result]
 } -result {1 fail}
+
+# a row: the tap at 0, fill_1 cells from the tap to X (the last one may
+# overlap the inverter: the geometry is what the check reads), the
+# inverter at X; returns the tap reach report
+proc reach_case {name x} {
+    global tapc fillc invc tapw sw invw lef
+    set comps [list [list TAP_0 $tapc 0 0]]
+    set n [expr {int(ceil(($x - $tapw) / $sw))}]
+    for {set i 0} {$i < $n} {incr i} { lappend comps [list FILL_$i $fillc [expr {$tapw + $i * $sw}] 0] }
+    lappend comps [list u1 $invc $x 0]
+    set def [one_row_def $name [expr {$x + $invw}] $comps]
+    set out [gcg::test::out block $name.rpt]
+    gcg::tapreach::report $def $lef $out
+    return $out
+}
+
+test block-2.1a {tap reach on both sides of the limit: the farthest well point 14.9 um from the tap passes, 15.1 um fails} -body {
+    set reach [gcg::drc latchup_reach]
+    # the farthest point moves with the inverter: measure once, then place
+    # it so that the farthest point lies 0.1 um inside and outside
+    set x0 [expr {$tapw + 20 * $sw}]
+    set d0 [report_value [reach_case reach0 $x0] max_logic]
+    set r {}
+    foreach {name d} [list reach_in [expr {$reach - 0.1}] reach_out [expr {$reach + 0.1}]] {
+        set x [expr {round(($x0 + $d - $d0) * 1000) / 1000.0}]
+        set rpt [reach_case $name $x]
+        lappend r [format %.2f [report_value $rpt max_logic]] [report_value $rpt result]
+    }
+    set r
+} -result [list [format %.2f [expr {[gcg::drc latchup_reach] - 0.1}]] pass [format %.2f [expr {[gcg::drc latchup_reach] + 0.1}]] fail]
+
+# the limits check on the one-inverter netlist tests/cases/char/inv_chain.v
+# with an input transition and an output load; returns {slew cap result}
+proc limits_case {name slew load} {
+    set lib [gcg::build lib [gcg::char::libname].lib]
+    set dir [gcg::test::out block limits_$name]
+    file mkdir $dir
+    set sdc [gcg::writefile [file join $dir case.sdc] \
+        "create_clock -name vclk -period 10\nset_input_transition $slew \[get_ports in\]\nset_load $load \[get_ports out\]\n"]
+    set rpt [file join $dir limits.rpt]
+    set old [pwd]
+    cd $dir
+    set r [gcg::test::run env GCG_LIB=$lib GCG_SDC=$sdc GCG_VERILOG=[gcg::path tests cases char inv_chain.v] \
+               GCG_TOP=inv_chain GCG_REPORT=$rpt sta -no_init -no_splash -exit [gcg::path block limits.tcl]]
+    cd $old
+    if {[lindex $r 0]} { return -code error [lindex $r 1] }
+    return [list [report_value $rpt max_slew_violations] [report_value $rpt max_capacitance_violations] \
+                [report_value $rpt result]]
+}
+source [gcg::path characterization liberty.tcl]
+
+test block-2.1b {the Liberty limits in OpenSTA: 1 % inside max_transition and max_capacitance passes, 1 % past fails} -body {
+    set cell [gcg::lib::cell [gcg::lib::readlib [gcg::build lib [gcg::char::libname].lib]] $invc]
+    set smax [gcg::lib::attr [gcg::lib::pin $cell A] max_transition]
+    set cmax [gcg::lib::attr [gcg::lib::pin $cell Y] max_capacitance]
+    list [limits_case inside [expr {0.99 * $smax}] [expr {0.99 * $cmax}]] \
+         [limits_case slew_past [expr {1.01 * $smax}] [expr {0.99 * $cmax}]] \
+         [limits_case cap_past [expr {0.99 * $smax}] [expr {1.01 * $cmax}]]
+} -result {{0 0 pass} {1 0 fail} {0 1 fail}}
 
 test block-2.2 {tap reach: wells that touch no tap are faults} -body {
     set out [gcg::test::out block split_well.rpt]

@@ -78,6 +78,97 @@ test char-1.5 {a tiny delay off by more than 0.5 ps fails: the absolute floor is
     list $code [regexp {cell_fall[^ ]* values\[0\]\[0\]} $msg] [regexp {, time\)} $msg]
 } -result {1 1 1}
 
+# ---------------------------------------------------------------------------
+# The regeneration gate on both sides of its limit, for every entry type:
+# a figure may differ by 1 % (tolerance rel) or by the absolute floor of its
+# kind (time 0.5 ps, cap 0.01 fF, energy 0.05 fJ, leakage 0.1 pW),
+# whichever is larger.  Each case edits one number of the committed tt
+# file: 0.99 % and 1.01 % up and down on a figure where the 1 % governs,
+# 0.98 and 1.02 of the floor up and down on a figure where the floor does.
+#
+# lib_edit TEXT CELL ANCHORS K OP -- TEXT with the K-th number after the
+# last of ANCHORS (searched in turn from the cell's group) replaced by
+# [OP number]; returns {text old new}
+proc lib_edit {text cell anchors k op} {
+    set i [string first "cell (\"$cell\")" $text]
+    if {$i < 0} { error "no cell $cell" }
+    foreach a $anchors {
+        set i [string first $a $text $i]
+        if {$i < 0} { error "no '$a' after cell $cell" }
+        incr i [string length $a]
+    }
+    set nums [regexp -all -inline -indices -start $i -- {-?[0-9]+\.[0-9]+(?:e-?[0-9]+)?} $text]
+    lassign [lindex $nums $k] a b
+    set old [string range $text $a $b]
+    set new [format %.10g [{*}$op $old]]
+    return [list [string replace $text $a $b $new] $old $new]
+}
+proc times {f x} { expr {$x * $f} }
+proc plus  {d x} { expr {$x + $d} }
+
+# entry type -> {cell anchors K-where-1%-governs K-where-the-floor-governs kind}
+set LIMIT_CASES {
+    cell_rise        {inv_1 {{pin ("Y")} {cell_rise (} {values (}} 48 0 time}
+    cell_fall        {inv_1 {{pin ("Y")} {cell_fall (} {values (}} 48 0 time}
+    rise_transition  {inv_1 {{pin ("Y")} {rise_transition (} {values (}} 48 0 time}
+    fall_transition  {inv_1 {{pin ("Y")} {fall_transition (} {values (}} 48 0 time}
+    rise_power       {inv_1 {{pin ("Y")} {rise_power (} {values (}} 48 {} energy}
+    fall_power       {inv_1 {{pin ("Y")} {fall_power (} {values (}} 48 {} energy}
+    capacitance      {inv_1 {{pin ("A")} {capacitance :}} 0 {} cap}
+    rise_capacitance {inv_1 {{pin ("A")} {rise_capacitance :}} 0 {} cap}
+    fall_capacitance {inv_1 {{pin ("A")} {fall_capacitance :}} 0 {} cap}
+    leakage_value    {inv_1 {{leakage_power ()} {related_pg_pin : "VPWR"} {value :}} 2 {} leakage}
+    leakage_floor    {inv_1 {{leakage_power ()} {value :}} {} 0 leakage}
+    cell_leakage     {inv_1 {{cell_leakage_power :}} 0 {} leakage}
+    max_transition   {inv_1 {{pin ("A")} {max_transition :}} 0 {} time}
+    max_capacitance  {inv_1 {{pin ("Y")} {max_capacitance :}} 0 {} cap}
+    load_index       {inv_1 {{pin ("Y")} {cell_rise (} {index_2 (}} 3 0 cap}
+    energy_floor     {xor2_1 {{pin ("X")} {when : "B"} {fall_power (} {values (}} {} 0 energy}
+    area             {inv_1 {{area :}} 0 {} other}
+}
+
+test char-1.10 {regeneration gate: 0.99 % passes and 1.01 % fails, up and down, for every entry type} -body {
+    set text [gcg::readfile $REF]
+    set bad {}
+    set n 0
+    dict for {type c} $LIMIT_CASES {
+        lassign $c cell anchors krel kabs kind
+        if {$krel eq {}} continue
+        foreach {f want} {1.0099 0 1.0101 1 0.9901 0 0.9899 1} {
+            lassign [lib_edit $text ${L}__$cell $anchors $krel [list times $f]] t old new
+            # the case is one where the 1 % governs
+            if {0.01 * abs($old) <= [gcg::char::conf tolerance $kind]} { lappend bad "$type: $old is a floor case" ; continue }
+            set f2 [gcg::writefile [gcg::test::out char limit.lib] $t]
+            set code [catch {libcheck $REF $f2} msg]
+            incr n
+            if {$code != $want} { lappend bad "$type x$f ($old -> $new): [expr {$code ? {failed} : {passed}}]" }
+        }
+    }
+    list $n $bad
+} -result {60 {}}
+
+test char-1.11 {regeneration gate: 0.98 and 1.02 of the absolute floor, up and down, where the floor governs} -body {
+    set text [gcg::readfile $REF]
+    set bad {}
+    set n 0
+    set kinds {}
+    dict for {type c} $LIMIT_CASES {
+        lassign $c cell anchors krel kabs kind
+        if {$kabs eq {}} continue
+        set floor [gcg::char::conf tolerance $kind]
+        foreach {g want} {0.98 0 1.02 1 -0.98 0 -1.02 1} {
+            lassign [lib_edit $text ${L}__$cell $anchors $kabs [list plus [expr {$g * $floor}]]] t old new
+            if {0.01 * abs($old) >= 0.98 * $floor} { lappend bad "$type: $old is not a floor case"; continue }
+            set f2 [gcg::writefile [gcg::test::out char limit.lib] $t]
+            set code [catch {libcheck $REF $f2} msg]
+            incr n
+            if {$code != $want} { lappend bad "$type [expr {$g * $floor}] ($old -> $new): [expr {$code ? {failed} : {passed}}]" }
+        }
+        lappend kinds $kind
+    }
+    list $n [lsort -unique $kinds] $bad
+} -result {28 {cap energy leakage time} {}}
+
 test char-1.6 {a structural change (one leakage state dropped) fails the check} -body {
     set text [gcg::readfile $REF]
     set i [string first "        leakage_power () \{" $text]

@@ -45,6 +45,19 @@ test extsim-1.1 {inv_1 extracted netlist matches the Verilog model at every corn
     set r
 } -result [lrepeat [llength [gcg::rule library corners]] {0 1 1 1 1 1 1}]
 
+test extsim-1.3 {logic thresholds: just past vhigh and vlow of the supply read 1 and 0, just inside read x, at every corner's supply} -body {
+    set r {}
+    foreach c [gcg::rule library corners] {
+        set vdd [dict get [gcg::char::corner $c] vdd]
+        set hi [gcg::char::conf extsim vhigh]
+        set lo [gcg::char::conf extsim vlow]
+        lappend r [lmap f [list [expr {$hi + 0.01}] [expr {$hi - 0.01}] [expr {$lo + 0.01}] [expr {$lo - 0.01}]] {
+            gcg::char::level [expr {$f * $vdd}] $vdd
+        }]
+    }
+    lsort -unique $r
+} -result {{1 x x 0}}
+
 test extsim-1.4 {output Y cut from both devices (port list intact) fails} -body {
     set f [cut_output outcut_all.pex.spice {^X}]
     set ports [dict get [gcg::char::subckt $f $INV] ports]

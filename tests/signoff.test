@@ -123,18 +123,23 @@ test signoff-2.3 {LVS: the output cut between the drains is caught} -body {
     dict get [netgen_lvs [file join $dir $INV.spice] $INV [gcg::test::out lvs_outcut.rpt]] result
 } -result mismatch
 
-test signoff-2.4 {LVS: a transistor width that differs from the CDL is caught} -body {
+test signoff-2.4 {LVS: a transistor width that differs from the CDL is caught (netgen ran: a fresh folder, its exit checked)} -body {
     set cdl [gcg::readfile [gcg::build cdl $L.cdl]]
-    set bad [gcg::test::out lvs_width.cdl]
-    gcg::writefile $bad [string map {"w=0.65" "w=0.42"} $cdl]
+    set dir [gcg::test::out run lvs_width]
+    # a fresh folder: no report of an earlier run can answer for this one
+    file delete -force $dir
+    file mkdir $dir
+    set bad [gcg::writefile [file join $dir lvs_width.cdl] [string map {"w=0.65" "w=0.42"} $cdl]]
+    set rpt [file join $dir lvs_width.rpt]
     set old [pwd]
-    file mkdir [gcg::test::out run lvs_width]
-    cd [gcg::test::out run lvs_width]
-    gcg::test::run env GCG_LAYOUT_NETLIST=[gcg::build spice $INV.spice] GCG_REF_NETLIST=$bad \
-        GCG_TOP=$INV GCG_REPORT=[gcg::test::out lvs_width.rpt] netgen -batch source [gcg::path signoff lvs.tcl]
+    cd $dir
+    set r [gcg::test::run env GCG_LAYOUT_NETLIST=[gcg::build spice $INV.spice] GCG_REF_NETLIST=$bad \
+        GCG_TOP=$INV GCG_REPORT=$rpt netgen -batch source [gcg::path signoff lvs.tcl]]
     cd $old
-    dict get [gcg::test::report [gcg::test::out lvs_width.rpt]] result
-} -result mismatch
+    set text [gcg::readfile $rpt]
+    list [lindex $r 0] [dict get [gcg::test::report $rpt] result] \
+        [regexp {Property errors were found} $text]
+} -result {0 mismatch 1}
 
 test signoff-2.5 {LVS: a missing netlist is a numbered error} -body {
     catch {netgen_lvs /nonexistent.spice $INV [gcg::test::out lvs_missing.rpt]} msg

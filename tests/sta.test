@@ -65,6 +65,25 @@ test sta-1.1b {a Liberty copy whose table names an undefined template makes Open
     list $code [regexp -nocase {^GCG-STA-020 .*warning.*no_template} $msg]
 } -result {1 1}
 
+test sta-1.1c {the STA agreement gate: a stage delay, slew or arrival 0.49 ps off passes, 0.51 ps off fails, early and late} -body {
+    set tol [gcg::char::conf tolerance time]
+    set want {{u1 C r 0.100000 0.050000 0.01 0.2} {u2 C f 0.080000 0.040000 0.01 0.05}}
+    set r {}
+    foreach f {0.98 1.02 -0.98 -1.02} {
+        set d [expr {$f * $tol}]
+        set row {}
+        # the first stage's delay, its slew, and the arrival
+        set got [list [list u1 C r [expr {0.1 + $d}] 0.05] {u2 C f 0.08 0.04}]
+        lappend row [llength [lindex [gcg::char::stacompare r out $got [expr {0.18 + $d}] $want $tol] 1]]
+        set got [list [list u1 C r 0.1 [expr {0.05 + $d}]] {u2 C f 0.08 0.04}]
+        lappend row [llength [lindex [gcg::char::stacompare r out $got 0.18 $want $tol] 1]]
+        set got {{u1 C r 0.1 0.05} {u2 C f 0.08 0.04}}
+        lappend row [llength [lindex [gcg::char::stacompare r out $got [expr {0.18 + $d}] $want $tol] 1]]
+        lappend r $row
+    }
+    set r
+} -result {{0 0 0} {2 1 1} {0 0 0} {2 1 1}}
+
 test sta-1.2 {the arrival through three inv_1 is the sum of the Liberty delays (both edges)} -body {
     stacheck $LIBF $CHAIN inv_chain
     set tol [gcg::char::conf tolerance time]

@@ -68,6 +68,33 @@ Build outputs go under `build/`, laid out like the kit's `libs.ref`
 (`gds`, `mag`, `lef`, `lib`, `spice`, `cdl`, `verilog`); reports under
 `build/signoff/`.
 
+## Gates
+
+Every sign-off step is a gate: its report ends in `result pass|fail`
+(or `total 0`) and `signoff/verdict.tcl` fails the build on a miss; a
+recipe that fails leaves no report behind (`.DELETE_ON_ERROR`). Each gate
+has tests just inside and just past its limit on each side.
+
+| gate | limit | where the limit comes from | inside (passes) | past (fails) |
+| --- | --- | --- | --- | --- |
+| Magic DRC, drc(full) | 0 faults | the kit's Magic tech file | drclimit-1.1 li1 bars at li.3 (0.17 µm); signoff-1.2 every cell between taps and in the abutment array | drclimit-1.1 bars 0.165 µm apart; signoff-1.5 li.3 damage |
+| KLayout deck (feol beol offgrid floating_met) | 0 faults | the kit's sky130A_mr.drc | drclimit-1.2 bars at 0.17 µm; klayout-1.1 | drclimit-1.2 bars at 0.165 µm (one li.3); klayout-2.x damages |
+| LVS (netgen, W/L) | unique match, no property error | the kit's netgen setup | signoff-2.1; block-1.6 | signoff-2.2/2.3 (contact removed, output cut), signoff-2.4 (W 0.65→0.42); block-2.5 |
+| LEF against layout | pins on drawn, labelled metal within half a database unit; SIZE = boundary; VPB/VNB = wells; every li1/met1 shape in a pin or OBS | the GDS database unit; the template | lefcheck-1.1, lefcheck-6.2 (pin moved 0.9 × tolerance) | lefcheck-6.3 (1.1 × tolerance), 2.x (OBS removed), 3.x (SIZE), 4.x (wells); make-1.2 (a LEF it cannot read stops make) |
+| Liberty regeneration | 1 % or the floor of the kind: 0.5 ps, 0.01 fF, 0.05 fJ, 0.1 pW | characterization/config.tcl | char-1.10 (0.99 %, up and down, 15 entry types), char-1.11 (0.98 × floor) | char-1.10 (1.01 %), char-1.11 (1.02 × floor) |
+| Verilog regeneration | equal line for line | — | char-4.1 | char-4.2 |
+| OpenSTA reads every corner | no warning | — | sta-1.1a | sta-1.1b (undefined template) |
+| STA against the tables | 0.5 ps per stage delay, slew and arrival | config.tcl tolerance time | sta-1.1c (0.49 ps, early and late) | sta-1.1c (0.51 ps) |
+| Extracted simulation | 1 at ≥ 0.8 VDD, 0 at ≤ 0.2 VDD, x between | config.tcl extsim | extsim-1.3 (0.81 and 0.19 VDD); extsim-1.9 | extsim-1.3 (0.79 and 0.21 VDD read x); extsim-1.4/1.5/1.6/1.10 cut outputs |
+| Re-simulation | see `signoff/resim.tcl` (per entry type) | stated there | resim tests | resim tests (damaged Liberty copies) |
+| Verilog specify, simulated | one time unit (1 ps) | the models' timescale | specify-2.1a (the simulated times just inside, late and early) | specify-2.1a (just past), 2.1 (halved), 2.2 (rise/fall swapped) |
+| XOR against the kit | diff/tap and poly both under 5 % = a copy | rules/sky130_gcg.tcl `xor` | xor-2.4 (poly at 1.1 × the fraction is clear) | xor-2.4 (0.9 ×), xor-2.1/2.2 (extra met1 square, front-end copy) |
+| Tap reach | < 15 µm (LU.2/LU.3) | rules/sky130_gcg.tcl `latchup_reach` | block-2.1a (14.9 µm) | block-2.1a (15.1 µm), block-2.1, block-2.2 |
+| Block limits | no max_transition / max_capacitance violation | the Liberty files | block-2.1b (0.99 × each) | block-2.1b (1.01 × each) |
+| Routed netlist = RTL | proved (SAT and equiv_status) | — | equiv-1.1, 1.2 | equiv-2.x (inputs swapped, wrong gate, wrong tie) |
+| Flow result | every netlist instance placed, every logic cell used, every net routed | — | block-1.3 | block-2.4 |
+| Against sky130_fd_sc_hs | area ≤ 1.0 ×, delay ≤ 1.2 × | config.tcl `hs` | hscmp tests (1.19 ×, exactly 1.2 ×) | hscmp tests (1.21 ×); misses are rows of tests/unmet.txt |
+
 ## Template
 
 The site `gcg_site` is 0.48 × 3.33 µm (one li1 pitch by nine met1 pitches).
