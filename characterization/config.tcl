@@ -119,6 +119,11 @@ namespace eval gcg::char {
         sky130_gcg_sc__xnor2_1 sky130_fd_sc_hs__xnor2_1
         sky130_gcg_sc__conb_1  sky130_fd_sc_hs__conb_1
     }
+    # Registers beside the hs register (issue 7 item 6, issue 8 item 5),
+    # each with its own targets and issue, read at seq_point: CLK and D
+    # transition slew ns, Q load pF
+    dict set cfg hs seq_point {slew 0.0586 load 0.0084}
+    dict set cfg hs seq {}
     dict set cfg hs area_max  1.0
     dict set cfg hs delay_max 1.2
     dict set cfg hs issue     5

@@ -17,6 +17,8 @@
 #   hscell NAME            tree of one cell of the hs Liberty file
 #   hsfigures CELLNODE     the figures of one cell (see below)
 #   hsrows OURLIB          one dict per pair: cell hscell ours hs ourlib hslib
+#   hsseqfigures CELL ..   the figures of a register (conf hs seq_point)
+#   hsseqrows OURLIB       one dict per register pair of conf hs seq
 #   hsmisses ROWS          unmet rows (figure TAB target TAB measured TAB issue)
 #   hsreport ROWS          the markdown report
 #   hsunmet TEXT ROWS      TEXT of an unmet file with this report's rows redone
@@ -215,6 +217,150 @@ namespace eval gcg::char {
         return $rows
     }
 
+    # ---- registers ---------------------------------------------------------
+    # SeqPoint -- {slew load}: the input transition (CLK and D) and the Q
+    # load the register figures are read at (conf hs seq_point)
+    proc SeqPoint {} {
+        set p [conf hs seq_point]
+        return [list [dict get $p slew] [dict get $p load]]
+    }
+
+    # Lookup TABLE X1 X2 -- a table's value at (X1, X2), or at X1 for a
+    # table of one index
+    proc Lookup {tab x1 x2} {
+        if {[dict get $tab index_2] eq {}} {
+            return [gcg::lib::interp1 $tab $x1]
+        }
+        return [gcg::lib::interp $tab $x1 $x2]
+    }
+
+    # Typed PIN TYPE RELATED -- the timing groups of PIN of a timing_type
+    # with that related pin
+    proc Typed {pin type related} {
+        set out {}
+        foreach t [gcg::lib::kids $pin timing] {
+            if {[catch {gcg::lib::attr $t timing_type} tt] || $tt ne $type} continue
+            if {[catch {gcg::lib::attr $t related_pin} r] || $r ne $related} continue
+            lappend out $t
+        }
+        return $out
+    }
+
+    # hsseqfigures CELLNODE CLK DATA OUT -- the figures of a register at
+    # SeqPoint:
+    #   area                um^2
+    #   clkq_rise clkq_fall ns, cell_rise and cell_fall of the rising_edge
+    #                       arc CLK -> OUT
+    #   setup hold          ns, the larger of rise_constraint and
+    #                       fall_constraint of setup_rising / hold_rising
+    #                       of DATA (both transitions at the point)
+    #   clkcap              fF, the capacitance of CLK
+    #   clkenergy           fJ, CLK's own internal energy: the mean over its
+    #                       internal_power groups of (rise_power +
+    #                       fall_power) / 2
+    proc hsseqfigures {cellnode clk data out} {
+        lassign [SeqPoint] slew load
+        set name [lindex [dict get $cellnode args] 0]
+        set f [dict create area [gcg::lib::attr $cellnode area]]
+        set arcs [Typed [gcg::lib::pin $cellnode $out] rising_edge $clk]
+        if {[llength $arcs] == 0} {
+            return -code error "GCG-HSCMP-013 $name: no rising_edge arc $clk -> $out"
+        }
+        foreach {k key} {cell_rise clkq_rise cell_fall clkq_fall} {
+            set v ""
+            foreach t $arcs {
+                set tab [gcg::lib::gtable $t $k]
+                if {$tab eq ""} { continue }
+                set x [Lookup $tab $slew $load]
+                if {$v eq "" || $x > $v} { set v $x }
+            }
+            if {$v eq ""} {
+                return -code error "GCG-HSCMP-013 $name: the arc $clk -> $out has no $k table"
+            }
+            dict set f $key $v
+        }
+        foreach {type key} {setup_rising setup hold_rising hold} {
+            set v ""
+            foreach t [Typed [gcg::lib::pin $cellnode $data] $type $clk] {
+                foreach k {rise_constraint fall_constraint} {
+                    set tab [gcg::lib::gtable $t $k]
+                    if {$tab eq ""} continue
+                    set x [Lookup $tab $slew $slew]
+                    if {$v eq "" || $x > $v} { set v $x }
+                }
+            }
+            if {$v eq ""} {
+                return -code error "GCG-HSCMP-013 $name: no $type constraint of $data"
+            }
+            dict set f $key $v
+        }
+        set cp [gcg::lib::pin $cellnode $clk]
+        dict set f clkcap [expr {1000.0 * [gcg::lib::attr $cp capacitance]}]
+        set e {}
+        foreach g [gcg::lib::kids $cp internal_power] {
+            set r [gcg::lib::gtable $g rise_power]
+            set fl [gcg::lib::gtable $g fall_power]
+            if {$r eq "" || $fl eq ""} continue
+            lappend e [expr {([Lookup $r $slew $load] + [Lookup $fl $slew $load]) / 2.0}]
+        }
+        dict set f clkenergy [expr {[llength $e] ? 1000.0 * [tcl::mathop::+ {*}$e] / [llength $e] : ""}]
+        return $f
+    }
+
+    # hsseqrows OURLIB -- one row per register of conf hs seq:
+    #   kind seq, cell hscell ours hs (hsseqfigures), issue, area_max,
+    #   clkq_max, ourlib hslib
+    proc hsseqrows {ourlib} {
+        set pairs [conf hs seq]
+        if {[llength $pairs] == 0} { return {} }
+        if {[catch {gcg::lib::readlib $ourlib} tree]} {
+            return -code error "GCG-HSCMP-011 $ourlib: $tree"
+        }
+        set hshead [HsHeader]
+        set rows {}
+        dict for {ours p} $pairs {
+            foreach k {hs clock data out area_max clkq_max issue} {
+                if {![dict exists $p $k]} {
+                    return -code error "GCG-HSCMP-010 conf hs seq $ours has no $k"
+                }
+            }
+            set hs [dict get $p hs]
+            if {[catch {gcg::lib::cell $tree $ours} oc]} {
+                return -code error "GCG-HSCMP-004 $ourlib has no cell $ours (paired with $hs in conf hs seq)"
+            }
+            if {[catch {hscell $hs} hc]} {
+                return -code error "GCG-HSCMP-005 $hc (paired with $ours in conf hs seq)"
+            }
+            set args [list [dict get $p clock] [dict get $p data] [dict get $p out]]
+            set of [hsseqfigures $oc {*}$args]
+            set hf [hsseqfigures $hc {*}$args]
+            foreach k {area clkq_rise clkq_fall} {
+                if {[dict get $hf $k] <= 0} {
+                    return -code error "GCG-HSCMP-009 $hs: $k is [dict get $hf $k]; no ratio to it"
+                }
+            }
+            lappend rows [dict create kind seq cell $ours hscell $hs ours $of hs $hf \
+                issue [dict get $p issue] area_max [dict get $p area_max] clkq_max [dict get $p clkq_max] \
+                ourlib [lindex [dict get $tree args] 0] hslib [lindex [dict get $hshead args] 0]]
+        }
+        return $rows
+    }
+
+    # SeqRatios ROW -- {area R clkq R clkqkind KIND} of a register row
+    proc SeqRatios {row} {
+        set o [dict get $row ours]
+        set h [dict get $row hs]
+        set r [dict create area [expr {double([dict get $o area]) / [dict get $h area]}] clkq "" clkqkind ""]
+        foreach k {clkq_rise clkq_fall} {
+            set x [expr {double([dict get $o $k]) / [dict get $h $k]}]
+            if {[dict get $r clkq] eq "" || $x > [dict get $r clkq]} {
+                dict set r clkq $x
+                dict set r clkqkind $k
+            }
+        }
+        return $r
+    }
+
     # ---- targets -----------------------------------------------------------
     # Ratios ROW -- {area R delay R delaykind KIND}: our area / hs area and
     # the larger of the worst-rise and worst-fall delay ratios (delay ""
@@ -266,6 +412,10 @@ namespace eval gcg::char {
             set h [dict get $row hscell]
             set o [dict get $row ours]
             set s [dict get $row hs]
+            if {[dict exists $row kind] && [dict get $row kind] eq "seq"} {
+                lappend out {*}[SeqMisses $row]
+                continue
+            }
             set r [Ratios $row]
             set a [dict get $r area]
             if {[Over $a $amax]} {
@@ -280,6 +430,34 @@ namespace eval gcg::char {
                     [format "%sx (worst %s %.3f ns vs %.3f ns)" [Fx $d $dmax] $k [dict get $o $k] [dict get $s $k]] \
                     $issue] \t]
             }
+        }
+        return $out
+    }
+
+    # SeqMisses ROW -- the unmet rows of a register row (area, clk-to-Q)
+    proc SeqMisses {row} {
+        set c [dict get $row cell]
+        set h [dict get $row hscell]
+        set o [dict get $row ours]
+        set s [dict get $row hs]
+        set issue [dict get $row issue]
+        set amax [dict get $row area_max]
+        set qmax [dict get $row clkq_max]
+        lassign [SeqPoint] slew load
+        set r [SeqRatios $row]
+        set out {}
+        set a [dict get $r area]
+        if {[Over $a $amax]} {
+            lappend out [join [list "$c area vs $h" "<= ${amax}x hs" \
+                [format "%sx (%.2f um^2 vs %.2f um^2)" [Fx $a $amax] [dict get $o area] [dict get $s area]] \
+                $issue] \t]
+        }
+        set q [dict get $r clkq]
+        if {[Over $q $qmax]} {
+            set k [dict get $r clkqkind]
+            lappend out [join [list "$c clk-to-Q vs $h" "<= ${qmax}x hs at $slew ns, [expr {$load * 1000}] fF" \
+                [format "%sx (%s %.3f ns vs %.3f ns)" [Fx $q $qmax] $k [dict get $o $k] [dict get $s $k]] \
+                $issue] \t]
         }
         return $out
     }
@@ -329,7 +507,12 @@ namespace eval gcg::char {
         append t "at most ${dmax}x.\n\n"
         append t "| cell | area | delay rise | delay fall | tran rise | tran fall | energy | Cin | leakage | area ratio | delay ratio | targets |\n"
         append t "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |\n"
+        set seqrows {}
         foreach row $rows {
+            if {[dict exists $row kind] && [dict get $row kind] eq "seq"} {
+                lappend seqrows $row
+                continue
+            }
             set r [Ratios $row]
             set verdict {}
             if {[Over [dict get $r area] $amax]} { lappend verdict "area missed" }
@@ -353,9 +536,42 @@ namespace eval gcg::char {
                 append t "| [join $cols { | }] |\n"
             }
         }
+        if {[llength $seqrows]} {
+            lassign [SeqPoint] sslew sload
+            append t "\n## Registers\n\n"
+            append t "At CLK and D transition $sslew ns and Q load [expr {$sload * 1000}] fF: clk-to-Q rise and\n"
+            append t "fall (the rising_edge arc), setup and hold (the larger of the rise and\n"
+            append t "fall constraints), CLK capacitance and CLK's own internal energy (the\n"
+            append t "mean of its rise_power and fall_power).  Targets per register: area\n"
+            append t "and clk-to-Q ratios (conf hs seq).\n\n"
+            append t "| cell | area | clk-Q rise | clk-Q fall | setup | hold | CLK cap fF | CLK energy fJ | area ratio | clk-Q ratio | targets |\n"
+            append t "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |\n"
+            foreach row $seqrows {
+                set r [SeqRatios $row]
+                set amax2 [dict get $row area_max]
+                set qmax [dict get $row clkq_max]
+                set verdict {}
+                if {[Over [dict get $r area] $amax2]} { lappend verdict "area missed" }
+                if {[Over [dict get $r clkq] $qmax]} { lappend verdict "clk-to-Q missed" }
+                if {![llength $verdict]} { set verdict met }
+                foreach side {ours hs} name [list [dict get $row cell] [dict get $row hscell]] {
+                    set f [dict get $row $side]
+                    set cols [list $name [F %.2f [dict get $f area]]]
+                    foreach k {clkq_rise clkq_fall setup hold} { lappend cols [F %.3f [dict get $f $k]] }
+                    lappend cols [F %.2f [dict get $f clkcap]] [F %.2f [dict get $f clkenergy]]
+                    if {$side eq "ours"} {
+                        lappend cols "[Fx [dict get $r area] $amax2] (<= $amax2)" \
+                            "[Fx [dict get $r clkq] $qmax] (<= $qmax)" [join $verdict ", "]
+                    } else {
+                        lappend cols "" "" ""
+                    }
+                    append t "| [join $cols { | }] |\n"
+                }
+            }
+        }
         append t "\n## Unmet\n\n"
         if {[llength $misses]} {
-            append t "Each is a row of tests/unmet.txt (issue $issue):\n\n"
+            append t "Each is a row of tests/unmet.txt:\n\n"
             foreach m $misses {
                 lassign [split $m \t] fig target measured
                 append t "- $fig: $measured, target $target\n"
@@ -369,14 +585,17 @@ namespace eval gcg::char {
     # ---- tests/unmet.txt -----------------------------------------------------
     # Ours LINE PAIRS -- 1 when LINE is a row of issue conf hs issue whose
     # figure is "OURS <what> vs HS" of one of PAIRS
-    proc Ours {line pairs} {
+    proc Ours {line pairs {issues {}}} {
         set f [split $line \t]
         if {[string match "#*" $line] || [llength $f] != 4} { return 0 }
-        if {[string trim [lindex $f 3]] ne [conf hs issue]} { return 0 }
         set w [split [string trim [lindex $f 0]] " "]
         if {[llength $w] != 4 || [lindex $w 2] ne "vs"} { return 0 }
+        set i 0
         foreach {o h} $pairs {
-            if {[lindex $w 0] eq $o && [lindex $w 3] eq $h} { return 1 }
+            set issue [expr {$issues eq {} ? [conf hs issue] : [lindex $issues $i]}]
+            if {[lindex $w 0] eq $o && [lindex $w 3] eq $h
+                && [string trim [lindex $f 3]] eq $issue} { return 1 }
+            incr i
         }
         return 0
     }
@@ -387,7 +606,11 @@ namespace eval gcg::char {
     # did); every other line is kept as it is
     proc hsunmet {text rows} {
         set pairs {}
-        foreach row $rows { lappend pairs [dict get $row cell] [dict get $row hscell] }
+        set issues {}
+        foreach row $rows {
+            lappend pairs [dict get $row cell] [dict get $row hscell]
+            lappend issues [expr {[dict exists $row issue] ? [dict get $row issue] : [conf hs issue]}]
+        }
         set misses [hsmisses $rows]
         set nl [expr {[string index $text end] eq "\n"}]
         set lines [split [expr {$nl ? [string range $text 0 end-1] : $text}] \n]
@@ -395,7 +618,7 @@ namespace eval gcg::char {
         set out {}
         set at -1
         foreach l $lines {
-            if {[Ours $l $pairs]} {
+            if {[Ours $l $pairs $issues]} {
                 if {$at < 0} { set at [llength $out] }
                 continue
             }
@@ -432,7 +655,7 @@ namespace eval gcg::char {
                 return -code error "GCG-HSCMP-003 no unmet file '$unmet'"
             }
         }
-        set rows [hsrows $lib]
+        set rows [concat [hsrows $lib] [hsseqrows $lib]]
         set report [hsreport $rows]
         if {[catch {gcg::writefile $out $report} msg]} {
             return -code error "GCG-HSCMP-012 cannot write '$out': $msg"
@@ -445,7 +668,7 @@ namespace eval gcg::char {
             if {$new ne $old && [catch {gcg::writefile $unmet $new} msg]} {
                 return -code error "GCG-HSCMP-012 cannot write '$unmet': $msg"
             }
-            append s " (rows of issue [conf hs issue] in $unmet [expr {$new eq $old ? "unchanged" : "rewritten"}])"
+            append s " (rows of the pairs in $unmet [expr {$new eq $old ? "unchanged" : "rewritten"}])"
         }
         return $s
     }

@@ -233,6 +233,10 @@ namespace eval gcg::lib {
                     dict set d values $rows
                 }
             }
+            # a table of one index (a pin's own power over its transition)
+            if {![dict exists $d index_2] && [dict exists $d values] && [llength [dict get $d values]] == 1} {
+                dict set d index_2 {}
+            }
             foreach k {index_1 index_2 values} {
                 if {![dict exists $d $k]} {
                     return -code error "GCG-LIB-014 table $kind of $group has no $k"
@@ -241,6 +245,17 @@ namespace eval gcg::lib {
             return $d
         }
         return ""
+    }
+
+    # interp1 TABLE X -- linear interpolation (extrapolation outside) of a
+    # table of one index, as OpenSTA does
+    proc interp1 {tab x} {
+        set i1 [dict get $tab index_1]
+        set v [lindex [dict get $tab values] 0]
+        set a [Seg $i1 $x]
+        set x0 [lindex $i1 $a]; set x1 [lindex $i1 $a+1]
+        set t [expr {($x - $x0) / double($x1 - $x0)}]
+        return [expr {(1 - $t) * [lindex $v $a] + $t * [lindex $v $a+1]}]
     }
 
     # table CELL OUT RELATED KIND ?WHEN? -- the table KIND of the arc

@@ -243,6 +243,39 @@ test hscmp-3.5 {the delay ratio is the larger of rise and fall; the ratio shows 
     lindex [split $m \t] 2
 } -result [format "%.3fx (worst cell_fall %.3f ns vs 0.100 ns)" [expr {$DMAX + 0.001}] [expr {0.1 * ($DMAX + 0.001)}]]
 
+# a register row with hs figures of 1 and ours scaled: area by A, clk-to-Q
+# rise by R and fall by F; targets 1.0 and 1.2, issue 7
+proc seqsynth {a r f} {
+    set hs [dict create area 10.0 clkq_rise 0.2 clkq_fall 0.2 setup 0.1 hold 0.01 clkcap 3.0 clkenergy 20.0]
+    set ours [dict merge $hs [dict create area [expr {10.0 * $a}] clkq_rise [expr {0.2 * $r}] clkq_fall [expr {0.2 * $f}]]]
+    return [dict create kind seq cell sky130_gcg_sc__dfxtp_1 hscell sky130_fd_sc_hs__dfxtp_1 ours $ours hs $hs \
+                issue 7 area_max 1.0 clkq_max 1.2 ourlib ours hslib hs]
+}
+
+test hscmp-3.6 {registers: just inside the clk-to-Q target passes, just outside fails, rise and fall; the row names issue 7} -body {
+    set r {}
+    foreach x {1.19 1.2 1.21} {
+        lappend r [llength [gcg::char::hsmisses [list [seqsynth 1.0 $x 1.0] [seqsynth 1.0 1.0 $x]]]]
+    }
+    set m [lindex [gcg::char::hsmisses [list [seqsynth 1.0 1.21 1.0]]] 0]
+    list $r [lindex [split $m \t] 0] [lindex [split $m \t] 3] [string match "1.21x (clkq_rise *" [lindex [split $m \t] 2]]
+} -result {{0 0 2} {sky130_gcg_sc__dfxtp_1 clk-to-Q vs sky130_fd_sc_hs__dfxtp_1} 7 1}
+
+test hscmp-3.7 {registers: just inside the area target passes, just outside fails} -body {
+    lmap x {0.99 1.0 1.01} { llength [gcg::char::hsmisses [list [seqsynth $x 1.0 1.0]]] }
+} -result {0 0 1}
+
+test hscmp-3.8 {registers: the hs dfxtp_1 figures at the register point are read from its Liberty (clk-to-Q, setup, hold, CLK pin)} -body {
+    set f [gcg::char::hsseqfigures [gcg::char::hscell sky130_fd_sc_hs__dfxtp_1] CLK D Q]
+    lassign [gcg::char::SeqPoint] slew load
+    set c [gcg::char::hscell sky130_fd_sc_hs__dfxtp_1]
+    set t [lindex [gcg::char::Typed [gcg::lib::pin $c Q] rising_edge CLK] 0]
+    list [expr {[dict get $f clkq_rise] == [gcg::lib::interp [gcg::lib::gtable $t cell_rise] $slew $load]}] \
+        [expr {[dict get $f setup] > 0 && [dict get $f hold] < [dict get $f setup]}] \
+        [expr {[dict get $f clkcap] == 1000.0 * [gcg::lib::attr [gcg::lib::pin $c CLK] capacitance]}] \
+        [expr {[dict get $f clkenergy] > 0}]
+} -result {1 1 1 1}
+
 # ---------------------------------------------------------------------------
 test hscmp-4.1 {no arguments: usage error GCG-HSCMP-001, exit 2} -body {
     gcg::test::run tclsh $SCRIPT

@@ -48,7 +48,7 @@ at most 1.2x.
 
 ## Unmet
 
-Each is a row of tests/unmet.txt (issue 5):
+Each is a row of tests/unmet.txt:
 
 - sky130_gcg_sc__inv_1 delay vs sky130_fd_sc_hs__inv_1: 1.28x (worst cell_fall 0.107 ns vs 0.084 ns), target <= 1.2x hs
 - sky130_gcg_sc__nand2_1 delay vs sky130_fd_sc_hs__nand2_1: 1.35x (worst cell_fall 0.142 ns vs 0.105 ns), target <= 1.2x hs
