@@ -228,7 +228,7 @@ namespace eval gcg::char {
     # Lookup TABLE X1 X2 -- a table's value at (X1, X2), or at X1 for a
     # table of one index
     proc Lookup {tab x1 x2} {
-        if {[dict get $tab index_2] eq {}} {
+        if {![dict exists $tab index_2] || [dict get $tab index_2] eq {}} {
             return [gcg::lib::interp1 $tab $x1]
         }
         return [gcg::lib::interp $tab $x1 $x2]
