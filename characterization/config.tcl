@@ -141,3 +141,43 @@ namespace eval gcg::char {
         return [lindex $values [expr {([llength $values] - 1) / 2}]]
     }
 }
+
+# ---------------------------------------------------------------------------
+# The energy bench of the registers (characterization/energy.tcl, make
+# energy; issue 8, item 2): every cell of `cells` on one ngspice deck per
+# corner and Q load, each instance on a supply of its own (VPWR and VPB: the cell's
+# energy alone; the ideal CLK and D sources are not counted).
+#   period    ns, one clock cycle; CLK rises clk_rise ns into each cycle and
+#             falls half a period later; D changes d_change ns into it
+#   slew      ns, 20-80 % of the CLK and D ramps
+#   loads     pF on Q: the first is the figure of the targets, run at every
+#             corner; the others are run at the first corner (tt) and
+#             reported beside it
+#   lfsr      the D sequence: an 8-bit Fibonacci LFSR, polynomial
+#             x^8 + x^6 + x^5 + x^4 + 1 (taps, the exponents), seed, bits
+#             taken LSB first (the bit shifted out of bit 0, the feedback
+#             into bit 7)
+#   warmup    cycles simulated before the measured ones
+#   cycles    cycles measured
+#   tmax      ns, the largest time step
+#   sample    ns into a cycle at which each stage's stored value is read
+#             (after the rising edge, before the next change of D)
+#   cells     cell -> {source ours|hs stages {NET ..}}: where the extracted
+#             netlist comes from (build/spice, or Magic's extraction of the
+#             flow's hs GDS into build/energy/hs) and the nets holding the
+#             value of each master-slave stage (a port or a labelled net)
+dict set gcg::char::cfg energy {
+    period    10.0
+    clk_rise  3.0
+    d_change  0.2
+    slew      0.0586
+    loads     {0.0084 0.002 0.020}
+    lfsr      {taps {8 6 5 4} seed 0xB5 width 8}
+    warmup    2
+    cycles    128
+    tmax      0.005
+    sample    7.0
+    cells {
+        sky130_fd_sc_hs__dfxtp_1 {source hs stages {Q}}
+    }
+}
