@@ -55,3 +55,12 @@ hscompare: $(CHAR_LIB) characterization/hscompare.tcl characterization/config.tc
 	@mkdir -p $(BUILD)/reports
 	cp $(TOP)/tests/unmet.txt $(BUILD)/reports/unmet.txt
 	tclsh characterization/hscompare.tcl -lib $(CHAR_LIB) -out $(BUILD)/reports/hs_compare.md -unmet $(BUILD)/reports/unmet.txt
+
+# make energy  the registers' energy per clock cycle on the LFSR bench
+#              (characterization/energy.tcl; issue 8, item 2)
+#              -> build/reports/energy.md; not yet part of make all: the
+#              secure flip-flop it is for is still being drawn
+.PHONY: energy
+energy: $(BUILD)/views.stamp characterization/energy.tcl characterization/hsextract.tcl characterization/config.tcl
+	@mkdir -p $(BUILD)/reports
+	tclsh characterization/energy.tcl -out $(BUILD)/reports/energy.md -jobs $(NPROC)

@@ -1,0 +1,82 @@
+# energy.test -- the energy bench of the registers (characterization/
+# energy.tcl, issue 8 items 2 and 3): its D sequence, its statistics, its
+# toggle count and its deck, on synthetic data (the ngspice run itself is
+# make energy).
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+source [gcg::path characterization energy.tcl]
+
+test energy-1.1 {the LFSR: the seed's bits LSB first, then b(n+8) = b(n) ^ b(n+2) ^ b(n+3) ^ b(n+4) (x^8+x^6+x^5+x^4+1), period 255} -body {
+    set b [gcg::energy::lfsr 600]
+    set seed [expr {[dict get [gcg::energy::conf lfsr] seed]}]
+    set first [lmap i {0 1 2 3 4 5 6 7} {expr {($seed >> $i) & 1}}]
+    set bad 0
+    for {set n 0} {$n + 8 < 600} {incr n} {
+        if {[lindex $b $n+8] != ([lindex $b $n] ^ [lindex $b $n+2] ^ [lindex $b $n+3] ^ [lindex $b $n+4])} { incr bad }
+    }
+    # the smallest period of the state (8 consecutive bits)
+    set period 0
+    for {set p 1} {$p <= 255} {incr p} {
+        if {[lrange $b $p [expr {$p + 7}]] eq [lrange $b 0 7]} { set period $p; break }
+    }
+    list [expr {[lrange $b 0 7] eq $first}] $bad $period
+} -result {1 0 255}
+
+test energy-1.2 {statistics: mean, population sigma, NSD and the class means over the measured cycles only} -body {
+    set w [gcg::energy::conf warmup]
+    # warm-up cycles carry a huge energy that must not count
+    set e [concat [lrepeat $w 1e-9] {1.0 3.0 1.0 3.0}]
+    set bits [concat [lrepeat $w 0] {1 1 0 0}]
+    set s [gcg::energy::stats $e $bits]
+    list [dict get $s mean] [dict get $s sigma] [dict get $s nsd] [dict get $s class]
+} -result {2.0 1.0 50.0 {00 3.0 01 1.0 10 1.0 11 3.0}}
+
+test energy-1.3 {toggles: per measured edge, the number of stages whose stored value changed} -body {
+    set w [gcg::energy::conf warmup]
+    set pad [lrepeat $w 0]
+    gcg::energy::toggles [dict create Q1S [concat $pad {1 1 0 0}] Q2S [concat $pad {0 1 1 0}]]
+} -result {1 1 1 1}
+
+test energy-1.4 {toggles of a plain register follow the data: 0 or 1 per edge} -body {
+    set w [gcg::energy::conf warmup]
+    lsort -unique [gcg::energy::toggles [dict create Q [concat [lrepeat $w 0] {0 1 1 0 1}]]]
+} -result {0 1}
+
+test energy-1.5 {the deck: one supply per instance, every cycle measured, CLK rising clk_rise ns into each cycle, the largest step} -setup {
+    # a bench netlist of its own: a cell with the ports the bench drives
+    set dir [gcg::test::out energy]
+    file mkdir [file join $dir hs]
+    gcg::writefile [file join $dir hs sky130_fd_sc_hs__dfxtp_1.pex.spice] \
+        ".subckt sky130_fd_sc_hs__dfxtp_1 VNB VPB VPWR VGND CLK Q D\n.ends\n"
+    set old [expr {[info exists ::env(GCG_BUILD)] ? $::env(GCG_BUILD) : ""}]
+    set ::env(GCG_BUILD) [gcg::test::out energy build]
+    file mkdir [file join $::env(GCG_BUILD) energy]
+    file delete -force [file join $::env(GCG_BUILD) energy hs]
+    file link -symbolic [file join $::env(GCG_BUILD) energy hs] [file join $dir hs]
+} -body {
+    set load [lindex [gcg::energy::conf loads] 0]
+    set d [gcg::energy::deck tt_025C_1v80 $load]
+    set n [expr {[gcg::energy::conf warmup] + [gcg::energy::conf cycles]}]
+    set cells [dict size [gcg::energy::conf cells]]
+    list [regexp -all -line {^Vdd_i\d+ } $d] [regexp -all -line {^meas tran m_e_} $d] \
+        [regexp [format {PWL\(0 0 %s 0 } [gcg::char::ns [gcg::energy::conf clk_rise]]] $d] \
+        [regexp [format { 0 %s\n} [gcg::char::ns [gcg::energy::conf tmax]]] $d] \
+        [expr {[regexp -all -line {^meas tran m_e_} $d] == $n * $cells}]
+} -cleanup {
+    set ::env(GCG_BUILD) $old
+} -result [list [dict size [gcg::energy::conf cells]] [expr {([gcg::energy::conf warmup] + [gcg::energy::conf cycles]) * [dict size [gcg::energy::conf cells]]}] 1 1 1]
+
+test energy-1.6 {bad input: a zero seed, an unknown cell, a missing netlist are numbered errors} -body {
+    set r {}
+    set cfg $gcg::char::cfg
+    dict set gcg::char::cfg energy lfsr seed 0
+    catch {gcg::energy::lfsr 4} msg; lappend r [lindex $msg 0]
+    set gcg::char::cfg $cfg
+    catch {gcg::energy::netlist nokit_cell} msg; lappend r [lindex $msg 0]
+    set old [expr {[info exists ::env(GCG_BUILD)] ? $::env(GCG_BUILD) : ""}]
+    set ::env(GCG_BUILD) [gcg::test::out energy empty]
+    catch {gcg::energy::netlist sky130_fd_sc_hs__dfxtp_1} msg; lappend r [lindex $msg 0]
+    set ::env(GCG_BUILD) $old
+    set r
+} -result {GCG-ENERGY-010 GCG-ENERGY-011 GCG-ENERGY-013}
+
+cleanupTests
