@@ -31,7 +31,7 @@ passed/failed line.
 | `generator/cell.tcl` | `gcg::gen::cell NAME SPEC`: a cell from its devices and nets; places the strips on gate columns, draws the poly, calls the router |
 | `generator/route.tcl` | the in-cell router (plain Tcl): li1 first, met1 only where li1 cannot reach |
 | `cells/` | one short Tcl source per cell, and its hand-written CDL |
-| `characterization/` | ngspice benches, Liberty and Verilog writers, Liberty check, extracted simulation, STA |
+| `characterization/` | ngspice benches, Liberty and Verilog writers, Liberty check, extracted simulation, STA, the comparison with sky130_fd_sc_hs, and the registers' energy bench (`make energy`: per-cycle energy, NSD and stage toggles on an LFSR sequence; not yet in `make all`) |
 | `signoff/` | Magic views, layouts for abutment, Magic DRC, netgen LVS, verdicts; `signoff/klayout/` the kit's KLayout deck and the XOR against kit cells |
 | `qa/` | the QA kit: GDS and LEF readers, LEF against layout |
 | `block/` | the ORFS platform written at run time and the routed block |
