@@ -348,17 +348,8 @@ namespace eval gcg::char {
 
     # SeqRatios ROW -- {area R clkq R clkqkind KIND} of a register row
     proc SeqRatios {row} {
-        set o [dict get $row ours]
-        set h [dict get $row hs]
-        set r [dict create area [expr {double([dict get $o area]) / [dict get $h area]}] clkq "" clkqkind ""]
-        foreach k {clkq_rise clkq_fall} {
-            set x [expr {double([dict get $o $k]) / [dict get $h $k]}]
-            if {[dict get $r clkq] eq "" || $x > [dict get $r clkq]} {
-                dict set r clkq $x
-                dict set r clkqkind $k
-            }
-        }
-        return $r
+        lassign [MaxRatio $row {clkq_rise clkq_fall}] x k
+        return [dict create area [AreaRatio $row] clkq $x clkqkind $k]
     }
 
     # ---- targets -----------------------------------------------------------
@@ -366,20 +357,29 @@ namespace eval gcg::char {
     # the larger of the worst-rise and worst-fall delay ratios (delay ""
     # for a cell without timing)
     proc Ratios {row} {
-        set o [dict get $row ours]
-        set h [dict get $row hs]
-        set r [dict create area [expr {double([dict get $o area]) / [dict get $h area]}] \
-            delay "" delaykind ""]
-        if {[dict get $o cell_rise] ne ""} {
-            foreach k {cell_rise cell_fall} {
-                set x [expr {double([dict get $o $k]) / [dict get $h $k]}]
-                if {[dict get $r delay] eq "" || $x > [dict get $r delay]} {
-                    dict set r delay $x
-                    dict set r delaykind $k
-                }
-            }
+        set r [dict create area [AreaRatio $row] delay "" delaykind ""]
+        if {[dict get $row ours cell_rise] ne ""} {
+            lassign [MaxRatio $row {cell_rise cell_fall}] x k
+            dict set r delay $x
+            dict set r delaykind $k
         }
         return $r
+    }
+
+    # AreaRatio ROW -- our area / the hs cell's
+    proc AreaRatio {row} {
+        return [expr {double([dict get $row ours area]) / [dict get $row hs area]}]
+    }
+
+    # MaxRatio ROW KEYS -- {ratio key}: the largest of our figure / the hs
+    # cell's over KEYS, and the key that gives it
+    proc MaxRatio {row keys} {
+        set best {}
+        foreach k $keys {
+            set x [expr {double([dict get $row ours $k]) / [dict get $row hs $k]}]
+            if {$best eq {} || $x > [lindex $best 0]} { set best [list $x $k] }
+        }
+        return $best
     }
 
     # Over RATIO MAX -- 1 when RATIO exceeds MAX (a ratio equal to MAX, up
