@@ -40,7 +40,7 @@ $(BUILD)/mag/%.mag: cells/%.tcl $(GEN_SRC)
 
 cells: $(CELLS:%=$(BUILD)/mag/%.mag)
 
-$(BUILD)/views.stamp: $(CELLS:%=$(BUILD)/mag/%.mag) signoff/views.tcl signoff/merge_lef.tcl
+$(BUILD)/views.stamp: $(CELLS:%=$(BUILD)/mag/%.mag) $(CELLS:%=cells/%.cdl) signoff/views.tcl signoff/merge_lef.tcl
 	@mkdir -p $(BUILD)/run/views
 	cd $(BUILD)/run/views && $(MAGIC) $(TOP)/signoff/views.tcl > views.log 2>&1 || { tail -20 views.log; exit 1; }
 	tclsh signoff/merge_lef.tcl $(BUILD)/lef/$(LIB).lef $(CELLS:%=$(BUILD)/lef/%.lef)

@@ -8,6 +8,9 @@
 #   p      {STRIP ...}                    the pfet strips (nwell row)
 #   class  CORE (default)
 #   sites  the least width in sites (default: as narrow as the strips fit)
+#   route  orders (default): route.tcl, one net after another in the net
+#          orders it tries; negotiate: generator/negotiate.tcl, negotiated
+#          congestion, for a cell too dense for any order (a flip-flop)
 # A STRIP is a dict {w W chain CHAIN ?col C?}: a diffusion strip of
 # transistors of width W in series, CHAIN = {d0 g1 d1 g2 d2 ...} the net
 # of each source/drain and each gate from left to right.  Neighbours share
@@ -29,12 +32,16 @@
 
 namespace eval gcg::gen {}
 source [file join [file dirname [file normalize [info script]]] route.tcl]
+source [file join [file dirname [file normalize [info script]]] negotiate.tcl]
 
 proc gcg::gen::cell_check {name spec} {
     foreach k [dict keys $spec] {
-        if {$k ni {pins n p class sites}} {
-            return -code error "GCG-GEN-070 cell $name: unknown key '$k' (pins n p class sites)"
+        if {$k ni {pins n p class sites route}} {
+            return -code error "GCG-GEN-070 cell $name: unknown key '$k' (pins n p class sites route)"
         }
+    }
+    if {[dict exists $spec route] && [dict get $spec route] ni {orders negotiate}} {
+        return -code error "GCG-GEN-070 cell $name: route must be orders or negotiate, got '[dict get $spec route]'"
     }
     foreach k {pins n p} {
         if {![dict exists $spec $k]} {
@@ -224,7 +231,9 @@ proc gcg::gen::cell {name spec} {
         lappend strapped $c2
     }
     # gates: a shared poly column, or split halves, each with its poly
-    # contact candidates on the rows of the grid
+    # contact candidates on the rows of the grid (for the negotiating
+    # router also a little above and below a row: pad_dy)
+    set dys [expr {[dict exists $spec route] && [dict get $spec route] eq "negotiate" ? [gcg::rule wiring pad_dy] : {0}}]
     dict for {c g} $gates {
         set x [expr {$x0 + $c * $pitch}]
         set i [lsearch -exact $xs [snap $x]]
@@ -240,9 +249,9 @@ proc gcg::gen::cell {name spec} {
                 # places to it
                 set terms [dict get $nets $gn]
                 set last [lindex $terms end]
-                dict set nets $gn [lreplace $terms end end [list gate [concat [lindex $last 1] [gate_cands $i $x {}]]]]
+                dict set nets $gn [lreplace $terms end end [list gate [concat [lindex $last 1] [gate_cands $i $x {} $dys]]]]
             } else {
-                dict lappend nets $gn [list gate [gate_cands $i $x {}]]
+                dict lappend nets $gn [list gate [gate_cands $i $x {} $dys]]
             }
         } else {
             # a split column: the nfet half takes its contact below the
@@ -253,13 +262,13 @@ proc gcg::gen::cell {name spec} {
             set mid [expr {($ntop + $pbot) / 2.0}]
             set lim [expr {[gcg::track met1 pitch] / 2.0}]
             if {$gn ne ""} {
-                set cands [lmap c [gate_cands $i $x [list n $ntop]] {
+                set cands [lmap c [gate_cands $i $x [list n $ntop] $dys] {
                     expr {[track_y [lindex $c 1]] < $mid - $lim ? $c : [continue]}
                 }]
                 dict lappend nets $gn [list gate $cands]
             }
             if {$gp ne ""} {
-                set cands [lmap c [gate_cands $i $x [list p $pbot]] {
+                set cands [lmap c [gate_cands $i $x [list p $pbot] $dys] {
                     expr {[track_y [lindex $c 1]] > $mid + $lim ? $c : [continue]}
                 }]
                 dict lappend nets $gp [list gate $cands]
@@ -277,7 +286,12 @@ proc gcg::gen::cell {name spec} {
     dict for {n terms} $nets {
         if {[llength $terms] > 1 || $n in $pins} { dict set route nets $n $terms }
     }
-    set r [gcg::route::run $route]
+    if {[info exists ::env(GCG_ROUTE_DUMP)]} { gcg::writefile $::env(GCG_ROUTE_DUMP) $route }
+    if {[dict exists $spec route] && [dict get $spec route] eq "negotiate"} {
+        set r [gcg::route::negotiate $route]
+    } else {
+        set r [gcg::route::run $route]
+    }
 
     # draw what the router added
     foreach s [dict get $r shapes] {
@@ -298,12 +312,14 @@ proc gcg::gen::cell {name spec} {
     return [finish]
 }
 
-# gate_cands I X HALF -- poly contact candidates on column I (x X) for
-# every grid row: {i j {poly RECTS li1 RECT cut RECT}}, for each pad offset
-# of the wiring table and both li1 pads (along or across the column).  HALF {} for a
-# shared column (the pad only), {n YTOP} for the nfet half (poly from the
-# gate top YTOP up to the pad), {p YBOT} for the pfet half.
-proc gcg::gen::gate_cands {i x halfcol} {
+# gate_cands I X HALF ?DYS? -- poly contact candidates on column I (x X)
+# for every grid row: {i j {poly RECTS li1 RECT cut RECT}}, for each pad
+# offset of the wiring table and both li1 pads (along or across the
+# column).  HALF {} for a shared column (the pad only), {n YTOP} for the
+# nfet half (poly from the gate top YTOP up to the pad), {p YBOT} for the
+# pfet half.  DYS: the contact also this far above or below the row (the
+# li1 pad along the column, which still covers the row's node).
+proc gcg::gen::gate_cands {i x halfcol {dys {0}}} {
     set hc  [expr {[gcg::drc licon_size] / 2.0}]
     set pex [expr {$hc + [gcg::drc licon_poly_enc]}]
     set pey [expr {$hc + [gcg::drc licon_poly_enc1]}]
@@ -311,30 +327,34 @@ proc gcg::gen::gate_cands {i x halfcol} {
     set pw2 [expr {[gcg::drc poly_width] / 2.0}]
     set out {}
     foreach j [gcg::rule wiring rows] {
-        set y [track_y $j]
-        # the contact on the column, or beside it by a pad offset (the pad
-        # still covers the column's poly)
-        foreach dx [gcg::rule wiring pad_offsets] {
-            set xc [expr {$x + $dx}]
-            set pad [list [expr {$xc - $pex}] [expr {$y - $pey}] [expr {$xc + $pex}] [expr {$y + $pey}]]
-            set poly [list $pad]
-            if {$halfcol ne {}} {
-                lassign $halfcol row yg
-                if {$row eq "n"} {
-                    if {$y - $pey < $yg} continue
-                    lappend poly [list [expr {$x - $pw2}] $yg [expr {$x + $pw2}] [expr {$y - $pey}]]
-                } else {
-                    if {$y + $pey > $yg} continue
-                    lappend poly [list [expr {$x - $pw2}] [expr {$y + $pey}] [expr {$x + $pw2}] $yg]
+        foreach dy $dys {
+            set y [expr {[track_y $j] + $dy}]
+            # the contact on the column, or beside it by a pad offset (the
+            # pad still covers the column's poly)
+            foreach dx [gcg::rule wiring pad_offsets] {
+                set xc [expr {$x + $dx}]
+                set pad [list [expr {$xc - $pex}] [expr {$y - $pey}] [expr {$xc + $pex}] [expr {$y + $pey}]]
+                set poly [list $pad]
+                if {$halfcol ne {}} {
+                    lassign $halfcol row yg
+                    if {$row eq "n"} {
+                        if {$y - $pey < $yg} continue
+                        lappend poly [list [expr {$x - $pw2}] $yg [expr {$x + $pw2}] [expr {$y - $pey}]]
+                    } else {
+                        if {$y + $pey > $yg} continue
+                        lappend poly [list [expr {$x - $pw2}] [expr {$y + $pey}] [expr {$x + $pw2}] $yg]
+                    }
                 }
-            }
-            # li1 over the contact (li.5 on one pair of sides): along the
-            # column, or across it
-            set cut [list [expr {$xc - $hc}] [expr {$y - $hc}] [expr {$xc + $hc}] [expr {$y + $hc}]]
-            foreach li [list \
-                [list [expr {$xc - $hc}] [expr {$y - $lex}] [expr {$xc + $hc}] [expr {$y + $lex}]] \
-                [list [expr {$xc - $lex}] [expr {$y - $hc}] [expr {$xc + $lex}] [expr {$y + $hc}]]] {
-                lappend out [list $i $j [dict create poly $poly li1 $li cut $cut]]
+                # li1 over the contact (li.5 on one pair of sides): along
+                # the column, or across it
+                set cut [list [expr {$xc - $hc}] [expr {$y - $hc}] [expr {$xc + $hc}] [expr {$y + $hc}]]
+                set lis [list [list [expr {$xc - $hc}] [expr {$y - $lex}] [expr {$xc + $hc}] [expr {$y + $lex}]]]
+                if {$dy == 0} {
+                    lappend lis [list [expr {$xc - $lex}] [expr {$y - $hc}] [expr {$xc + $lex}] [expr {$y + $hc}]]
+                }
+                foreach li $lis {
+                    lappend out [list $i $j [dict create poly $poly li1 $li cut $cut]]
+                }
             }
         }
     }

@@ -128,10 +128,24 @@ dict set gcg::rules template {
 #             extra cost of a node where a gate not yet wired may need its
 #             poly contact
 #   tries     how many net orders the router tries before it gives up
+#   nc_*      the negotiating router (generator/negotiate.tcl, a cell's
+#             `route negotiate`): at most nc_rounds rounds; a conflicting
+#             use by another net multiplies a step's cost by one plus the
+#             present factor, which starts at nc_present and grows by
+#             nc_present_mult a round up to nc_present_max; a step in
+#             conflict at the end of a round costs nc_history more from then on;
+#             with at most nc_repair resources left in conflict, the nets
+#             holding them are wired again one by one, each kept off the
+#             others (every order of them)
 #   pad_offsets  where a gate's poly contact may sit across its column (the
 #             pad, licon.8/8a around the contact, still covers the
 #             column's poly): neighbours a column pitch apart need offsets
 #             apart to keep poly.2 between their pads
+#   pad_dy    for the negotiating router, a gate's poly contact may also
+#             sit this far above or below its row (its li1 pad along the
+#             column, li.5, still covers the row's node: at most li.5
+#             minus half li.1 away): three pads of neighbouring columns
+#             then fit in the channel between the n and p diffusions
 # ---------------------------------------------------------------------------
 dict set gcg::rules wiring {
     gate_x0          0.50
@@ -144,7 +158,14 @@ dict set gcg::rules wiring {
     cost_met1_v      4
     cost_gate_room   30
     tries            24
+    nc_rounds        100
+    nc_present       0.3
+    nc_present_mult  1.1
+    nc_present_max   10.0
+    nc_history       5.0
+    nc_repair        8
     pad_offsets      {0 -0.02 0.02 -0.04 0.04 -0.06 0.06}
+    pad_dy           {0 -0.04 0.04 -0.08 0.08}
 }
 
 # ---------------------------------------------------------------------------

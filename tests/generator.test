@@ -79,6 +79,14 @@ test gen-3.5 {cell: a pin on no device is refused} -body {
     gen_case cell_pin_nowhere
 } -match glob -result {GCG-GEN-070 *pin Z*}
 
+test gen-3.6 {cell: an unknown router is refused} -body {
+    gen_case cell_bad_route
+} -match glob -result {GCG-GEN-070 *route must be orders or negotiate*}
+
+test gen-3.7 {cell: the negotiating router wires the xor2 (its pins on tracks)} -body {
+    gen_case cell_negotiate
+} -result {ok 8 {VGND VPWR VNB VPB A B X}}
+
 # ---- the router alone (generator/route.tcl, plain Tcl) ------------------
 source [gcg::path generator route.tcl]
 # two contacts of net a on a 7-column grid, li1 only, nothing in the way
@@ -117,6 +125,55 @@ test gen-4.4 {router: every added shape keeps li.3 from the other net} -body {
 test gen-4.5 {router: a pin gets an access point on an li1 track} -body {
     # the contact's li1 at x 0.72 (a track) over rows 1 and 2
     set r [gcg::route::run [route_spec {{li1 0.635 0.47 0.805 1.01 a}} {a {{contact {{2 1} {2 2}}}}} a]]
+    lassign [dict get $r access a] x y
+    expr {round(($x - [gcg::track li1 offset]) / [gcg::track li1 pitch] * 1000) % 1000}
+} -result 0
+
+# ---- the negotiating router alone (generator/negotiate.tcl) -------------
+source [gcg::path generator negotiate.tcl]
+# two nets whose straight li1 paths cross: a from row 1 to row 7 on
+# column 3, b from column 0 to column 6 on row 4
+proc cross_spec {} {
+    return [route_spec {} {a {{contact {{3 1}}} {contact {{3 7}}}} b {{contact {{0 4}}} {contact {{6 4}}}}}]
+}
+proc spaced {shapes} {
+    set bad 0
+    foreach s $shapes {
+        foreach t $shapes {
+            if {[lindex $s 5] eq [lindex $t 5] || [lindex $s 0] ne [lindex $t 0] || [lindex $s 0] ni {li1 met1}} continue
+            if {[gcg::route::gap [lrange $s 1 4] [lrange $t 1 4]] < [gcg::route::space [lindex $s 0]] - 1e-6} { incr bad }
+        }
+    }
+    return $bad
+}
+
+test gen-5.1 {negotiating router: two contacts joined on li1, without met1} -body {
+    set r [gcg::route::negotiate [route_spec {} {a {{contact {{2 1}}} {contact {{6 5}}}}}]]
+    list [dict get $r met1] [expr {[llength [lsearch -all -index 0 [dict get $r shapes] li1]] > 0}]
+} -result {0 1}
+
+test gen-5.2 {negotiating router: two crossing nets, one goes up to met1, no spacing broken} -body {
+    set r [gcg::route::negotiate [cross_spec]]
+    list [dict get $r met1] [spaced [dict get $r shapes]]
+} -result {1 0}
+
+test gen-5.3 {negotiating router: the crossing nets on li1 alone cannot be wired (numbered error)} -body {
+    # met1 rows none: both nets must stay on li1
+    set saved [gcg::rule wiring met1_rows]
+    dict set gcg::rules wiring met1_rows {}
+    set code [catch {gcg::route::negotiate [cross_spec]} msg]
+    dict set gcg::rules wiring met1_rows $saved
+    list $code $msg
+} -match glob -result {1 {GCG-GEN-082 *}}
+
+test gen-5.4 {negotiating router: a wall of another net on li1 sends the net to met1} -body {
+    set wall [list [list li1 0.0 1.13 2.0 1.46 b]]
+    set r [gcg::route::negotiate [route_spec $wall {a {{contact {{2 1}}} {contact {{6 5}}}}}]]
+    list [dict get $r met1] [expr {[llength [lsearch -all -index 0 [dict get $r shapes] mcon]] >= 2}] [spaced [concat $wall [dict get $r shapes]]]
+} -result {1 1 0}
+
+test gen-5.5 {negotiating router: a pin gets an access point on an li1 track} -body {
+    set r [gcg::route::negotiate [route_spec {{li1 0.635 0.47 0.805 1.01 a}} {a {{contact {{2 1} {2 2}}}}} a]]
     lassign [dict get $r access a] x y
     expr {round(($x - [gcg::track li1 offset]) / [gcg::track li1 pitch] * 1000) % 1000}
 } -result 0
