@@ -8,6 +8,9 @@
 #   p      {STRIP ...}                    the pfet strips (nwell row)
 #   class  CORE (default)
 #   sites  the least width in sites (default: as narrow as the strips fit)
+#   probes internal nets that get a plain label (not a port) on their first
+#          contact, so that the extracted netlist names them (a bench
+#          reads a stage's stored value there)
 #   route  orders (default): route.tcl, one net after another in the net
 #          orders it tries; negotiate: generator/negotiate.tcl, negotiated
 #          congestion, for a cell too dense for any order (a flip-flop)
@@ -36,8 +39,8 @@ source [file join [file dirname [file normalize [info script]]] negotiate.tcl]
 
 proc gcg::gen::cell_check {name spec} {
     foreach k [dict keys $spec] {
-        if {$k ni {pins n p class sites route}} {
-            return -code error "GCG-GEN-070 cell $name: unknown key '$k' (pins n p class sites route)"
+        if {$k ni {pins n p class sites route probes}} {
+            return -code error "GCG-GEN-070 cell $name: unknown key '$k' (pins n p class sites route probes)"
         }
     }
     if {[dict exists $spec route] && [dict get $spec route] ni {orders negotiate}} {
@@ -286,7 +289,6 @@ proc gcg::gen::cell {name spec} {
     dict for {n terms} $nets {
         if {[llength $terms] > 1 || $n in $pins} { dict set route nets $n $terms }
     }
-    if {[info exists ::env(GCG_ROUTE_DUMP)]} { gcg::writefile $::env(GCG_ROUTE_DUMP) $route }
     if {[dict exists $spec route] && [dict get $spec route] eq "negotiate"} {
         set r [gcg::route::negotiate $route]
     } else {
@@ -302,6 +304,20 @@ proc gcg::gen::cell {name spec} {
     foreach s $fixed {
         lassign $s layer x1 y1 x2 y2 net
         if {$layer in {li1 poly}} { paint_rect $layer $x1 $y1 $x2 $y2 }
+    }
+    # probes: a plain label on the first contact of each
+    if {[dict exists $spec probes]} {
+        foreach net [dict get $spec probes] {
+            set r {}
+            foreach s $fixed {
+                if {[lindex $s 0] eq "li1" && [lindex $s 5] eq $net} { set r [lrange $s 1 4]; break }
+            }
+            if {$r eq {} || $net in [dict keys [dict get $spec pins]]} {
+                return -code error "GCG-GEN-070 cell $name: probe $net is not an internal net with a contact"
+            }
+            setbox {*}$r
+            label $net FreeSans 20 0 0 0 c li1
+        }
     }
     # pins: a port label on the access point of each
     set hc [expr {[gcg::drc mcon_size] / 2.0}]

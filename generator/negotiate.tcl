@@ -586,6 +586,18 @@ proc gcg::route::negotiate {rspec} {
         }
         if {[info exists ::env(GCG_NC_TRACE)]} {
             puts stderr "negotiate round $round present $pres: $why ([lrange [lsort $dear] 0 9])"
+            if {$::env(GCG_NC_TRACE) eq "pairs" && $round == $rounds - 1} {
+                # the pairs of nets in conflict, and how often
+                set pairs [dict create]
+                dict for {id ns} $hot {
+                    foreach o $nc::conf($id) {
+                        dict for {n r} $routes {
+                            if {$n ni $ns && $o in [lindex $r 0]} { dict incr pairs "[lindex $ns 0]/$n $id" }
+                        }
+                    }
+                }
+                foreach p [lsort [dict keys $pairs]] { puts stderr "  $p" }
+            }
         }
         foreach id $dear {
             set nc::hist($id) [expr {$nc::hist($id) + [dict get $w nc_history]}]

@@ -87,6 +87,10 @@ test gen-3.7 {cell: the negotiating router wires the xor2 (its pins on tracks)} 
     gen_case cell_negotiate
 } -result {ok 8 {VGND VPWR VNB VPB A B X}}
 
+test gen-3.8 {cell: a probe on a pin is refused (a probe labels an internal net)} -body {
+    gen_case cell_bad_probe
+} -match glob -result {GCG-GEN-070 *probe Y*}
+
 # ---- the router alone (generator/route.tcl, plain Tcl) ------------------
 source [gcg::path generator route.tcl]
 # two contacts of net a on a 7-column grid, li1 only, nothing in the way
