@@ -26,7 +26,7 @@
 # "result pass" when the SAT proof holds, every $equiv cell is proven and
 # every output bit has one (both proofs must agree: a difference either
 # one finds fails the block).  The yosys scripts and logs are kept in
-# build/run/equiv/<report name>/.
+# build/run/equiv/<top>/<report name>/.
 #
 # Bad input is a numbered error: GCG-BLK-001 usage, GCG-BLK-080 no yosys,
 # GCG-BLK-081 a file that cannot be read, GCG-BLK-082 no module TOP,
@@ -288,7 +288,7 @@ proc gcg::equiv::pass {r} {
 }
 
 proc gcg::equiv::report {rtl netlist models top out} {
-    set work [gcg::build run equiv [file rootname [file tail $out]]]
+    set work [gcg::build run equiv $top [file rootname [file tail $out]]]
     set r [check $rtl $netlist $models $top $work]
     set t "method yosys: miter -equiv + sat -prove trigger 0 (every input value); equiv_make + equiv_simple + equiv_induct + equiv_status (per output)\n"
     append t "rtl [file normalize $rtl]\nnetlist [file normalize $netlist]\nmodels [file normalize $models]\ntop $top\nwork $work\n"

@@ -8,13 +8,16 @@
 #
 # The report counts the placed instances per cell and passes ("result
 # pass") when: every logic instance of NETLIST is placed, with the same
-# cell; every logic cell of the library is used; there is at least one tap
+# cell; every logic cell the block spec asks of TOP is used
+# (gcg::spec::uses: for gcg_logic every logic cell but the ones another
+# block is built for); there is at least one tap
 # and one fill cell and nothing else; every signal net of the DEF is routed;
 # the GDS holds the top cell and every library cell.
 source [file join [file dirname [file normalize [info script]]] .. common gcg.tcl]
 source [gcg::path qa def.tcl]
 source [gcg::path block cli.tcl]
 source [gcg::path qa strm.tcl]
+source [gcg::path block spec.tcl]
 
 namespace eval gcg::flowcheck {}
 
@@ -62,13 +65,11 @@ proc gcg::flowcheck::check {def netlist gds top} {
     }
     set tap  [lsearch -inline -all $libcells *__tap*]
     set fill [lsearch -inline -all $libcells *__fill_*]
-    set logic {}
-    foreach c $libcells { if {$c ni $tap && $c ni $fill} { lappend logic $c } }
     set ntap 0; set nfill 0; set nlogic 0
     dict for {cell n} $counts {
         if {$cell in $tap} { incr ntap $n } elseif {$cell in $fill} { incr nfill $n } else { incr nlogic $n }
     }
-    foreach c $logic {
+    foreach c [gcg::spec::uses $top] {
         if {![dict exists $counts $c]} { lappend faults "library cell $c is not used" }
     }
     if {$nlogic != [dict size $want]} { lappend faults "$nlogic logic instances placed, netlist has [dict size $want]" }

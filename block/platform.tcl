@@ -11,6 +11,7 @@
 # The cell LEF, GDS and CDL are taken from the build folder (make views).
 source [file join [file dirname [file normalize [info script]]] .. common gcg.tcl]
 source [gcg::path block cli.tcl]
+source [gcg::path block rc.tcl]
 
 namespace eval gcg::platform {
     variable name sky130gcg
@@ -181,7 +182,7 @@ proc gcg::platform::config_mk {liberty} {
         @SITE@ [gcg::rule site name] @TAP@ [lindex $tap 0] @FILL@ [join $fill " "] \
         @PHYS@ [join $phys " "] @RAIL@ [gcg::rule template rail_layer] \
         @CDL@ [gcg::build cdl $lib.cdl] @VDD@ [gcg::rule library vdd] \
-        @TIE@ ${lib}__conb_1 @BUF@ ${lib}__buf_2] {# written by block/platform.tcl -- ORFS platform for sky130_gcg_sc
+        @TIE@ ${lib}__conb_1 @BUF@ ${lib}__buf_2 @CTSBUF@ ${lib}__buf_2] {# written by block/platform.tcl -- ORFS platform for sky130_gcg_sc
 export PROCESS = 130
 
 export TECH_LEF = $(PLATFORM_DIR)/lef/sky130gcg.tlef
@@ -206,6 +207,11 @@ export ABC_DRIVER_CELL = @BUF@
 export ABC_LOAD_IN_FF = 5
 export MATCH_CELL_FOOTPRINT = 1
 
+# clock tree synthesis builds the tree of a block with a clock from the
+# buffer (CTS_BUF_LIST is the variable this flow's cts.tcl reads); yosys
+# maps the registers onto the flip-flop of LIB_FILES (dfflibmap)
+export CTS_BUF_LIST = @CTSBUF@
+
 export PLATFORM_TCL = $(PLATFORM_DIR)/gcg_platform.tcl
 
 export PLACE_SITE = @SITE@
@@ -228,6 +234,14 @@ export IR_DROP_LAYER ?= @RAIL@
 }]
 }
 
+# setrc -- the layer RC the flow estimates wires with: the RC corner of
+# the spec's flow corner, each figure with its source
+proc gcg::platform::setrc {} {
+    set corner [gcg::spec::get flow]
+    set rc [gcg::spec::rc_corner $corner]
+    return "# written by block/platform.tcl from block/spec.tcl: the $rc RC (corner $corner)\n# cap units pF/um, resistance kohm/um (via: kohm)\n[gcg::rc::setrc $rc]"
+}
+
 proc gcg::platform::write {outdir liberty} {
     variable name
     variable lib
@@ -236,6 +250,10 @@ proc gcg::platform::write {outdir liberty} {
         if {![file readable $f]} {
             return -code error "GCG-BLK-002 platform: cannot read '$f' (make lib / make views first)"
         }
+    }
+    set want [gcg::spec::liberty [gcg::spec::get flow]]
+    if {[file normalize $liberty] ne [file normalize $want]} {
+        return -code error "GCG-BLK-015 platform: '$liberty' is not the Liberty file of the spec's flow corner ($want)"
     }
     foreach c [gcg::cells] {
         if {![file readable [gcg::build gds $c.gds]]} {
@@ -249,8 +267,7 @@ proc gcg::platform::write {outdir liberty} {
     gcg::writefile [file join $outdir pdn.tcl] [pdn]
     gcg::writefile [file join $outdir fastroute.tcl] [fastroute]
     gcg::writefile [file join $outdir gcg_platform.tcl] [flow_tcl]
-    # same metal stack as sky130hs: its layer RC is ours
-    file copy -force [file join $flow platforms sky130hs setRC.tcl] [file join $outdir setRC.tcl]
+    gcg::writefile [file join $outdir setRC.tcl] [setrc]
     gcg::writefile [file join $outdir $name.lyt] [lyt [gcg::flowfile hd_lyt] $outdir]
     file copy -force [gcg::flowfile hd_lyp] [file join $outdir $name.lyp]
     gcg::writefile [file join $outdir config.mk] [config_mk [file normalize $liberty]]
