@@ -42,12 +42,19 @@ proc gcg::speccheck::same {a b {rel 1e-6} {abs 0.0}} {
     return [expr {$d <= $abs || $d <= $rel * max(abs($a), abs($b))}]
 }
 
+# show V -- a value as the report prints it: list items joined by ", ",
+# no braces (every report line stays a Tcl list for signoff/verdict.tcl)
+proc gcg::speccheck::show {v} {
+    return [string map {"\{" "" "\}" ""} [join [lmap e $v {join $e " "}] ", "]]
+}
+
 # item WHAT USED SPEC OK -- one compared value, a fault when not OK
 proc gcg::speccheck::item {what used spec ok} {
     variable faults
     variable lines
-    lappend lines "$what used {$used} spec {$spec} [expr {$ok ? {ok} : {differs}}]"
-    if {!$ok} { lappend faults "$what: used '$used', spec '$spec'" }
+    set u [show $used]; set s [show $spec]
+    lappend lines "$what: used <$u> spec <$s> [expr {$ok ? {ok} : {differs}}]"
+    if {!$ok} { lappend faults "$what: used <$u> spec <$s>" }
 }
 
 proc gcg::speccheck::fault {text} {

@@ -1,14 +1,19 @@
-# block.test -- the routed block: ORFS platform of the library, yosys and
-# OpenROAD synthesize, place and route block/gcg_logic.v, and sign-off of its merged GDS
-# (Magic DRC, the kit's KLayout deck, Magic extraction + netgen LVS, tap
-# reach).  The sign-off run is `make block_signoff` (build/signoff/block_*).
+# block.test -- the routed blocks: ORFS platform of the library, yosys and
+# OpenROAD synthesize, place and route each block of block/spec.tcl
+# (block/<block>.v: gcg_logic, and gcg_reg8 once the library has its
+# flip-flop), and sign-off of each merged GDS (Magic DRC, the kit's KLayout
+# deck, Magic extraction + netgen LVS, tap reach, limits, multi-corner STA,
+# the spec read back, RTL equivalence).  The sign-off run is
+# `make block_signoff` (build/signoff/<block>/block_*.rpt).  The 1.x tests
+# run for every block that is built; the 2.x tests damage gcg_logic.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [gcg::path block tapreach.tcl]
 source [gcg::path block v2spice.tcl]
 source [gcg::path block flowcheck.tcl]
+source [gcg::path block spec.tcl]
 
-set so      [gcg::build signoff]
 set top     gcg_logic
+set so      [gcg::build signoff $top]
 set res     [gcg::build block results sky130gcg $top base]
 set plat    [gcg::build platform sky130gcg]
 set cases   [gcg::path tests cases block]
@@ -46,11 +51,27 @@ proc report_value {file key} {
     return -code error "no '$key' line in $file"
 }
 
-test block-1.1 {make block_signoff runs the flow and passes every sign-off step} -body {
-    set reports [lmap s {flow drc_magic drc_klayout lvs tapreach limits equiv} {file join $so block_$s.rpt}]
-    set v [gcg::test::run tclsh [gcg::path signoff verdict.tcl] {*}$reports]
-    list [lindex $signoff 0] [lindex $v 0] [regexp -all {(?n)^pass +block_} [lindex $v 1]]
-} -result {0 0 7}
+# the logic instances of a block's final netlist: dict cell -> count
+proc final_logic {top} {
+    set n [dict create]
+    dict for {name cell} [gcg::flowcheck::netlist_insts [gcg::build block results sky130gcg $top base 6_final.v] $top] {
+        if {[gcg::char::conf cells $cell kind] eq "logic"} { dict incr n $cell }
+    }
+    return $n
+}
+source [gcg::path characterization config.tcl]
+set steps {flow drc_magic drc_klayout lvs tapreach limits sta spec equiv}
+
+test block-1.0 {the blocks built are the spec's blocks whose cells are all in the library; gcg_logic always is} -body {
+    set r {}
+    foreach b [dict keys [gcg::spec::get blocks]] {
+        set missing [lmap c [dict get [gcg::spec::block $b] needs] {expr {$c in [gcg::cells] ? [continue] : $c}}]
+        lappend r [expr {($b in [gcg::spec::blocks]) == ($missing eq {})}]
+    }
+    list [expr {"gcg_logic" in [gcg::spec::blocks]}] [lsort -unique $r] \
+        [lsort [lmap d [glob -nocomplain -type d -directory [gcg::build signoff] *] {
+            expr {[file exists [file join $d block_flow.rpt]] ? [file tail $d] : [continue]}}]]
+} -result [list 1 1 [lsort [gcg::spec::blocks]]]
 
 test block-1.2 {the platform is ours: site, tracks, tap distance, rail width from the rule file} -constraints signed -body {
     set tlef [gcg::readfile [file join $plat lef sky130gcg.tlef]]
@@ -69,68 +90,93 @@ test block-1.2 {the platform is ours: site, tracks, tap distance, rail width fro
     lappend ok [regexp [format {make_tracks met1 -x_offset %s -x_pitch %s} [gcg::track met1 offset] [gcg::track met1 pitch]] $tracks]
     set lyt [gcg::readfile [file join $plat sky130gcg.lyt]]
     lappend ok [regexp {<name>sky130gcg</name>} $lyt] [regexp {'\+met2\.pin : 69/20'} $lyt]
+    lappend ok [regexp "\nexport CTS_BUF_LIST = [gcg::rule library name]__buf_2\n" $cfg]
     set ok
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
-# the logic instances of the flow's final netlist: dict cell -> count
-proc final_logic {} {
-    global res top
-    set n [dict create]
-    dict for {name cell} [gcg::flowcheck::netlist_insts [file join $res 6_final.v] $top] {
-        if {[gcg::char::conf cells $cell kind] eq "logic"} { dict incr n $cell }
-    }
-    return $n
-}
-source [gcg::path characterization config.tcl]
-
-test block-1.3 {routed GDS with every logic cell of the library (synthesized from RTL), taps and fill (counted in the DEF)} -constraints signed -body {
-    set d [gcg::tapreach::def [file join $res 6_final.def]]
-    set n [dict create]
-    dict for {name c} [dict get $d comps] { dict incr n [lindex $c 0] }
-    set want [final_logic]
+test block-1.3b {every logic cell of the library is used by a block (the spec's uses)} -constraints signed -body {
+    set used {}
+    foreach b [gcg::spec::blocks] { lappend used {*}[dict keys [final_logic $b]] }
     set logic [lmap c [gcg::cells] {expr {[gcg::char::conf cells $c kind] eq "logic" ? $c : [continue]}}]
-    set same 1
-    dict for {cell k} $want { if {[dict get $n $cell] != $k} { set same 0 } }
-    list $same [lsort [dict keys $want]] \
-        [expr {[dict get $n sky130_gcg_sc__tapvpwrvgnd_1] >= 2}] \
-        [expr {[dict get $n sky130_gcg_sc__fill_1] > 0}] \
-        [expr {[file size [file join $res 6_final.gds]] > 0}] \
-        [report_value [file join $so block_flow.rpt] unrouted] [report_value [file join $so block_flow.rpt] faults]
-} -result [list 1 [lsort [lmap c [gcg::cells] {expr {[gcg::char::conf cells $c kind] eq "logic" ? $c : [continue]}}]] 1 1 1 0 0]
+    lmap c $logic {expr {$c in $used ? [continue] : $c}}
+} -result {}
 
-test block-1.3a {the block is synthesized by yosys from the RTL (no netlist bypass), with repair_design on} -constraints signed -body {
-    set cfg [gcg::readfile [gcg::path block config.mk]]
-    set log [glob -nocomplain [gcg::build block logs sky130gcg $top base 1_*yosys*.log]]
-    set rsz [gcg::readfile [gcg::build block logs sky130gcg $top base 3_4_place_resized.log]]
-    list [regexp {VERILOG_FILES\s*=\s*\S*gcg_logic\.v} $cfg] [regexp {SYNTH_NETLIST_FILES} $cfg] \
-        [expr {[llength $log] > 0}] [regexp {(?n)^repair_design } $rsz] [regexp {Iteration \|\s+Area} $rsz]
-} -result {1 0 1 1 1}
+foreach top [gcg::spec::blocks] {
+    set so  [gcg::build signoff $top]
+    set res [gcg::build block results sky130gcg $top base]
 
-test block-1.4 {Magic full DRC of the merged GDS: zero errors} -constraints signed -body {
-    set r [file join $so block_drc_magic.rpt]
-    list [report_value $r style] [report_value $r top] [report_value $r total]
-} -result [list drc(full) $top 0]
+    test block-1.1-$top "make block_signoff runs the flow of $top and passes every sign-off step" -body {
+        set reports [lmap s $steps {file join $so block_$s.rpt}]
+        set v [gcg::test::run tclsh [gcg::path signoff verdict.tcl] {*}$reports]
+        list [lindex $signoff 0] [lindex $v 0] [regexp -all {(?n)^pass +block_} [lindex $v 1]]
+    } -result [list 0 0 [llength $steps]]
 
-test block-1.5 {the kit's KLayout deck (feol beol offgrid floating_met) on the merged GDS: zero errors} -constraints signed -body {
-    set r [file join $so block_drc_klayout.rpt]
-    set t [gcg::readfile $r]
-    list [regexp {switches feol=1 beol=1 offgrid=1 floating_met=1} $t] \
-        [expr {[regexp {rules checked (\d+)} $t -> n] && $n > 100}] [report_value $r total]
-} -result {1 1 0}
+    test block-1.3-$top "routed GDS of $top with the logic cells the spec asks (synthesized from RTL), taps and fill (counted in the DEF)" -constraints signed -body {
+        set d [gcg::tapreach::def [file join $res 6_final.def]]
+        set n [dict create]
+        dict for {name c} [dict get $d comps] { dict incr n [lindex $c 0] }
+        set want [final_logic $top]
+        set same 1
+        dict for {cell k} $want { if {[dict get $n $cell] != $k} { set same 0 } }
+        list $same [lmap c [gcg::spec::uses $top] {expr {[dict exists $want $c] ? [continue] : $c}}] \
+            [expr {[dict get $n sky130_gcg_sc__tapvpwrvgnd_1] >= 2}] \
+            [expr {[dict get $n sky130_gcg_sc__fill_1] > 0}] \
+            [expr {[file size [file join $res 6_final.gds]] > 0}] \
+            [report_value [file join $so block_flow.rpt] unrouted] [report_value [file join $so block_flow.rpt] faults]
+    } -result {1 {} 1 1 1 0 0}
 
-test block-1.6 {Magic extraction + netgen LVS against the flow's netlist with power pins: unique match} -constraints signed -body {
-    set t [gcg::readfile [file join $so block_lvs.rpt]]
-    list [regexp {Final result: Circuits match uniquely\.} $t] [report_value [file join $so block_lvs.rpt] result] \
-        [regexp "Number of devices: [tcl::mathop::+ {*}[dict values [final_logic]]] +\\|Number of devices: [tcl::mathop::+ {*}[dict values [final_logic]]]" $t]
-} -result {1 match 1}
+    test block-1.3a-$top "$top is synthesized by yosys from the RTL (no netlist bypass) with the spec's SDC, with repair_design on" -constraints signed -body {
+        set cfg [gcg::readfile [gcg::path block $top.config.mk]]
+        set log [glob -nocomplain [gcg::build block logs sky130gcg $top base 1_*yosys*.log]]
+        set rsz [gcg::readfile [gcg::build block logs sky130gcg $top base 3_4_place_resized.log]]
+        list [regexp "VERILOG_FILES\\s*=\\s*\\S*$top\\.v\\s" $cfg] [regexp {SYNTH_NETLIST_FILES} $cfg] \
+            [regexp {\nexport SDC_FILE\s*=\s*\$\(GCG_SDC\)\n} $cfg] \
+            [expr {[llength $log] > 0}] [regexp {(?n)^repair_design } $rsz] [regexp {Iteration \|\s+Area} $rsz]
+    } -result {1 0 1 1 1 1}
 
-test block-1.7 {latch-up: every well point of the placed block is within reach of a tap in its own well} -constraints signed -body {
-    set r [file join $so block_tapreach.rpt]
-    set reach [gcg::drc latchup_reach]
-    set all [report_value $r max_all]
-    list [expr {$all > 0 && $all < $reach}] [expr {[report_value $r max_logic] < $reach}] \
-        [report_value $r tap_distance] [report_value $r untapped_wells] [report_value $r result]
-} -result [list 1 1 [gcg::rule tap distance] 0 pass]
+    test block-1.4-$top "Magic full DRC of the merged GDS of $top: zero errors" -constraints signed -body {
+        set r [file join $so block_drc_magic.rpt]
+        list [report_value $r style] [report_value $r top] [report_value $r total]
+    } -result [list drc(full) $top 0]
+
+    test block-1.5-$top "the kit's KLayout deck (feol beol offgrid floating_met) on the merged GDS of $top: zero errors" -constraints signed -body {
+        set r [file join $so block_drc_klayout.rpt]
+        set t [gcg::readfile $r]
+        list [regexp {switches feol=1 beol=1 offgrid=1 floating_met=1} $t] \
+            [expr {[regexp {rules checked (\d+)} $t -> n] && $n > 100}] [report_value $r total]
+    } -result {1 1 0}
+
+    test block-1.6-$top "Magic extraction + netgen LVS of $top against the flow's netlist with power pins: unique match" -constraints signed -body {
+        set t [gcg::readfile [file join $so block_lvs.rpt]]
+        set n [tcl::mathop::+ {*}[dict values [final_logic $top]]]
+        list [regexp {Final result: Circuits match uniquely\.} $t] [report_value [file join $so block_lvs.rpt] result] \
+            [regexp "Number of devices: $n +\\|Number of devices: $n" $t]
+    } -result {1 match 1}
+
+    test block-1.7-$top "latch-up: every well point of the placed $top is within reach of a tap in its own well" -constraints signed -body {
+        set r [file join $so block_tapreach.rpt]
+        set reach [gcg::drc latchup_reach]
+        set all [report_value $r max_all]
+        list [expr {$all > 0 && $all < $reach}] [expr {[report_value $r max_logic] < $reach}] \
+            [report_value $r tap_distance] [report_value $r untapped_wells] [report_value $r result]
+    } -result [list 1 1 [gcg::rule tap distance] 0 pass]
+
+    test block-1.8-$top "$top meets setup and hold at every corner of the spec, each timed with its own Liberty file" -constraints signed -body {
+        set r [file join $so block_sta.rpt]
+        set out {}
+        foreach c [gcg::spec::corners] {
+            foreach k {setup hold} {
+                set line [lsearch -inline -regexp [split [gcg::readfile $r] \n] "^$k $c "]
+                lappend out [expr {[llength $line] == 3 && [string is double -strict [lindex $line 2]] && [lindex $line 2] >= 0}]
+            }
+            set cl [lsearch -inline -regexp [split [gcg::readfile $r] \n] "^corner $c "]
+            lappend out [expr {[lindex $cl 3] eq [gcg::spec::liberty $c]}]
+        }
+        list [lsort -unique $out] [report_value $r result]
+    } -result {1 pass}
+}
+set so  [gcg::build signoff $top]
+set res [gcg::build block results sky130gcg $top base]
 
 # ---- each check can fail ------------------------------------------------
 
@@ -233,7 +279,7 @@ test block-2.4 {flow check: a DEF that lost the inverter is caught} -constraints
 } -result {1 1}
 
 test block-2.5 {LVS: the reference with the inverter's input moved to another net does not match} -constraints signed -body {
-    set ref [gcg::readfile [gcg::build run block_lvs $top.ref.spice]]
+    set ref [gcg::readfile [gcg::build run $top block_lvs $top.ref.spice]]
     # the inv_1 instance's input A (its first port) moved to the net of the
     # xor2_1 instance's input B (its second port)
     if {![regexp {\nX(\S+) (\S+) [^\n]* sky130_gcg_sc__inv_1\n} $ref -> inst from]
@@ -247,7 +293,7 @@ test block-2.5 {LVS: the reference with the inverter's input moved to another ne
     set rpt [file join $dir lvs.rpt]
     set old [pwd]
     cd $dir
-    set r [gcg::test::run env GCG_LAYOUT_NETLIST=[gcg::build run block_lvs $top.ext.spice] \
+    set r [gcg::test::run env GCG_LAYOUT_NETLIST=[gcg::build run $top block_lvs $top.ext.spice] \
                GCG_REF_NETLIST=$bad GCG_TOP=$top GCG_REPORT=$rpt \
                netgen -batch source [gcg::path signoff lvs.tcl]]
     cd $old

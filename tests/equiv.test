@@ -3,7 +3,7 @@
 # netlist with the library's Verilog models as gate, and yosys proves them
 # equal (miter + SAT, equiv_make/simple/induct/status).  With the block LVS
 # (layout = the flow's netlist) this closes layout = netlist = RTL.  The
-# sign-off report is build/signoff/block_equiv.rpt (make block_equiv).
+# sign-off report is build/signoff/gcg_logic/block_equiv.rpt (make block_equiv).
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [gcg::path block flowcheck.tcl]
 
@@ -11,7 +11,7 @@ set top    gcg_logic
 set rtl    [gcg::path block $top.v]
 set res    [gcg::build block results sky130gcg $top base]
 set final  [file join $res 6_final.v]
-set pwrv   [gcg::build run block_lvs $top.pwr.v]
+set pwrv   [gcg::build run $top block_lvs $top.pwr.v]
 set models [gcg::build verilog [gcg::rule library name].v]
 set script [gcg::path block equiv.tcl]
 file mkdir [gcg::test::out equiv]

@@ -1,0 +1,12 @@
+# gcg_logic -- written by block/sdc.tcl from block/spec.tcl; do not edit
+# no clock port: a virtual clock times the input -> output paths
+create_clock -name vclk -period 10.0
+set_clock_uncertainty -setup 0.2 [get_clocks {vclk}]
+set_clock_uncertainty -hold 0.1 [get_clocks {vclk}]
+set_input_delay 2.0 -clock [get_clocks {vclk}] [all_inputs]
+set_output_delay 2.0 -clock [get_clocks {vclk}] [all_outputs]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+set_max_transition 1.0 [current_design]
+set_max_capacitance 0.05 [current_design]
+set_max_fanout 8 [current_design]
