@@ -3,7 +3,7 @@
 #                       library, written by block/platform.tcl (its
 #                       setRC.tcl from block/spec.tcl)
 #   make block          OpenROAD-flow-scripts places and routes every block
-#                       of the spec (BLOCKS, below; each synthesized by
+#                       of the spec (GCG_BLOCKS, below; each synthesized by
 #                       yosys from block/<block>.v with the SDC that
 #                       block/sdc.tcl writes from block/spec.tcl) in
 #                       build/block/ -> 6_final.gds
@@ -24,11 +24,11 @@
 #                         block_equiv.rpt       routed netlist = RTL (yosys,
 #                                               block/equiv.mk)
 #   make block_<block>, block_signoff_<block>   one block
-# BLOCKS: the blocks of block/spec.tcl whose cells are all in the library
+# GCG_BLOCKS: the blocks of block/spec.tcl whose cells are all in the library
 # (a block that needs a cell not drawn yet is not built).
 # BLOCK_CORES: OpenROAD threads (CI has 2 cores).
 BLOCK_CORES ?= 2
-BLOCKS      := $(shell tclsh $(TOP)/block/spec.tcl blocks)
+GCG_BLOCKS      := $(shell tclsh $(TOP)/block/spec.tcl blocks)
 BLK_PLAT    := $(BUILD)/platform/sky130gcg
 BLK_WORK    := $(BUILD)/block
 BLK_LIB     := $(or $(CHAR_LIB),$(BUILD)/lib/$(LIB)__tt_025C_1v80.lib)
@@ -133,7 +133,7 @@ block_signoff_$(1): $(addprefix $(BLK_SO)/$(1)/block_,$(addsuffix .rpt,$(BLK_STE
 .PHONY: block_$(1) block_signoff_$(1)
 endef
 
-$(foreach b,$(BLOCKS),$(eval $(call BLK_RULES,$(b))))
+$(foreach b,$(GCG_BLOCKS),$(eval $(call BLK_RULES,$(b))))
 
-block: $(addprefix block_,$(BLOCKS))
-block_signoff: $(addprefix block_signoff_,$(BLOCKS))
+block: $(addprefix block_,$(GCG_BLOCKS))
+block_signoff: $(addprefix block_signoff_,$(GCG_BLOCKS))

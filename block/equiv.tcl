@@ -16,13 +16,18 @@
 # logic).  The two designs must have the same ports, but for the power
 # ports of a netlist written with power pins (inout ports the RTL does not
 # have that reach no logic: left out of the proof, listed as power_port).
-# Then two proofs, both over every input value (the block is
-# combinational):
+# Then two proofs, both over every input value:
 #   1. miter -equiv of gold and gate, and `sat -prove trigger 0`: a complete
 #      SAT proof that no input makes any output differ (a counterexample is
 #      reported when one does);
 #   2. equiv_make / equiv_simple / equiv_induct / equiv_status: one $equiv
 #      cell per matched signal (every output bit), each proven or not.
+# A block with registers (flip-flops in the RTL or the netlist: the
+# library's flip-flop model is a posedge always block) is proved over
+# every input sequence: the SAT proof is a temporal induction
+# (sat -tempinduct -set-init-zero: both designs from the same zero state,
+# the induction step from any equal states), equiv_simple and
+# equiv_induct look two clock cycles back (-seq 2).
 # "result pass" when the SAT proof holds, every $equiv cell is proven and
 # every output bit has one (both proofs must agree: a difference either
 # one finds fails the block).  The yosys scripts and logs are kept in
@@ -105,6 +110,22 @@ proc gcg::equiv::ports {text module} {
         }
     }
     return $out
+}
+
+# regbits RTLIL -- the register bits of an RTLIL text: the WIDTH of every
+# $dff-like cell, 1 for every gate-level flip-flop ($_DFF_P_ ...)
+proc gcg::equiv::regbits {text} {
+    set n 0
+    foreach {- type body} [regexp -all -inline -line -- {^\s*cell \$(\w*dff\w*|_\w*DFF\w*_)\s+\S+\n((?:(?!^\s*end$).*\n)*)} $text] {
+        if {[string match _* $type]} {
+            incr n
+        } elseif {[regexp {parameter \\WIDTH (\d+)} $body -> w]} {
+            incr n $w
+        } else {
+            return -code error "GCG-BLK-084 equiv: register cell \$$type without a WIDTH"
+        }
+    }
+    return $n
 }
 
 # yosys WORK NAME SCRIPT -- run a yosys script written into WORK; returns
@@ -205,8 +226,13 @@ proc gcg::equiv::check {rtl netlist models top work} {
             lappend faults "port $p ([lindex $dw 0]) of the netlist is not a port of the RTL"
         }
     }
+    # registers: a block with flip-flops is proved over its states
+    set rg [regbits [gcg::readfile $gold_il]]
+    set rt [regbits $gate_text]
+    set seq [expr {$rg + $rt > 0}]
     set r [dict create counts $counts instances [dict size $insts] physical $physical power $power \
-               inputs $inputs outputs $outputs sat not_run counterexample {} differs {} \
+               inputs $inputs outputs $outputs registers [list $rg $rt] sequential $seq \
+               sat not_run counterexample {} differs {} \
                equiv_cells 0 proven 0 unproven 0 unproven_cells {} faults $faults]
     if {[llength $faults] > 0} { return $r }
 
@@ -219,8 +245,14 @@ proc gcg::equiv::check {rtl netlist models top work} {
         append s "delete -port [join [lmap p $power {string cat gate/w:$p}]]\n"
     }
     append s "miter -equiv -flatten -make_outputs gold gate miter\n"
-    append s "tee -o [q $sat_txt] sat -prove trigger 0 -show-inputs -show-outputs miter\n"
-    append s "equiv_make gold gate equiv\nhierarchy -top equiv\nequiv_simple\nequiv_induct\n"
+    if {$seq} {
+        # both start from the same (zero) state; induction over the states
+        append s "tee -o [q $sat_txt] sat -tempinduct -prove trigger 0 -set-init-zero -seq 1 -maxsteps 4 -show-inputs -show-outputs miter\n"
+        append s "equiv_make gold gate equiv\nhierarchy -top equiv\nequiv_simple -seq 2\nequiv_induct -seq 2\n"
+    } else {
+        append s "tee -o [q $sat_txt] sat -prove trigger 0 -show-inputs -show-outputs miter\n"
+        append s "equiv_make gold gate equiv\nhierarchy -top equiv\nequiv_simple\nequiv_induct\n"
+    }
     append s "tee -o [q $eq_txt] equiv_status\n"
     foreach f [list $sat_txt $eq_txt] { file delete -force $f }
     lassign [yosys $work prove $s] code log
@@ -228,23 +260,37 @@ proc gcg::equiv::check {rtl netlist models top work} {
         return -code error "GCG-BLK-085 equiv: the proof gave no verdict ([file join $work prove.log]): [errline $log]"
     }
     set sat [gcg::readfile $sat_txt]
-    if {[regexp {SAT proof finished - no model found: SUCCESS!} $sat]} {
+    if {(!$seq && [regexp {SAT proof finished - no model found: SUCCESS!} $sat])
+        || ($seq && [regexp {Induction step proven: SUCCESS!} $sat])} {
         dict set r sat proven
-    } elseif {[regexp {SAT proof finished - model found: FAIL!} $sat]} {
+    } elseif {(!$seq && [regexp {SAT proof finished - model found: FAIL!} $sat])
+              || ($seq && [regexp {model found.*FAIL!|Reached maximum number of time steps} $sat])} {
         dict set r sat failed
         # the model: the input values and the outputs that differ (the
-        # table's columns: signal, decimal, hex, binary)
+        # table's columns: signal, decimal, hex, binary; a sequential
+        # model has the time step first: the values of its last step are
+        # kept, where the outputs differ)
         set vals [dict create]
-        foreach line [split $sat \n] {
-            if {[regexp {^\s*\\(in|gold|gate)_(\S+)\s+\S+\s+\S+\s+([01xz]+)\s*$} $line -> kind sig val]} {
+        set steps [dict create]
+        # the last table of the output is the model (a temporal induction
+        # prints the failed induction steps' tables before the base case)
+        set k [string last "Signal Name" $sat]
+        foreach line [split [string range $sat [expr {max($k, 0)}] end] \n] {
+            if {[regexp {^\s*(?:(\d+)\s+)?\\(in|gold|gate)_(\S+)\s+\S+\s+\S+\s+([01xz]+)\s*$} $line -> step kind sig val]} {
                 dict set vals $kind $sig $val
+                if {$kind eq "in" && $step ne ""} { dict lappend steps $step "$sig=$val" }
             }
         }
         if {![dict exists $vals in]} {
             return -code error "GCG-BLK-085 equiv: the SAT proof failed but $sat_txt shows no input values"
         }
         set cex {}
-        dict for {sig val} [dict get $vals in] { lappend cex "$sig=$val" }
+        if {[dict size $steps] > 0} {
+            # a sequence: the inputs of each clock cycle
+            dict for {step v} $steps { lappend cex "cycle$step:[join $v ,]" }
+        } else {
+            dict for {sig val} [dict get $vals in] { lappend cex "$sig=$val" }
+        }
         set diff {}
         if {[dict exists $vals gold]} {
             dict for {sig val} [dict get $vals gold] {
@@ -290,12 +336,17 @@ proc gcg::equiv::pass {r} {
 proc gcg::equiv::report {rtl netlist models top out} {
     set work [gcg::build run equiv $top [file rootname [file tail $out]]]
     set r [check $rtl $netlist $models $top $work]
-    set t "method yosys: miter -equiv + sat -prove trigger 0 (every input value); equiv_make + equiv_simple + equiv_induct + equiv_status (per output)\n"
+    if {[dict get $r sequential]} {
+        set t "method yosys: miter -equiv + sat -tempinduct -prove trigger 0 -set-init-zero (every input sequence from equal states); equiv_make + equiv_simple -seq + equiv_induct -seq + equiv_status (per output)\n"
+    } else {
+        set t "method yosys: miter -equiv + sat -prove trigger 0 (every input value); equiv_make + equiv_simple + equiv_induct + equiv_status (per output)\n"
+    }
     append t "rtl [file normalize $rtl]\nnetlist [file normalize $netlist]\nmodels [file normalize $models]\ntop $top\nwork $work\n"
     dict for {cell n} [dict get $r counts] { append t "cell $cell $n\n" }
     append t "instances [dict get $r instances]\nphysical [dict get $r physical]\n"
     foreach p [dict get $r power] { append t "power_port $p (reaches no logic: left out of the proof)\n" }
     append t "inputs [dict get $r inputs]\noutputs [dict get $r outputs]\n"
+    append t "registers [join [dict get $r registers] { }] (rtl, netlist)\n"
     foreach f [dict get $r faults] { append t "fault $f\n" }
     append t "sat [dict get $r sat]\n"
     if {[dict get $r counterexample] ne {}} {

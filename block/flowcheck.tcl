@@ -12,7 +12,7 @@
 # (gcg::spec::uses: for gcg_logic every logic cell but the ones another
 # block is built for); there is at least one tap
 # and one fill cell and nothing else; every signal net of the DEF is routed;
-# the GDS holds the top cell and every library cell.
+# the GDS holds the top cell and every cell the DEF places.
 source [file join [file dirname [file normalize [info script]]] .. common gcg.tcl]
 source [gcg::path qa def.tcl]
 source [gcg::path block cli.tcl]
@@ -31,8 +31,10 @@ proc gcg::flowcheck::netlist_insts {file top} {
     set out [dict create]
     foreach stmt [split $body \;] {
         set stmt [string trim $stmt]
-        if {[regexp {^(\w+)\s+(\w+)\s*\(} $stmt -> cell name] && $cell ni {input output inout wire}} {
-            dict set out $name $cell
+        # an instance name may be escaped (\q[0]$_DFF_P_)
+        if {[regexp {^(\w+)\s+(\\\S+|\w+)\s*\(} $stmt -> cell name] && $cell ni {input output inout wire}} {
+            # the name as DEF writes it unescaped: q[0]$_DFF_P_
+            dict set out [string range $name [string equal [string index $name 0] "\\"] end] $cell
         }
     }
     return $out
@@ -45,7 +47,11 @@ proc gcg::flowcheck::check {def netlist gds top} {
             return -code error "GCG-BLK-071 flowcheck: no $s section in '$def'"
         }
     }
-    set comps [dict get $d components]
+    # component names unescaped (DEF writes q\[0\]$_DFF_P_)
+    set comps [dict create]
+    dict for {name c} [dict get $d components] {
+        dict set comps [regsub -all {\\(.)} $name {\1}] $c
+    }
     set want [netlist_insts $netlist $top]
     set counts [dict create]
     set faults {}
@@ -85,8 +91,9 @@ proc gcg::flowcheck::check {def netlist gds top} {
     if {![file readable $gds]} {
         lappend faults "no GDS $gds"
     } else {
+        # the top and every cell the DEF places has its layout in the GDS
         set names [gcg::strm::cellnames $gds]
-        foreach c [concat [list $top] $libcells] {
+        foreach c [concat [list $top] [lsort [dict keys $counts]]] {
             if {$c ni $names} { lappend faults "GDS has no cell $c" }
         }
     }

@@ -45,7 +45,12 @@ proc gcg::speccheck::same {a b {rel 1e-6} {abs 0.0}} {
 # show V -- a value as the report prints it: list items joined by ", ",
 # no braces (every report line stays a Tcl list for signoff/verdict.tcl)
 proc gcg::speccheck::show {v} {
-    return [string map {"\{" "" "\}" ""} [join [lmap e $v {join $e " "}] ", "]]
+    if {![string is list $v]} { set v [list $v] }
+    set out {}
+    foreach e $v {
+        if {[string is list $e]} { lappend out [join $e " "] } else { lappend out $e }
+    }
+    return [string map {"\{" "" "\}" ""} [join $out ", "]]
 }
 
 # item WHAT USED SPEC OK -- one compared value, a fault when not OK
@@ -105,7 +110,7 @@ proc gcg::speccheck::check_sdc {top sdc} {
         lassign $c n p src
         item "sdc clock name" $n $clk [expr {$n eq $clk}]
         item "sdc clock $n period" $p [gcg::spec::get clock period] [same $p [gcg::spec::get clock period] 0 5e-5]
-        item "sdc clock $n source" $src $want_src [expr {$src eq $want_src}]
+        item "sdc clock $n source" [list $src] [list $want_src] [expr {$src eq $want_src}]
     }
     # uncertainty
     foreach kind {setup hold} {
@@ -134,7 +139,7 @@ proc gcg::speccheck::check_sdc {top sdc} {
             lassign $vc v c
             if {$c ne $clk || ![same $v $spec 0 5e-5]} { lappend bad "$n $v $c" }
         }
-        item "sdc $cmd values" [expr {$bad eq {} ? "all $spec -clock $clk" : $bad}] "all $spec -clock $clk" [expr {$bad eq {}}]
+        item "sdc $cmd values" [expr {$bad eq {} ? [list "all $spec -clock $clk"] : $bad}] [list "all $spec -clock $clk"] [expr {$bad eq {}}]
     }
     # derates: exactly the spec's two
     set der {}

@@ -101,6 +101,27 @@ test block-1.3b {every logic cell of the library is used by a block (the spec's 
     lmap c $logic {expr {$c in $used ? [continue] : $c}}
 } -result {}
 
+# clock_tree NETLIST -- the clock tree the flow built: dict
+#   buffers (the cells of the clkbuf_* instances CTS inserts), nbuf,
+#   flops (instances with a CLK pin), leaf (of those, the ones whose CLK
+#   net a clkbuf_* instance drives)
+proc clock_tree {netlist} {
+    set text [gcg::readfile $netlist]
+    set drv [dict create]; set bufs {}; set clkn {}
+    foreach {- cell name conns} [regexp -all -inline {\n\s*(\w+)\s+(\\\S+|\w+)\s*\(([^;]*)\)\s*;} $text] {
+        set c [dict create]
+        foreach {- p n} [regexp -all -inline {\.(\w+)\s*\(\s*([^)\s]*)\s*\)} $conns] { dict set c $p $n }
+        if {[string match clkbuf_* $name]} {
+            lappend bufs $cell
+            if {[dict exists $c X]} { dict set drv [dict get $c X] $name }
+        }
+        if {[dict exists $c CLK]} { lappend clkn [dict get $c CLK] }
+    }
+    set leaf 0
+    foreach n $clkn { if {[dict exists $drv $n]} { incr leaf } }
+    return [dict create buffers [lsort -unique $bufs] nbuf [llength $bufs] flops [llength $clkn] leaf $leaf]
+}
+
 foreach top [gcg::spec::blocks] {
     set so  [gcg::build signoff $top]
     set res [gcg::build block results sky130gcg $top base]
@@ -174,6 +195,14 @@ foreach top [gcg::spec::blocks] {
         }
         list [lsort -unique $out] [report_value $r result]
     } -result {1 pass}
+    if {[dict get [gcg::spec::block $top] clock_port] ne ""} {
+        test block-1.9-$top "the clock tree of $top: built by CTS from buf_2 only, driving the clock pin of every flip-flop; STA propagates it" -constraints signed -body {
+            set t [clock_tree [file join $res 6_final.v]]
+            list [dict get $t buffers] [expr {[dict get $t nbuf] > 0}] [expr {[dict get $t flops] > 0}] \
+                [expr {[dict get $t leaf] == [dict get $t flops]}] \
+                [regexp -line {^clocks 1 propagated 1$} [gcg::readfile [file join $so block_sta.rpt]]]
+        } -result [list [list [gcg::rule library name]__buf_2] 1 1 1 1]
+    }
 }
 set so  [gcg::build signoff $top]
 set res [gcg::build block results sky130gcg $top base]
