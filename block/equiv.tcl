@@ -317,7 +317,10 @@ proc gcg::equiv::check {rtl netlist models top work} {
         dict set r unproven $un
         set uc {}
         foreach line [split $st \n] {
-            if {[regexp {Unproven \$equiv \S+: \\(\S+)_gold \\(\S+)_gate\s*$} $line -> a b]} {
+            # a bit of a vector reads "\q_gold [1] \q_gate [1]"
+            if {[regexp {Unproven \$equiv \S+: \\(\S+)_gold(?: \[(\d+)\])? \\(\S+)_gate(?: \[(\d+)\])?\s*$} $line -> a ai b bi]} {
+                if {$ai ne ""} { append a "\[$ai\]" }
+                if {$bi ne ""} { append b "\[$bi\]" }
                 lappend uc [expr {$a eq $b ? $a : "$a $b"}]
             }
         }

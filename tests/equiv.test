@@ -65,7 +65,8 @@ proc inst_of {text cell} {
 # reconnect PIN of instance INST to NET in a netlist text (exactly one
 # connection changes)
 proc set_pin {text inst pin net} {
-    set re "(\\m[string map {$ \\$} $inst]\\s*\\(\[^;\]*?\\.$pin\\s*\\()\\s*\[^)\\s\]*\\s*(\\))"
+    regsub -all {[][{}()*+?.\\^$|]} $inst {\\&} qi
+    set re "((?:^|\\s)$qi\\s*\\(\[^;\]*?\\.$pin\\s*\\()\\s*\[^)\\s\]*\\s*(\\))"
     set n [regsub $re $text "\\1$net\\2" new]
     if {$n != 1 || $new eq $text} {
         return -code error "pin $pin of $inst: $n connection(s) changed"
@@ -164,6 +165,45 @@ test equiv-2.5 {a power port of the netlist that reaches logic is a fault, not a
     lassign [run [damaged pwr_logic $v] pwr_logic] code out rpt
     list [values $rpt fault] [lmap p [values $rpt power_port] {lindex $p 0}] [value $rpt sat] [value $rpt result]
 } -result {{{port VDD (inout) of the netlist is not a port of the RTL and reaches logic}} VSS not_run fail}
+
+# ---- a register: the proof over its states --------------------------------
+# The library's flip-flop is not drawn yet: tests/cases/equiv holds a
+# two-bit register (reg2.v), its gate netlist of the library's nand2 and
+# xnor2 and a test flip-flop model (case_dff.v, appended to the library's
+# models for these tests).
+set seqcases [gcg::path tests cases equiv]
+set seqmodels [gcg::writefile [gcg::test::out equiv models_seq.v] \
+    "[gcg::readfile $models]\n[gcg::readfile [file join $seqcases case_dff.v]]"]
+
+# runseq NETLIST NAME -- block/equiv.tcl with reg2.v as the RTL
+proc runseq {netlist name} {
+    global seqcases seqmodels script
+    set rpt [gcg::test::out equiv $name.rpt]
+    file delete -force $rpt
+    lassign [gcg::test::run tclsh $script [file join $seqcases reg2.v] $netlist $seqmodels reg2 $rpt] code out
+    return [list $code $out $rpt]
+}
+
+test equiv-4.1 {a register: the gate netlist is proved equal over every input sequence (temporal induction, equiv_induct -seq)} -body {
+    lassign [runseq [file join $seqcases reg2_gate.v] reg2] code out rpt
+    list $code [string match {*sat -tempinduct*} [value $rpt method]] [value $rpt registers] [value $rpt sat] \
+        [value $rpt equiv_cells] [value $rpt proven] [value $rpt unproven] [value $rpt result]
+} -result {0 1 {2 2 (rtl, netlist)} proven 2 2 0 pass}
+
+test equiv-4.2 {a register: the feedback of bit 1 taken from bit 0 fails, with the input sequence that shows it} -body {
+    set v [gcg::readfile [file join $seqcases reg2_gate.v]]
+    set v [set_pin $v u_n1 A {q[0]}]
+    lassign [runseq [damaged reg2_feedback $v] reg2_feedback] code out rpt
+    list $code [value $rpt sat] [regexp {^(cycle\d+:\S+ ?)+$} [value $rpt counterexample]] \
+        [lindex [value $rpt differs] 0] [lindex [value $rpt unproven_cell] 0] [value $rpt result]
+} -result {0 failed 1 q {q[1]} fail}
+
+test equiv-4.3 {a register: a flip-flop that loads its input without the gate (D = d) fails} -body {
+    set v [gcg::readfile [file join $seqcases reg2_gate.v]]
+    set v [set_pin $v {\q[0]$_DFF_P_} D {d[0]}]
+    lassign [runseq [damaged reg2_nogate $v] reg2_nogate] code out rpt
+    list $code [value $rpt sat] [value $rpt result]
+} -result {0 failed fail}
 
 # ---- bad input: numbered errors ----------------------------------------
 
