@@ -4,8 +4,9 @@ A SKY130 standard-cell library generated in Magic from Tcl, and the Tcl
 checks that sign it off. The cells: `inv_1`, `buf_2`, `nand2_1`, `nor2_1`,
 `xor2_1`, `xnor2_1`, `conb_1` (tie high and low), `tapvpwrvgnd_1` and
 `fill_1/2/4/8` (all `sky130_gcg_sc__...`), each taken through every
-sign-off step and used in a routed OpenROAD block (`gcg_logic`, synthesized
-by yosys). Each step fails the build when it finds a problem.
+sign-off step and used in routed OpenROAD blocks (`gcg_logic`, and
+`gcg_reg8` once the flip-flop is in the library; synthesized by yosys and
+timed against one block spec, `block/spec.tcl`). Each step fails the build when it finds a problem.
 
 ## On a fresh machine
 
@@ -34,7 +35,7 @@ passed/failed line.
 | `characterization/` | ngspice benches, Liberty and Verilog writers, Liberty check, extracted simulation, STA, the comparison with sky130_fd_sc_hs, and the registers' energy bench (`make energy`: per-cycle energy, NSD and stage toggles on an LFSR sequence; not yet in `make all`) |
 | `signoff/` | Magic views, layouts for abutment, Magic DRC, netgen LVS, verdicts; `signoff/klayout/` the kit's KLayout deck and the XOR against kit cells |
 | `qa/` | the QA kit: GDS and LEF readers, LEF against layout |
-| `block/` | the ORFS platform written at run time and the routed block |
+| `block/` | the block spec (`spec.tcl`), the ORFS platform written at run time, the routed blocks (`<block>.v`, `<block>.config.mk`) and their sign-off |
 | `views/` | committed small views: LEF, Liberty, Verilog |
 | `tests/` | tcltest files, `cases/` (inputs we write), `fixtures/` (taken from elsewhere), `golden/`, `unmet.txt` |
 
@@ -90,10 +91,57 @@ has tests just inside and just past its limit on each side.
 | Verilog specify, simulated | one time unit (1 ps) | the models' timescale | specify-2.1a (the simulated times just inside, late and early) | specify-2.1a (just past), 2.1 (halved), 2.2 (rise/fall swapped) |
 | XOR against the kit | diff/tap and poly both under 5 % = a copy | rules/sky130_gcg.tcl `xor` | xor-2.4 (poly at 1.1 × the fraction is clear) | xor-2.4 (0.9 ×), xor-2.1/2.2 (extra met1 square, front-end copy) |
 | Tap reach | < 15 µm (LU.2/LU.3) | rules/sky130_gcg.tcl `latchup_reach` | block-2.1a (14.9 µm) | block-2.1a (15.1 µm), block-2.1, block-2.2 |
-| Block limits | no max_transition / max_capacitance violation | the Liberty files | block-2.1b (0.99 × each) | block-2.1b (1.01 × each) |
-| Routed netlist = RTL | proved (SAT and equiv_status) | — | equiv-1.1, 1.2 | equiv-2.x (inputs swapped, wrong gate, wrong tie) |
-| Flow result | every netlist instance placed, every logic cell used, every net routed | — | block-1.3 | block-2.4 |
+| Block limits | no max_transition / max_capacitance violation | the Liberty files and the spec's limits | block-2.1b (0.99 × each) | block-2.1b (1.01 × each) |
+| Block timing (block/sta.tcl) | setup and hold slack ≥ 0 at every corner, each with its Liberty file and RC | block/spec.tcl | spec-3.1/3.2 (0.01 ns of slack) | spec-3.1/3.2 (−0.01 ns), spec-3.3 (no timed path) |
+| What the flow used = the spec (block/speccheck.tcl) | equal within the written digits | block/spec.tcl | spec-2.1 | spec-2.2 (period), 2.3 (derate dropped), 2.4 (ss with min RC), 2.5 (platform with max RC) |
+| Spec limits within the Liberty (block/sdc.tcl) | ≤ every corner's smallest max_transition / max_capacitance | the Liberty files | spec-1.3 (equal) | spec-1.3 (1.01 ×) |
+| Routed netlist = RTL | proved (SAT and equiv_status; a register by temporal induction) | — | equiv-1.1, 1.2, 4.1 | equiv-2.x (inputs swapped, wrong gate, wrong tie), 4.2/4.3 (feedback moved, gate bypassed) |
+| Flow result | every netlist instance placed, the logic cells the spec asks of the block used, every net routed, every placed cell in the GDS | block/spec.tcl `uses` | block-1.3 | block-2.4 |
 | Against sky130_fd_sc_hs | area ≤ 1.0 ×, delay ≤ 1.2 × | config.tcl `hs` | hscmp tests (1.19 ×, exactly 1.2 ×) | hscmp tests (1.21 ×); misses are rows of tests/unmet.txt |
+
+## Blocks and the block spec
+
+`block/spec.tcl` holds every constraint of the routed blocks once:
+
+| item | value | written to / read by |
+| --- | --- | --- |
+| clock period | 10 ns (a clock on the block's clock port, else a virtual clock) | SDC |
+| clock uncertainty | setup 0.2 ns, hold 0.1 ns | SDC |
+| input / output delay | 2.0 / 2.0 ns (every input but the clock, every output) | SDC |
+| timing derate | early 0.95, late 1.05 | SDC |
+| limits | max transition 1.0 ns, max capacitance 0.05 pF (both at most the Liberty's 1.5 ns / 0.1 pF, checked), max fanout 8 | SDC |
+| corners | tt_025C_1v80 with the nom RC (the flow's corner), ss_100C_1v60 with max RC, ff_n40C_1v95 with min RC; each with build/lib/sky130_gcg_sc__<corner>.lib | STA, setRC.tcl |
+| RC | see below | setRC.tcl, STA |
+
+The RC figures are read at run time by `block/rc.tcl` (nothing is copied;
+every number carries its file and line, printed in the platform's
+`setRC.tcl`):
+
+- nom: the layer and via RC of `$FLOW_HOME/platforms/sky130hd/setRC.tcl`
+  (lines 3–8 layers, 11–15 vias), as they are;
+- min and max: nom × the kit's corner figure / its nom figure: resistance
+  from the hd tech LEFs
+  `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__{min,nom,max}.tlef`
+  (RESISTANCE RPERSQ of li1..met5, RESISTANCE of mcon..via4),
+  capacitance from the OpenRCX rules
+  `$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.{min,nom,max}.calibre`
+  (table "Metal n OVER 0", last row: the wire over the substrate without a
+  neighbour; the tech LEFs give one capacitance for all corners);
+- the wire layers of set_wire_rc (signal met2, clock met5) from
+  `$PDK_ROOT/sky130A/libs.tech/openlane/config.tcl` (lines 145–146).
+
+`make block_signoff` builds and signs off every block of the spec whose
+cells are all in the library (`tclsh block/spec.tcl blocks`): `gcg_logic`
+(combinational, every logic cell), and `gcg_reg8` (eight
+`sky130_gcg_sc__dfxtp_1` with `q <= d ^ (q & en)`, its clock tree built
+of buf_2 by CTS) as soon as the flip-flop is in `cells/`.  For each block
+`block/sdc.tcl` writes `build/block/sdc/<block>.sdc` from the spec, ORFS
+runs with it, and `build/signoff/<block>/` gets `block_flow`,
+`block_drc_magic`, `block_drc_klayout`, `block_lvs`, `block_tapreach`,
+`block_limits`, `block_sta` (setup and hold worst slack per corner),
+`block_spec` (the flow's 6_final.sdc, the platform's setRC.tcl and
+config.mk, the flow's logs and the STA's corners read back and compared
+with the spec) and `block_equiv` reports.
 
 ## Template
 
