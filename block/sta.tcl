@@ -16,8 +16,11 @@
 # report does without extraction rules), with the clock propagated when
 # the block has a real clock.  The report holds, per corner, the Liberty
 # file, the RC OpenROAD holds after it was set (read back, in kohm/um,
-# pF/um and kohm), and the worst setup and hold slack (ns); "result pass"
-# only when every corner has timed paths and no slack is negative.
+# pF/um and kohm), and the worst setup and hold slack (ns); then the
+# max transition, capacitance and fanout violations over every corner
+# (the spec's limits from the SDC, and the Liberty's).  "result pass"
+# only when every corner has timed paths, no slack is negative and no
+# limit is violated.
 # Errors: GCG-BLK-150 an unset variable, GCG-BLK-151 a file that cannot
 # be read.
 source [file join [file dirname [file normalize [info script]]] rc.tcl]
@@ -109,6 +112,22 @@ proc gcg::sta::main {} {
             report_checks -path_delay $mm -scenes $c -fields {slew capacitance fanout} -digits 4
             sta::redirect_file_end
         }
+    }
+    # the design rule limits (the spec's, in the SDC, and the Liberty's),
+    # checked at every corner; the violators go to the paths file.  (This
+    # OpenSTA's max_fanout_violation_count crashes unless the checks were
+    # reported first.)
+    set pfh [open $::env(GCG_PATHS) a]
+    puts $pfh "== limits (violators)"
+    close $pfh
+    sta::redirect_file_append_begin $::env(GCG_PATHS)
+    report_check_types -max_slew -max_capacitance -max_fanout -violators
+    sta::redirect_file_end
+    set lim [dict create slew [sta::max_slew_violation_count] capacitance [sta::max_capacitance_violation_count] \
+                 fanout [sta::max_fanout_violation_count]]
+    dict for {k n} $lim {
+        append t "max_${k}_violations $n\n"
+        if {$n > 0} { lappend faults "$n max $k violation(s)" }
     }
     foreach f $faults { append t "fault $f\n" }
     append t "faults [llength $faults]\n"

@@ -191,6 +191,9 @@ proc slack {rpt kind corner} {
     return [lindex [lsearch -inline -regexp [split [gcg::readfile $rpt] \n] "^$kind $corner "] 2]
 }
 
+proc report_value {rpt key} {
+    return [lindex [lsearch -inline -regexp [split [gcg::readfile $rpt] \n] "^$key "] 1]
+}
 proc report_result {rpt} {
     return [lindex [lsearch -inline -regexp [split [gcg::readfile $rpt] \n] {^result }] 1]
 }
@@ -231,6 +234,21 @@ test spec-3.3 {an SDC without a clock: no timed path at any corner is a fault, n
     lassign [sta no_clock $f] code rpt
     list $code [llength [lsearch -all -regexp [split [gcg::readfile $rpt] \n] {^fault corner \S+: no timed (setup|hold) path$}]] [report_result $rpt]
 } -result [list 0 [expr {2 * [llength [gcg::rule library corners]]}] fail]
+
+test spec-3.4 {the limits at every corner: the spec's SDC passes; a max fanout of 1, a max transition of 1 ps, a max capacitance of 1 fF each fail} -constraints signed -body {
+    set sdc [gcg::readfile [file join $res 6_final.sdc]]
+    set r {}
+    lassign [sta limits_real [file join $res 6_final.sdc]] code rpt
+    lappend r [report_value $rpt max_fanout_violations] [report_result $rpt]
+    foreach {name cmd v key} {fanout set_max_fanout 1 max_fanout_violations
+                              slew set_max_transition 0.001 max_slew_violations
+                              cap set_max_capacitance 0.001 max_capacitance_violations} {
+        set f [gcg::writefile [gcg::test::out spec limit_$name.sdc] [regsub "\n$cmd \\S+ " $sdc "\n$cmd $v "]]
+        lassign [sta limit_$name $f] code rpt
+        lappend r [expr {[report_value $rpt $key] > 0}] [report_result $rpt]
+    }
+    set r
+} -result {0 pass 1 fail 1 fail 1 fail}
 
 # ---- bad input: numbered errors ----------------------------------------
 

@@ -92,7 +92,7 @@ has tests just inside and just past its limit on each side.
 | XOR against the kit | diff/tap and poly both under 5 % = a copy | rules/sky130_gcg.tcl `xor` | xor-2.4 (poly at 1.1 × the fraction is clear) | xor-2.4 (0.9 ×), xor-2.1/2.2 (extra met1 square, front-end copy) |
 | Tap reach | < 15 µm (LU.2/LU.3) | rules/sky130_gcg.tcl `latchup_reach` | block-2.1a (14.9 µm) | block-2.1a (15.1 µm), block-2.1, block-2.2 |
 | Block limits | no max_transition / max_capacitance violation | the Liberty files and the spec's limits | block-2.1b (0.99 × each) | block-2.1b (1.01 × each) |
-| Block timing (block/sta.tcl) | setup and hold slack ≥ 0 at every corner, each with its Liberty file and RC | block/spec.tcl | spec-3.1/3.2 (0.01 ns of slack) | spec-3.1/3.2 (−0.01 ns), spec-3.3 (no timed path) |
+| Block timing (block/sta.tcl) | setup and hold slack ≥ 0 and no max transition, capacitance or fanout violation at every corner, each with its Liberty file and RC | block/spec.tcl | spec-3.1/3.2 (0.01 ns of slack), spec-3.4 (the spec's limits) | spec-3.1/3.2 (−0.01 ns), spec-3.3 (no timed path), spec-3.4 (fanout 1, 1 ps, 1 fF) |
 | What the flow used = the spec (block/speccheck.tcl) | equal within the written digits | block/spec.tcl | spec-2.1 | spec-2.2 (period), 2.3 (derate dropped), 2.4 (ss with min RC), 2.5 (platform with max RC) |
 | Spec limits within the Liberty (block/sdc.tcl) | ≤ every corner's smallest max_transition / max_capacitance | the Liberty files | spec-1.3 (equal) | spec-1.3 (1.01 ×) |
 | Routed netlist = RTL | proved (SAT and equiv_status; a register by temporal induction) | — | equiv-1.1, 1.2, 4.1 | equiv-2.x (inputs swapped, wrong gate, wrong tie), 4.2/4.3 (feedback moved, gate bypassed) |
