@@ -59,8 +59,22 @@ proc gcg::v2spice::parse {verilog top} {
     if {![regexp $re $text -> header body]} {
         return -code error "GCG-BLK-032 v2spice: no module '$top' in '$verilog'"
     }
+    # a vector port (input [7:0] d;) is one SPICE port per bit: d[7] .. d[0]
+    set width [dict create]
+    foreach {- msb lsb names} [regexp -all -inline {\m(?:input|output|inout)\s*\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*([^;]*);} $body] {
+        foreach n [regexp -all -inline {[^\s,]+} $names] { dict set width [net $n] [list $msb $lsb] }
+    }
     set ports {}
-    foreach p [split $header ,] { lappend ports [net $p] }
+    foreach p [split $header ,] {
+        set p [net $p]
+        if {[dict exists $width $p]} {
+            lassign [dict get $width $p] msb lsb
+            set step [expr {$msb >= $lsb ? -1 : 1}]
+            for {set i $msb} {$i != $lsb + $step} {incr i $step} { lappend ports "$p\[$i\]" }
+        } else {
+            lappend ports $p
+        }
+    }
     set insts {}
     # statements end at ';' (escaped names never hold one in this flow)
     foreach stmt [split $body \;] {
