@@ -54,8 +54,9 @@ proc report_value {file key} {
 # the logic instances of a block's final netlist: dict cell -> count
 proc final_logic {top} {
     set n [dict create]
+    # every cell but the physical ones (a flip-flop may have its own kind)
     dict for {name cell} [gcg::flowcheck::netlist_insts [gcg::build block results sky130gcg $top base 6_final.v] $top] {
-        if {[gcg::char::conf cells $cell kind] eq "logic"} { dict incr n $cell }
+        if {[gcg::char::conf cells $cell kind] ni {tap fill}} { dict incr n $cell }
     }
     return $n
 }
@@ -97,7 +98,7 @@ test block-1.2 {the platform is ours: site, tracks, tap distance, rail width fro
 test block-1.3b {every logic cell of the library is used by a block (the spec's uses)} -constraints signed -body {
     set used {}
     foreach b [gcg::spec::blocks] { lappend used {*}[dict keys [final_logic $b]] }
-    set logic [lmap c [gcg::cells] {expr {[gcg::char::conf cells $c kind] eq "logic" ? $c : [continue]}}]
+    set logic [lmap c [gcg::cells] {expr {[gcg::char::conf cells $c kind] ni {tap fill} ? $c : [continue]}}]
     lmap c $logic {expr {$c in $used ? [continue] : $c}}
 } -result {}
 
@@ -354,5 +355,13 @@ test block-2.10 {the platform without FLOW_HOME stops with noflow} -body {
     gcg::test::run env FLOW_HOME= tclsh [gcg::path block platform.tcl] [gcg::test::out block plat] \
         [gcg::build lib [gcg::rule library name]__tt_025C_1v80.lib]
 } -match glob -result {1 {GCG-KIT-004 noflow*}}
+
+test block-2.11 {v2spice: vector ports become one SPICE port per bit, escaped instance names lose the backslash} -body {
+    set out [gcg::test::out block bus_ports.spice]
+    gcg::v2spice::convert [file join $cases bus_ports.v] [gcg::build cdl [gcg::rule library name].cdl] $lef bus_ports $out
+    set t [gcg::readfile $out]
+    list [regexp -line {^\.subckt bus_ports a\[1\] a\[0\] VSS VDD y\[1\] y\[0\]$} $t] \
+        [regexp -line {^Xu1\$x a\[1\] } $t] [regexp -line {^Xu0 a\[0\] } $t]
+} -result {1 1 1}
 
 cleanupTests
