@@ -364,4 +364,9 @@ test block-2.11 {v2spice: vector ports become one SPICE port per bit, escaped in
         [regexp -line {^Xu1\$x a\[1\] } $t] [regexp -line {^Xu0 a\[0\] } $t]
 } -result {1 1 1}
 
+test block-2.12 {platform: a Liberty file that is not the spec's flow corner's is GCG-BLK-015} -body {
+    gcg::test::run tclsh [gcg::path block platform.tcl] [gcg::test::out block plat_ss] \
+        [gcg::build lib [gcg::rule library name]__ss_100C_1v60.lib]
+} -match glob -result {1 {GCG-BLK-015 *ss_100C_1v60.lib*tt_025C_1v80.lib*}}
+
 cleanupTests
