@@ -22,7 +22,7 @@ CHAR_COMMON  := characterization/config.tcl characterization/char.tcl qa/lefdef.
 
 # every corner's file from one pool of ngspice runs
 lib: $(CHAR_LIBS)
-$(CHAR_LIBS) &: $(BUILD)/views.stamp $(CHAR_COMMON) characterization/sim.tcl characterization/mklib.tcl
+$(CHAR_LIBS) &: $(BUILD)/views.stamp $(CHAR_COMMON) characterization/sim.tcl characterization/seq.tcl characterization/mklib.tcl
 	@mkdir -p $(BUILD)/lib
 	tclsh characterization/mklib.tcl -jobs $(NPROC) -dir $(BUILD)/lib
 

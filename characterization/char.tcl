@@ -303,6 +303,23 @@ namespace eval gcg::char {
             set outputs [dict get $s outputs]
             foreach {o f} $outputs { lappend inputs {*}[fvars [fparse $f]] }
             set inputs [lsort -unique $inputs]
+        } elseif {$kind eq "seq"} {
+            # a D flip-flop: the clock and the one data pin are the inputs;
+            # every output shows a state variable of the ff group
+            set ff [dict get $s ff]
+            set state [dict get $ff state]
+            set data [fvars [fparse [dict get $ff next_state]]]
+            if {[llength $state] != 2 || [llength $data] != 1
+                || [dict get $ff next_state] ne [lindex $data 0]} {
+                return -code error "GCG-CHAR-045 $cell: the ff of config.tcl must have two state variables and a next_state that is one pin (a D flip-flop), not '$ff'"
+            }
+            set outputs [dict get $s outputs]
+            foreach {o f} $outputs {
+                if {[fvars [fparse $f]] ni [list [list [lindex $state 0]] [list [lindex $state 1]]]} {
+                    return -code error "GCG-CHAR-046 $cell: output $o shows '$f', which is not a state variable of its ff ($state)"
+                }
+            }
+            set inputs [lsort -unique [list [dict get $ff clocked_on] [lindex $data 0]]]
         } elseif {[conf lefclass $kind] ne [dict get $lef class]} {
             return -code error "GCG-CHAR-041 $cell is a $kind cell but its LEF CLASS is '[dict get $lef class]'"
         }

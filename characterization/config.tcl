@@ -53,6 +53,17 @@ namespace eval gcg::char {
     dict set cfg extsim ramp   0.05
     dict set cfg extsim vhigh  0.8
     dict set cfg extsim vlow   0.2
+    # A register: D takes each of seq_bits in turn (every pair 00 01 11 10
+    # follows), one bit per CLK rise, CLK rising one period after another
+    # and high for half of it; D changes seq_margin ns outside the window
+    # of the Liberty setup and hold at the ramp's transition (the larger of
+    # the corner's and the tt file's, whose limits the model checks),
+    # alternately just before the setup window of the next rise and just
+    # after the hold window of the last; Q is read half a period after each
+    # rise.  Run at the corners of these processes.
+    dict set cfg extsim seq_bits {0 0 1 1 0 1 0 0}
+    dict set cfg extsim seq_margin 0.01
+    dict set cfg extsim seq_processes {tt ss}
 
     # Internal energy (rise_power / fall_power tables, pJ = pF * V^2): the
     # energy drawn from the cell's own supply (VPWR and VPB, one source per
@@ -86,7 +97,8 @@ namespace eval gcg::char {
     dict set cfg pg VGND {type primary_ground rail gnd}
     dict set cfg pg VNB  {type primary_ground rail gnd}
 
-    # The cells.  kind: logic (characterized), tap or fill (physical only;
+    # The cells.  kind: logic (characterized), seq (a register,
+    # characterized), tap or fill (physical only;
     # must agree with the LEF CLASS).  outputs: output pin -> Liberty
     # function; the inputs are the pins the functions name.  This is the
     # specification the extracted netlist is checked against (extsim), so
@@ -100,6 +112,11 @@ namespace eval gcg::char {
     dict set cfg cells sky130_gcg_sc__xor2_1  {kind logic footprint xor2  outputs {X "A^B"}}
     dict set cfg cells sky130_gcg_sc__xnor2_1 {kind logic footprint xnor2 outputs {Y "!(A^B)"}}
     dict set cfg cells sky130_gcg_sc__conb_1  {kind logic footprint conb  outputs {HI "1" LO "0"}}
+    # A register (kind seq): ff is the Liberty ff group, its state
+    # variables (IQ, IQ_N), the clock pin (clocked_on, rising edge) and the
+    # next state (a pin: a D flip-flop); outputs name the state they show.
+    dict set cfg cells sky130_gcg_sc__dfxtp_1 {kind seq footprint dfxtp outputs {Q "IQ"}
+        ff {state {IQ IQ_N} clocked_on CLK next_state D}}
     dict set cfg cells sky130_gcg_sc__tapvpwrvgnd_1 {kind tap footprint tapvpwrvgnd}
     dict set cfg cells sky130_gcg_sc__fill_1  {kind fill footprint fill}
     dict set cfg cells sky130_gcg_sc__fill_2  {kind fill footprint fill}
@@ -123,10 +140,67 @@ namespace eval gcg::char {
     # each with its own targets and issue, read at seq_point: CLK and D
     # transition slew ns, Q load pF
     dict set cfg hs seq_point {slew 0.0586 load 0.0084}
-    dict set cfg hs seq {}
+    dict set cfg hs seq {
+        sky130_gcg_sc__dfxtp_1 {hs sky130_fd_sc_hs__dfxtp_1 clock CLK data D out Q area_max 1.0 clkq_max 1.2 issue 7}
+    }
     dict set cfg hs area_max  1.0
     dict set cfg hs delay_max 1.2
     dict set cfg hs issue     5
+
+    # ---- registers (kind seq; issue 7) ----------------------------------
+    # Clock-to-Q (rising_edge arc CLK -> Q): cell_rise/cell_fall and
+    # rise/fall_transition over the CLK transitions `slews` (ns, 20-80 %)
+    # x the Q loads `loads` (pF), one deck per corner; the same deck gives
+    # the internal energy of each event (the Q arc: the CLK rise that moves
+    # Q; the CLK pin: the CLK edges that leave Q as it is, under when D&Q and
+    # !D&!Q; the D pin: a D edge with CLK low and with CLK high, over the
+    # same index as D's transition).  Each clock phase of that deck lasts
+    # `phase` ns (the output must settle within it).
+    dict set cfg seq slews {0.01 0.0586 0.2 0.6}
+    dict set cfg seq loads {0.0005 0.0084 0.025 0.05 0.1}
+    dict set cfg seq phase 4.0
+    # Setup and hold (setup_rising, hold_rising: rise_constraint for a
+    # rising D, fall_constraint for a falling D) over the D transitions x
+    # the CLK transitions `cslews` (ns), and min_pulse_width_high/low of
+    # CLK at the middle of cslews, with Q loaded by `cload` pF.  Failure
+    # criterion: a trial fails when Q does not reach the captured value (by
+    # `bench stop`, within `sim settled` of the rail) or its clock-to-Q
+    # (CLK 50 % to Q 50 %) exceeds (1 + pushout) x the clock-to-Q with D
+    # settled long before (D changing at `bench dpre`, 1.5 ns before the
+    # edge).  The setup (hold) time is the smallest D-before-CLK (D-after-
+    # CLK) time, 50 % to 50 %, from which every trial passes; the pulse
+    # widths likewise, 50 % to 50 % of CLK.  The search: a bisection of
+    # each `range` (ns), every search of a corner one trial per round, the
+    # round's trials in decks of at most `deck_trials` instances (a deck's
+    # cost grows faster than its trial count: every instance's edges set
+    # the time step of all), until the bracket is at most `resolution` ns
+    # wide (at most `rounds_max` rounds); the figure is the bracket's
+    # passing end.  A search that never saw a failing (passing) trial has
+    # its limit outside the range: an error.  Each range is a power of two
+    # times the resolution: 7 rounds for setup and hold, 6 for the widths.
+    dict set cfg seq cslews {0.01 0.0586 0.6}
+    dict set cfg seq cload 0.0084
+    dict set cfg seq pushout 0.10
+    dict set cfg seq range {setup {-0.2 0.44} hold {-0.3 0.34} width {0.02 0.34}}
+    dict set cfg seq resolution 0.005
+    dict set cfg seq rounds_max 8
+    dict set cfg seq deck_trials 20
+    # the constraint and pulse-width bench, ns (50 % points): CLK rises at
+    # r1 (loads the first value), falls at f1, rises at r2 (the edge under
+    # test); D's long-settled change is at dpre (before r2), for the low
+    # pulse at dhigh (while CLK is high after r1); Q is read at stop
+    dict set cfg seq bench {r1 1.0 f1 3.0 dhigh 2.0 dpre 3.5 r2 5.0 stop 7.5}
+    # Leakage per state (CLK, D, Q): the state is loaded by a clock edge,
+    # then a second transient of `leak_time` ns with steps up to
+    # `leak_tmax` ns lets every node settle (a node between two off
+    # devices takes microseconds); the supply current is averaged over the
+    # last `leak_window` ns, and over as long a window ending at half the
+    # time: the two may differ by at most `leak_settled` (fraction), or the
+    # state has not settled (an error)
+    dict set cfg seq leak_time 1e7
+    dict set cfg seq leak_tmax 1e5
+    dict set cfg seq leak_window 1e6
+    dict set cfg seq leak_settled 0.01
 
     # LEF CLASS of each physical-only kind
     dict set cfg lefclass tap  {CORE WELLTAP}

@@ -313,10 +313,15 @@ namespace eval gcg::lib {
         if {$name eq "values" && [regexp {(rise_power|fall_power)} $path]} {
             return energy
         }
+        # a register's setup/hold tables and their template: both indices
+        # are transitions, the values times
+        if {$name in {index_1 index_2 values} && [regexp {(rise_constraint|fall_constraint|constraint_template)} $path]} {
+            return time
+        }
         if {$name in {index_1 values} && [regexp $tables $path]} {
             return time
         }
-        if {$name in {max_transition default_max_transition}} { return time }
+        if {$name in {max_transition default_max_transition min_pulse_width_high min_pulse_width_low}} { return time }
         if {$name eq "index_2" && [regexp $tables $path]} {
             return cap
         }
@@ -333,6 +338,7 @@ namespace eval gcg::lib {
         if {$n in {timing internal_power} && [dict get $node kind] eq "group"} {
             catch {set a [attr $node related_pin]}
             if {[when $node] ne ""} { lappend a [when $node] }
+            if {![catch {attr $node timing_type} tt] && $tt ne "combinational"} { lappend a $tt }
         }
         if {$n eq "leakage_power" && [dict get $node kind] eq "group"} {
             set a [when $node]

@@ -12,8 +12,9 @@
 # fall_transition and internal energy rise_power/fall_power over the slews
 # x loads of config.tcl per arc (binate arcs per side state, with when),
 # input pin capacitance (rise, fall and their mean), leakage per input
-# state and power pin and its mean, area from the LEF.
-source [file join [file dirname [file normalize [info script]]] sim.tcl]
+# state and power pin and its mean, area from the LEF.  Registers (kind
+# seq): characterization/seq.tcl.
+source [file join [file dirname [file normalize [info script]]] seq.tcl]
 
 namespace eval gcg::char {
 
@@ -25,6 +26,10 @@ namespace eval gcg::char {
         set runs {}
         foreach cell $cells {
             set spec [spec $cell]
+            if {[dict get $spec kind] eq "seq"} {
+                lappend runs {*}[seqplan $cell $spec $corner]
+                continue
+            }
             if {[dict get $spec kind] ne "logic"} continue
             set n 0
             set arcs [arcs $spec]
@@ -56,6 +61,10 @@ namespace eval gcg::char {
         foreach r $runs {
             set dir [dict get $r dir]
             set cell [dict get $r cell]
+            if {[dict get $r kind] in {clkq seqstatic}} {
+                seqcollect $r $vdd data
+                continue
+            }
             set res [results $dir]
             if {[dict get $r kind] eq "timing"} {
                 set arc [dict get $r arc]
@@ -149,7 +158,9 @@ namespace eval gcg::char {
         append s "   Delays 50 % in to 50 % out; transitions [conf threshold slew_lower]-[conf threshold slew_upper] % of the supply.\n"
         append s "   Internal energy (rise_power, fall_power, [conf units energy]): the energy drawn from the\n"
         append s "   cell's VPWR and VPB over the event minus half of C_load * VDD^2, on\n"
-        append s "   both edges, as the kit's Liberty defines it (characterization/config.tcl). */\n"
+        append s "   both edges, as the kit's Liberty defines it (characterization/config.tcl).\n"
+        if {[Registers] ne {}} { append s [seq_header_note] }
+        append s "*/\n"
         append s "library (\"[libname $corner]\") \{\n"
         append s "    technology (cmos);\n"
         append s "    delay_model : table_lookup;\n"
@@ -199,7 +210,17 @@ namespace eval gcg::char {
         append s "        index_1 (\"[join [lmap x [conf slews] {f6 $x}] {, }]\");\n"
         append s "        index_2 (\"[join [lmap x [conf loads] {f6 $x}] {, }]\");\n"
         append s "    }\n"
+        if {[Registers] ne {}} { append s [seq_templates] }
         return $s
+    }
+
+    # Registers -- the cells of kind seq
+    proc Registers {} {
+        set out {}
+        foreach c [gcg::cells] {
+            if {[conf cells $c kind] eq "seq"} { lappend out $c }
+        }
+        return $out
     }
 
     proc pg_pins {spec} {
@@ -350,11 +371,18 @@ namespace eval gcg::char {
             lappend all {*}[lmap r [dict get $runs $corner] {dict get $r dir}]
         }
         runjobs $all $nproc
+        # the registers' setup, hold and pulse-width searches, round by round
+        set search [seqsearch $cells $corners $nproc]
         foreach corner $corners {
             set data [collect [dict get $runs $corner] [dict get [corner $corner] vdd]]
             set text [liberty_header $corner]
             foreach cell $cells {
-                append text [liberty_cell $cell [spec $cell] $data]
+                set spec [spec $cell]
+                if {[dict get $spec kind] eq "seq"} {
+                    append text [liberty_seq $cell $spec $data [dict get $search $corner $cell]]
+                } else {
+                    append text [liberty_cell $cell $spec $data]
+                }
             }
             append text "\}\n"
             # written whole, then moved: a failed run leaves no partial file
@@ -362,7 +390,11 @@ namespace eval gcg::char {
             gcg::writefile $out.tmp $text
             file rename -force $out.tmp $out
         }
-        return [llength $all]
+        set n [llength $all]
+        dict for {corner cs} $search {
+            dict for {cell d} $cs { set n [expr {max($n, [llength $all] + [dict get $d runs])}] }
+        }
+        return $n
     }
 }
 
