@@ -99,6 +99,8 @@ proc gcg::spec::stages {tree} {
             if {[llength $timings] == 0} continue
             set func [gcg::char::fparse [gcg::lib::attr $pin function]]
             foreach t $timings {
+                # a register's clock-to-Q arc is not a chain stage (regstages)
+                if {![catch {gcg::lib::attr $t timing_type} type] && $type ne "combinational"} continue
                 set i [gcg::lib::attr $t related_pin]
                 if {$i ni $ins} {
                     return -code error "GCG-SPEC-006 $cname: the arc $i -> $o names no input pin $i"
@@ -130,6 +132,110 @@ proc gcg::spec::stages {tree} {
         }
     }
     return $out
+}
+
+# regstages TREE -- the clock-to-Q arcs of the registers: a list of dicts
+#   {cell out clk data rise NS fall NS slew load}
+# one per rising_edge timing group (the cell's ff gives the data pin)
+proc gcg::spec::regstages {tree} {
+    set out {}
+    foreach cname [gcg::lib::cells $tree] {
+        set c [gcg::lib::cell $tree $cname]
+        set ff [lindex [gcg::lib::kids $c ff] 0]
+        foreach p [gcg::lib::kids $c pin] {
+            set o [lindex [dict get $p args] 0]
+            foreach t [gcg::lib::kids $p timing] {
+                if {[catch {gcg::lib::attr $t timing_type} type] || $type ne "rising_edge"} continue
+                if {$ff eq ""} {
+                    return -code error "GCG-SPEC-009 $cname: a rising_edge arc to $o but no ff group"
+                }
+                set clk [gcg::lib::attr $t related_pin]
+                lassign [midpoint [gcg::lib::table $c $o $clk cell_rise]] slew load rise
+                lassign [midpoint [gcg::lib::table $c $o $clk cell_fall]] - - fall
+                lappend out [dict create cell $cname out $o clk $clk data [gcg::lib::attr $ff next_state] \
+                                 rise $rise fall $fall slew $slew load $load]
+            }
+        }
+    }
+    return $out
+}
+
+# regbench REGS PREC SETTLE -- one instance per register arc, all driven
+# alike: D low, a CLK rise that loads the 0, D high, a CLK rise (the
+# output rises), D low, a CLK rise (it falls); every D change SETTLE units
+# away from every CLK edge (outside any setup or hold window); prints each
+# CLK rise and each output change
+proc gcg::spec::regbench {regs prec settle} {
+    set s "// written by characterization/specify.tcl: the registers' clock-to-Q arcs\n"
+    append s "`timescale $prec / $prec\nmodule gcg_specify_reg_tb;\n    reg ck, d;\n"
+    set k 0
+    foreach r $regs {
+        incr k
+        append s "    wire q$k;\n"
+        append s "    [dict get $r cell] r$k (.[dict get $r clk](ck), .[dict get $r data](d), .[dict get $r out](q$k));  // [dict get $r cell] [dict get $r clk]->[dict get $r out]\n"
+        append s "    always @(q$k) \$display(\"GCGRQ $k %0t %b\", \$time, q$k);\n"
+    }
+    append s "    always @(posedge ck) \$display(\"GCGRC %0t\", \$time);\n"
+    append s "    initial begin\n        ck = 1'b0; d = 1'b0;\n"
+    foreach step {{ck 1} {ck 0} {d 1} {ck 1} {ck 0} {d 0} {ck 1}} {
+        lassign $step n v
+        append s "        #$settle $n = 1'b$v;\n"
+    }
+    append s "        #$settle \$finish;\n    end\nendmodule\n"
+    return $s
+}
+
+# regcheck REGS MODELS WORK PREC SCALE SETTLE TOL -- {lines faults}: the
+# register bench simulated; per arc a line for the rise and the fall
+proc gcg::spec::regcheck {regs models work prec scale settle tol first} {
+    set tb [gcg::writefile [file join $work reg_tb.v] [regbench $regs $prec $settle]]
+    set vvp [file join $work reg.vvp]
+    if {[catch {exec iverilog -gspecify -o $vvp $models $tb 2>@1} msg]} {
+        return -code error "GCG-SPEC-010 iverilog -gspecify cannot compile $models with the register bench: $msg"
+    }
+    if {[catch {exec vvp -n $vvp 2>@1} out]} {
+        return -code error "GCG-SPEC-011 vvp failed on the register bench: $out"
+    }
+    gcg::writefile [file join $work reg_vvp.log] $out
+    set edges {}
+    set q [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^GCGRC (\d+)$} $line -> t]} { lappend edges $t }
+        if {[regexp {^GCGRQ (\d+) (\d+) (\S+)$} $line -> k t v]} { dict lappend q $k [list $t $v] }
+    }
+    set lines {}
+    set faults {}
+    if {[llength $edges] != 3} {
+        return -code error "GCG-SPEC-012 the register bench printed [llength $edges] CLK rises, not 3 ([file join $work reg_vvp.log])"
+    }
+    set k 0
+    foreach r $regs {
+        incr k
+        set label "[dict get $r cell] [dict get $r clk]->[dict get $r out] (rising_edge)"
+        set ev [expr {[dict exists $q $k] ? [dict get $q $k] : {}}]
+        foreach edge {rise fall} e0 [lrange $edges 1 2] want {1 0} {
+            set lib_ns [dict get $r $edge]
+            set line [dict create stage [expr {$first + $k - 1}] label $label edge $edge liberty $lib_ns \
+                          measured "" status miss note ""]
+            set in {}
+            foreach e $ev {
+                if {[lindex $e 0] >= $e0 && [lindex $e 0] < $e0 + $settle} { lappend in $e }
+            }
+            if {[llength $in] == 1 && [lindex $in 0 1] eq $want} {
+                set d [expr {[lindex $in 0 0] - $e0}]
+                set digits [expr {max(0, int(round(log10($scale))))}]
+                dict set line measured [format %.${digits}f [expr {$d / $scale}]]
+                dict set line diff [format %+.6f [expr {($d - $lib_ns * $scale) / $scale}]]
+                dict set line status [expr {abs($d - $lib_ns * $scale) <= $tol + 1e-9 ? "ok" : "miss"}]
+            } else {
+                set seen [join [lmap e $in {string cat "to [lindex $e 1] at [lindex $e 0]"}] {, }]
+                lappend faults "[dict get $r cell] [dict get $r out] changes [llength $in] time(s) after the CLK rise at $e0 ($seen, in units of $prec), expected once to $want"
+                dict set line note "no single change to measure"
+            }
+            lappend lines $line
+        }
+    }
+    return [list $lines $faults]
 }
 
 # label STAGE -- "cell in->out (side)" for the report
@@ -227,13 +333,14 @@ proc gcg::spec::check {models lib work} {
         if {[string match GCG-SPEC-* $stages]} { return -code error $stages }
         return -code error "GCG-SPEC-009 $lib: a timing arc the chain cannot use: $stages"
     }
-    if {[llength $stages] == 0} {
+    set regs [regstages $tree]
+    if {[llength $stages] == 0 && [llength $regs] == 0} {
         return -code error "GCG-SPEC-007 $lib has no timing arc: nothing to simulate"
     }
     # each input edge is followed by SETTLE: four times the slowest
     # possible chain, plus 1 ns
     set sum 0.0
-    foreach st $stages { set sum [expr {$sum + max([dict get $st rise], [dict get $st fall])}] }
+    foreach st [concat $stages $regs] { set sum [expr {$sum + max([dict get $st rise], [dict get $st fall])}] }
     set settle [expr {int(ceil(4.0 * $sum * $scale + 1e6 / double($precfs)))}]
     file mkdir $work
     set tb [gcg::writefile [file join $work chain_tb.v] [testbench $stages $prec $settle]]
@@ -362,10 +469,16 @@ proc gcg::spec::check {models lib work} {
         lappend cond [dict create cell $cell in $in out $out edge $edge verdict $verdict \
                           states [lmap s $states {list [lindex $s 0] [lindex $s 1] [lindex $s 2]}]]
     }
+    # the registers' clock-to-Q arcs, numbered after the chain's stages
+    if {[llength $regs] > 0} {
+        lassign [regcheck $regs $models $work $prec $scale $settle $tol [expr {[llength $stages] + 1}]] rl rf
+        lappend lines {*}$rl
+        lappend faults {*}$rf
+    }
     set ver [lindex [split [exec iverilog -V 2>@1] \n] 0]
     return [dict create timescale $prec tolerance [expr {1.0 / $scale}] digits $digits \
                 settle [expr {$settle / $scale}] simulator $ver compile [dict get $sim iverilog] \
-                stages $stages lines $lines faults $faults cond $cond]
+                stages $stages regs $regs lines $lines faults $faults cond $cond]
 }
 
 # pass R -- every stage edge within the tolerance, no fault
@@ -405,7 +518,7 @@ proc gcg::spec::report {models lib out} {
     append t [format "tolerance %.${d}f ns\n" [dict get $r tolerance]]
     set st0 [lindex [dict get $r stages] 0]
     append t "table_entry slew [dict get $st0 slew] ns load [dict get $st0 load] pF\n"
-    append t "stages [llength [dict get $r stages]]\n"
+    append t "stages [expr {[llength [dict get $r stages]] + [llength [dict get $r regs]]}]\n"
     foreach l [dict get $r lines] {
         set m [dict get $l measured]
         if {$m eq ""} { set m - }
