@@ -57,11 +57,15 @@ namespace eval gcg::char {
     # follows), one bit per CLK rise, CLK rising one period after another
     # and high for half of it; D changes seq_margin ns outside the window
     # of the Liberty setup and hold at the ramp's transition (the larger of
-    # the corner's and the tt file's, whose limits the model checks),
-    # alternately just before the setup window of the next rise and just
-    # after the hold window of the last; Q is read half a period after each
-    # rise.  Run at the corners of these processes.
+    # the corner's and the tt file's, whose limits the model checks), on
+    # the side seq_sides gives for each change in turn: hold (just after
+    # the hold window of the last rise) or setup (just before the setup
+    # window of the next rise), each D edge on each side once; a setup-side
+    # change right before a hold-side one would leave D a pulse narrower
+    # than either window assumes (an error).  Q is read half a period after
+    # each rise.  Run at the corners of these processes.
     dict set cfg extsim seq_bits {0 0 1 1 0 1 0 0}
+    dict set cfg extsim seq_sides {hold hold setup setup}
     dict set cfg extsim seq_margin 0.01
     dict set cfg extsim seq_processes {tt ss}
 
