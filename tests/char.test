@@ -125,9 +125,16 @@ set LIMIT_CASES {
     load_index       {inv_1 {{pin ("Y")} {cell_rise (} {index_2 (}} 3 0 cap}
     energy_floor     {xor2_1 {{pin ("X")} {when : "B"} {fall_power (} {values (}} {} 0 energy}
     area             {inv_1 {{area :}} 0 {} other}
+    clkq_rise        {dfxtp_1 {{pin ("Q")} {cell_rise (} {values (}} 6 {} time}
+    setup_constraint {dfxtp_1 {{pin ("D")} {timing_type : setup_rising} {rise_constraint (} {values (}} 6 5 time}
+    hold_constraint  {dfxtp_1 {{pin ("D")} {timing_type : hold_rising} {fall_constraint (} {values (}} 6 0 time}
+    constraint_index {dfxtp_1 {{pin ("D")} {rise_constraint (} {index_2 (}} 1 0 time}
+    min_pulse_high   {dfxtp_1 {{pin ("CLK")} {min_pulse_width_high :}} 0 {} time}
+    min_pulse_low    {dfxtp_1 {{pin ("CLK")} {min_pulse_width_low :}} 0 {} time}
+    clk_power        {dfxtp_1 {{pin ("CLK")} {internal_power ()} {rise_power (} {values (}} 1 {} energy}
 }
 
-test char-1.10 {regeneration gate: 0.99 % passes and 1.01 % fails, up and down, for every entry type} -body {
+test char-1.10 {regeneration gate: 0.99 % passes and 1.01 % fails, up and down, for every entry type (the register's clock-to-Q, constraint tables and their index, min pulse widths and CLK internal energy too)} -body {
     set text [gcg::readfile $REF]
     set bad {}
     set n 0
@@ -145,7 +152,7 @@ test char-1.10 {regeneration gate: 0.99 % passes and 1.01 % fails, up and down, 
         }
     }
     list $n $bad
-} -result {60 {}}
+} -result {88 {}}
 
 test char-1.11 {regeneration gate: 0.98 and 1.02 of the absolute floor, up and down, where the floor governs} -body {
     set text [gcg::readfile $REF]
@@ -167,7 +174,7 @@ test char-1.11 {regeneration gate: 0.98 and 1.02 of the absolute floor, up and d
         lappend kinds $kind
     }
     list $n [lsort -unique $kinds] $bad
-} -result {28 {cap energy leakage time} {}}
+} -result {40 {cap energy leakage time} {}}
 
 test char-1.6 {a structural change (one leakage state dropped) fails the check} -body {
     set text [gcg::readfile $REF]
@@ -445,6 +452,157 @@ test char-2.9 {the ngspice runs: one folder per deck (an arc, or the static deck
     }
     list $n [lsort -unique $r]
 } -result {{5 5 5} 1}
+
+# ---------------------------------------------------------------------------
+# The register dfxtp_1 (issue 7, item 2)
+set DFF ${L}__dfxtp_1
+set SEQ [gcg::char::conf seq]
+proc f6list {l} { lmap x $l {format %.6f $x} }
+
+test char-5.1 {dfxtp_1 at every corner: ff group, clock pin, Q function, the rising_edge arc's four tables over CLK transition x Q load} -body {
+    set bad {}
+    dict for {corner t} $TREES {
+        set cn [gcg::lib::cell $t $DFF]
+        set ff [lindex [gcg::lib::kids $cn ff] 0]
+        if {[dict get $ff args] ne {IQ IQ_N} || [gcg::lib::attr $ff clocked_on] ne "CLK"
+            || [gcg::lib::attr $ff next_state] ne "D"} { lappend bad "$corner ff" }
+        if {[gcg::lib::attr [gcg::lib::pin $cn CLK] clock] ne "true"} { lappend bad "$corner clock" }
+        if {[gcg::lib::attr [gcg::lib::pin $cn Q] function] ne "IQ"} { lappend bad "$corner function" }
+        set tg [gcg::lib::kids [gcg::lib::pin $cn Q] timing]
+        if {[llength $tg] != 1 || [gcg::lib::attr [lindex $tg 0] timing_type] ne "rising_edge"
+            || [gcg::lib::attr [lindex $tg 0] related_pin] ne "CLK"} { lappend bad "$corner arc" }
+        foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            set tab [gcg::lib::table $cn Q CLK $k]
+            if {[dict get $tab index_1] != [f6list [dict get $SEQ slews]] || [dict get $tab index_2] != [f6list [dict get $SEQ loads]]
+                || [llength [dict get $tab values]] != [llength [dict get $SEQ slews]]} { lappend bad "$corner $k" }
+        }
+    }
+    set bad
+} -result {}
+
+test char-5.2 {dfxtp_1 setup_rising and hold_rising: rise and fall constraint over D x CLK transition, their own template; min pulse widths} -body {
+    set bad {}
+    set cs [f6list [dict get $SEQ cslews]]
+    dict for {corner t} $TREES {
+        set cn [gcg::lib::cell $t $DFF]
+        set types {}
+        foreach g [gcg::lib::kids [gcg::lib::pin $cn D] timing] {
+            lappend types [gcg::lib::attr $g timing_type]
+            foreach k {rise_constraint fall_constraint} {
+                set tab [gcg::lib::gtable $g $k]
+                set tmpl [lindex [dict get [lindex [gcg::lib::kids $g $k] 0] args] 0]
+                if {$tab eq "" || [dict get $tab index_1] != $cs || [dict get $tab index_2] != $cs
+                    || $tmpl ne "constraint_template3x3"} { lappend bad "$corner $k" }
+            }
+        }
+        if {$types ne {setup_rising hold_rising}} { lappend bad "$corner $types" }
+        set tp [lindex [lmap g [gcg::lib::kids $t lu_table_template] {
+            expr {[lindex [dict get $g args] 0] eq "constraint_template3x3" ? $g : [continue]}}] 0]
+        if {[gcg::lib::attr $tp variable_1] ne "constrained_pin_transition"
+            || [gcg::lib::attr $tp variable_2] ne "related_pin_transition"} { lappend bad "$corner template" }
+        set clk [gcg::lib::pin $cn CLK]
+        foreach p {high low} {
+            set w [gcg::lib::attr $clk min_pulse_width_$p]
+            if {$w <= 0 || $w >= [lindex [dict get $SEQ range width] 1]} { lappend bad "$corner width $p $w" }
+        }
+    }
+    set bad
+} -result {}
+
+test char-5.3 {dfxtp_1 power: CLK internal energy when Q stays (when !D&!Q and D&Q), D's with CLK low and high, leakage of every (CLK, D, Q) state per power pin} -body {
+    set t [dict get $TREES tt_025C_1v80]
+    set cn [gcg::lib::cell $t $DFF]
+    set r {}
+    foreach p {CLK D} {
+        set g [gcg::lib::kids [gcg::lib::pin $cn $p] internal_power]
+        lappend r [lmap x $g {gcg::lib::when $x}]
+        foreach x $g {
+            foreach k {rise_power fall_power} {
+                set tab [gcg::lib::gtable $x $k]
+                if {[dict get $tab index_1] != [f6list [dict get $SEQ slews]] || [llength [lindex [dict get $tab values] 0]] != [llength [dict get $SEQ slews]]} {
+                    lappend r "bad $p $k"
+                }
+            }
+        }
+    }
+    # a CLK rise and fall that leave Q as it is cost energy (> 0)
+    set e {}
+    foreach x [gcg::lib::kids [gcg::lib::pin $cn CLK] internal_power] {
+        foreach v [lindex [dict get [gcg::lib::gtable $x rise_power] values] 0] w [lindex [dict get [gcg::lib::gtable $x fall_power] values] 0] {
+            lappend e [expr {$v + $w > 0}]
+        }
+    }
+    lappend r [lsort -unique $e]
+    lappend r [lmap g [gcg::lib::kids $cn leakage_power] {string cat [gcg::lib::when $g] / [gcg::lib::attr $g related_pg_pin]}]
+} -result {{!D&!Q D&Q} {!CLK CLK} 1 {!CLK&!D&!Q/VPB !CLK&!D&!Q/VPWR !CLK&!D&Q/VPB !CLK&!D&Q/VPWR !CLK&D&!Q/VPB !CLK&D&!Q/VPWR !CLK&D&Q/VPB !CLK&D&Q/VPWR CLK&!D&!Q/VPB CLK&!D&!Q/VPWR CLK&!D&Q/VPB CLK&!D&Q/VPWR CLK&D&!Q/VPB CLK&D&!Q/VPWR CLK&D&Q/VPB CLK&D&Q/VPWR}}
+
+test char-5.4 {dfxtp_1 clock-to-Q grows with the Q load and from ff to tt to ss; setup grows with D's transition} -body {
+    set bad {}
+    dict for {corner t} $TREES {
+        set cn [gcg::lib::cell $t $DFF]
+        foreach k {cell_rise cell_fall} {
+            foreach row [dict get [gcg::lib::table $cn Q CLK $k] values] {
+                for {set j 1} {$j < [llength $row]} {incr j} {
+                    if {[lindex $row $j] <= [lindex $row $j-1]} { lappend bad "$corner $k $row" }
+                }
+            }
+        }
+        set g [lindex [gcg::lib::kids [gcg::lib::pin $cn D] timing] 0]
+        foreach k {rise_constraint fall_constraint} {
+            set v [dict get [gcg::lib::gtable $g $k] values]
+            for {set ci 0} {$ci < 3} {incr ci} {
+                if {[lindex $v 2 $ci] <= [lindex $v 0 $ci]} { lappend bad "$corner $k column $ci" }
+            }
+        }
+    }
+    set d {}
+    foreach corner {ss_100C_1v60 tt_025C_1v80 ff_n40C_1v95} {
+        lappend d [gcg::lib::interp [gcg::lib::table [gcg::lib::cell [dict get $TREES $corner] $DFF] Q CLK cell_rise] 0.0586 0.0084]
+    }
+    list $bad [expr {[lindex $d 0] > [lindex $d 1] && [lindex $d 1] > [lindex $d 2]}]
+} -result {{} 1}
+
+test char-5.5 {the failure criterion of the searches: a trial passes at a clock-to-Q just inside the push-out, fails just past it, fails when Q misses its value} -body {
+    set p [dict get $SEQ pushout]
+    set ref 0.2e-9
+    set r {}
+    foreach f [list [expr {1 + 0.99 * $p}] [expr {1 + 1.01 * $p}]] {
+        lappend r [gcg::char::Judge [dict create m_c_t [expr {$f * $ref}] m_f_t 1.8] t 1 $ref 1.8]
+    }
+    # Q at 0.97 VDD (within sim settled 2 %) passes, at 0.5 VDD or unmeasured fails
+    lappend r [gcg::char::Judge [dict create m_c_t $ref m_f_t [expr {0.99 * 1.8}]] t 1 $ref 1.8]
+    lappend r [gcg::char::Judge [dict create m_c_t $ref m_f_t 0.9] t 1 $ref 1.8]
+    lappend r [gcg::char::Judge [dict create m_f_t 1.8] t 1 $ref 1.8]
+    lappend r [gcg::char::Judge [dict create m_c_t $ref m_f_t 0.0] t 0 $ref 1.8]
+} -result {1 0 1 0 0 1}
+
+test char-5.6 {the waves of the benches: ramps at their 50 % times; a pulse narrower than the ramp keeps its 50 % times} -body {
+    set r {}
+    lappend r [gcg::char::wave 0 1.8 0.1 {{1.0 1} {2.0 0}}]
+    # a 0.05 ns pulse of 0.1 ns ramps: the ramps meet at 1.025 ns at a quarter of VDD
+    lappend r [gcg::char::wave 1 1.8 0.1 {{1.0 0} {1.05 1}}]
+    lappend r [catch {gcg::char::wave 0 1.8 0.1 {{1.0 0}}} m] [lindex $m 0]
+} -result {{PWL(0n 0 0.95n 0 1.05n 1.8 1.95n 1.8 2.05n 0)} {PWL(0n 1.8 0.95n 1.8 1.025n 0.45 1.1n 1.8)} 1 GCG-CHAR-090}
+
+test char-5.7 {the header states the registers' failure criterion and resolution} -body {
+    set text [gcg::readfile $BUILT]
+    list [regexp {a trial fails when Q does\s+not reach the captured value or its clock-to-Q exceeds\s+1.1 x the clock-to-Q with D settled 1.5 ns} $text] \
+        [regexp {a 10 % push-out} $text] [regexp "resolution\\s+[dict get $SEQ resolution] ns" $text]
+} -result {1 1 1}
+
+test char-5.8 {dfxtp_1 search decks: one thread, at most deck_trials trials each, each range bisected to its resolution} -body {
+    set r {}
+    set n {}
+    foreach corner [gcg::rule library corners] {
+        set dirs [glob -directory [gcg::build run char $corner] -type d ${DFF}_search_r*]
+        lappend n [expr {[llength $dirs] > 0}]
+        foreach d $dirs {
+            set deck [gcg::readfile [file join $d deck.sp]]
+            lappend r [regexp {set num_threads=1} $deck] [expr {[regexp -all -line {^XT} $deck] <= [dict get $SEQ deck_trials]}]
+        }
+    }
+    list [lsort -unique $n] [lsort -unique $r]
+} -result {1 1}
 
 # ---------------------------------------------------------------------------
 test char-3.1 {corners: process, temperature and supply from the name} -body {

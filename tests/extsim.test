@@ -103,7 +103,16 @@ test extsim-1.9 {make extsim writes a passing report: every logic cell at every 
     set rpt [gcg::readfile [gcg::build signoff extsim.rpt]]
     set miss {}
     foreach cell [gcg::cells] {
-        if {[gcg::char::conf cells $cell kind] ne "logic"} continue
+        set kind [gcg::char::conf cells $cell kind]
+        if {$kind eq "seq"} {
+            set n [llength [gcg::char::conf extsim seq_bits]]
+            foreach c [gcg::rule library corners] {
+                if {[dict get [gcg::char::corner $c] process] ni [gcg::char::conf extsim seq_processes]} continue
+                if {![regexp "PASS $cell $c: $n CLK rises match" $rpt]} { lappend miss "$cell $c" }
+            }
+            continue
+        }
+        if {$kind ne "logic"} continue
         set n [expr {1 << [llength [dict get [gcg::char::spec $cell] inputs]]}]
         foreach c [gcg::rule library corners] {
             if {![regexp "PASS $cell $c: $n vectors match" $rpt]} { lappend miss "$cell $c" }
@@ -133,5 +142,85 @@ test extsim-1.10 {xor2_1 with its output pull-up cut fails on the vectors that n
     set bad [extsim $x $f $TT]
     list $done [expr {[llength $bad] > 0}] [regexp {A=0 B=1 -> X is [0x]} [join $bad]]
 } -result {1 1 1}
+
+# ---------------------------------------------------------------------------
+# The register dfxtp_1 (issue 7, item 1)
+set DFF  ${L}__dfxtp_1
+set DPEX [gcg::build spice $DFF.pex.spice]
+
+# a copy of the register's pex netlist with terminal POS (1 drain, 2
+# gate, 3 source) of the device lines matching RE renamed from NET to
+# NET_cut; returns {file count}
+proc dff_cut {name re pos net} {
+    global DPEX
+    set out {}
+    set n 0
+    foreach line [split [gcg::readfile $DPEX] \n] {
+        if {[regexp $re $line] && [lindex $line $pos] eq $net} {
+            set line [join [lreplace $line $pos $pos ${net}_cut] " "]
+            incr n
+        }
+        lappend out $line
+    }
+    return [list [gcg::writefile [gcg::test::out extsim $name] [join $out \n]] $n]
+}
+
+test extsim-2.1 {dfxtp_1 matches its Verilog model at tt and ss: every D pair at a CLK rise, each D edge just outside the setup window and just outside the hold window} -body {
+    set r {}
+    foreach c [gcg::rule library corners] {
+        if {[dict get [gcg::char::corner $c] process] ni {tt ss}} continue
+        set bad [extsim $DFF $DPEX $c]
+        set w [gcg::char::seqwave $DFF $c]
+        set bits [dict get $w bits]
+        set pairs [lsort -unique [lmap a [lrange $bits 0 end-1] b [lrange $bits 1 end] {string cat $a $b}]]
+        # each change's distance to its window: the margin, on its side
+        set m [gcg::char::conf extsim seq_margin]
+        set lim [dict get $w limits]
+        set sides {}
+        foreach d [dict get $w d] {
+            lassign $d at b
+            set e [expr {$b ? "rise" : "fall"}]
+            set next [expr {ceil($at / [dict get $w per]) * [dict get $w per]}]
+            if {abs($next - $at - [dict get $lim setup,$e] - $m) < 1e-9} {
+                lappend sides setup,$e
+            } elseif {abs($at - ($next - [dict get $w per]) - max(0.0, [dict get $lim hold,$e]) - $m) < 1e-9} {
+                lappend sides hold,$e
+            }
+        }
+        lappend r $c [llength $bad] $pairs [lsort $sides]
+    }
+    set r
+} -result {tt_025C_1v80 0 {00 01 10 11} {hold,fall hold,rise setup,fall setup,rise} ss_100C_1v60 0 {00 01 10 11} {hold,fall hold,rise setup,fall setup,rise}}
+
+test extsim-2.2 {dfxtp_1 with Q cut from its pull-up (Q never rises) fails} -body {
+    lassign [dff_cut dff_qcut.pex.spice {pfet} 1 Q] f n
+    set bad [extsim $DFF $f $TT]
+    list [expr {$n > 0}] [expr {[llength $bad] > 0}] [regexp {D 0->1 at a CLK rise -> Q is 0} [join $bad]]
+} -result {1 1 1}
+
+test extsim-2.3 {dfxtp_1 with D cut from the gates it drives (the master never sees D) fails} -body {
+    lassign [dff_cut dff_dcut.pex.spice {fet_01v8} 2 D] f n
+    set bad [extsim $DFF $f $TT]
+    list [expr {$n > 0}] [expr {[llength $bad] > 0}]
+} -result {1 1}
+
+test extsim-2.4 {a D change inside the setup window: the model makes Q x, so a netlist that captured it still mismatches (the bench keeps outside the windows)} -body {
+    set w [gcg::char::seqwave $DFF $TT]
+    set lim [dict get $w limits]
+    # the first setup-side change moved 2 margins later: inside the window
+    set d [dict get $w d]
+    set k 0
+    foreach x $d {
+        lassign $x at b
+        set next [expr {ceil($at / [dict get $w per]) * [dict get $w per]}]
+        if {$next - $at < 0.5 * [dict get $w per]} { set k [lsearch -exact $d $x]; break }
+    }
+    lset d $k 0 [expr {[lindex $d $k 0] + 2 * [gcg::char::conf extsim seq_margin]}]
+    dict set w d $d
+    set dir [gcg::test::out extsim setupwin]
+    file mkdir $dir
+    set q [gcg::char::seq_verilog $DFF Q $w $dir]
+    list [expr {"x" in $q}] [expr {"x" ni [gcg::char::seq_verilog $DFF Q [gcg::char::seqwave $DFF $TT] $dir]}]
+} -result {1 1}
 
 cleanupTests

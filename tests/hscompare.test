@@ -23,7 +23,7 @@ file mkdir [gcg::test::out hscompare]
 # the rows of the built Liberty file, computed once
 proc rows {} {
     global BUILT
-    if {![info exists ::ROWS]} { set ::ROWS [gcg::char::hsrows $BUILT] }
+    if {![info exists ::ROWS]} { set ::ROWS [concat [gcg::char::hsrows $BUILT] [gcg::char::hsseqrows $BUILT]] }
     return $::ROWS
 }
 proc row {cell} {
@@ -47,12 +47,16 @@ proc firstdiff {a b} {
     return ""
 }
 
-# the issue's rows of an unmet text that name one of the pairs
+# the rows of an unmet text that name one of the pairs (the cells', issue
+# conf hs issue; the registers', each its own issue)
 proc pairrows {text} {
-    set pairs [gcg::char::conf hs cells]
+    set pairs {}
+    set issues {}
+    foreach {o h} [gcg::char::conf hs cells] { lappend pairs $o $h; lappend issues [gcg::char::conf hs issue] }
+    dict for {o p} [gcg::char::conf hs seq] { lappend pairs $o [dict get $p hs]; lappend issues [dict get $p issue] }
     set out {}
     foreach l [split $text \n] {
-        if {[gcg::char::Ours $l $pairs]} { lappend out $l }
+        if {[gcg::char::Ours $l $pairs $issues]} { lappend out $l }
     }
     return $out
 }
@@ -98,12 +102,14 @@ test hscmp-1.1 {the committed reports/hs_compare.md is the report of the built L
     firstdiff [gcg::readfile $REPORT] [gcg::readfile $f]
 } -result {}
 
-test hscmp-1.2 {every pair of config.tcl has a table row for our cell then one for the hs cell, in order} -body {
+test hscmp-1.2 {every pair of config.tcl (cells, then registers) has a table row for our cell then one for the hs cell, in order} -body {
     set names {}
     foreach l [split [gcg::readfile $REPORT] \n] {
         if {[regexp {^\| (sky130_\S+) \|} $l -> n]} { lappend names $n }
     }
-    expr {$names eq [list {*}[gcg::char::conf hs cells]]}
+    set want [gcg::char::conf hs cells]
+    dict for {o p} [gcg::char::conf hs seq] { lappend want $o [dict get $p hs] }
+    expr {$names eq $want}
 } -result 1
 
 test hscmp-1.3 {inv_1: delays and transitions are the tables of both libraries at the middle point} -body {
@@ -166,7 +172,7 @@ test hscmp-2.1 {the rows of tests/unmet.txt of this issue are exactly the misses
 
 test hscmp-2.2 {every miss row has four fields, the issue number and a ratio over its target} -body {
     set bad {}
-    foreach m [gcg::char::hsmisses [rows]] {
+    foreach m [gcg::char::hsmisses [gcg::char::hsrows $BUILT]] {
         lassign [split $m \t] fig target measured issue
         regexp {^<= ([0-9.]+)x hs$} $target -> max
         regexp {^([0-9.]+)x \(} $measured -> ratio
@@ -275,6 +281,19 @@ test hscmp-3.8 {registers: the hs dfxtp_1 figures at the register point are read
         [expr {[dict get $f clkcap] == 1000.0 * [gcg::lib::attr [gcg::lib::pin $c CLK] capacitance]}] \
         [expr {[dict get $f clkenergy] > 0}]
 } -result {1 1 1 1}
+
+test hscmp-3.9 {registers: our dfxtp_1 row is read from the built Liberty at the register point (clk-to-Q, setup, hold, CLK pin)} -body {
+    set r [lindex [gcg::char::hsseqrows $BUILT] 0]
+    set c [gcg::lib::cell [gcg::lib::readlib $BUILT] [dict get $r cell]]
+    lassign [gcg::char::SeqPoint] slew load
+    set o [dict get $r ours]
+    set d [lindex [gcg::lib::kids [gcg::lib::pin $c D] timing] 0]
+    list [dict get $r cell] [dict get $r issue] \
+        [expr {[dict get $o clkq_rise] == [gcg::lib::interp [gcg::lib::table $c Q CLK cell_rise] $slew $load]}] \
+        [expr {[dict get $o setup] == max([gcg::lib::interp [gcg::lib::gtable $d rise_constraint] $slew $slew], [gcg::lib::interp [gcg::lib::gtable $d fall_constraint] $slew $slew])}] \
+        [expr {[dict get $o clkcap] == 1000.0 * [gcg::lib::attr [gcg::lib::pin $c CLK] capacitance]}] \
+        [expr {[dict get $o clkenergy] > 0}]
+} -result {sky130_gcg_sc__dfxtp_1 7 1 1 1 1}
 
 # ---------------------------------------------------------------------------
 test hscmp-4.1 {no arguments: usage error GCG-HSCMP-001, exit 2} -body {

@@ -82,6 +82,8 @@ proc lib_arcs {} {
         set cn [gcg::lib::cell $tree $c]
         foreach p [gcg::lib::kids $cn pin] {
             foreach t [gcg::lib::kids $p timing] {
+                # a register's setup and hold are checks, not paths
+                if {![catch {gcg::lib::attr $t timing_type} type] && $type in {setup_rising hold_rising}} continue
                 lappend out [list $c [lindex [dict get $p args] 0] [gcg::lib::attr $t related_pin] [gcg::lib::when $t]]
             }
         }
@@ -192,6 +194,89 @@ test specify-2.4 {a chain stage whose model has the wrong function is a fault, n
     lassign [run [copy nor_func $t] nor_func] code out rpt
     list $n $code [expr {[llength [lines $rpt fault]] > 0}] [value $rpt result]
 } -result {1 1 1 fail}
+
+# ---- the register (issue 7, item 3) ------------------------------------
+set DFF sky130_gcg_sc__dfxtp_1
+
+# the register's Liberty limits at the middle of the constraint table:
+# {setup,rise S setup,fall S hold,rise H hold,fall H}
+proc dff_limits {} {
+    global lib DFF
+    set c [gcg::lib::cell [gcg::lib::readlib $lib] $DFF]
+    set out {}
+    foreach t [gcg::lib::kids [gcg::lib::pin $c D] timing] {
+        set type [lindex [split [gcg::lib::attr $t timing_type] _] 0]
+        foreach e {rise fall} {
+            lappend out $type,$e [lindex [gcg::spec::midpoint [gcg::lib::gtable $t ${e}_constraint]] 2]
+        }
+    }
+    return $out
+}
+
+# dff_sim MODELS DEDGE AT -- Q of the model 3 ns after a CLK rise at 20 ns,
+# D having made its DEDGE (rise|fall) AT ns after that rise (negative:
+# before), D settled the other way long before
+proc dff_sim {m dedge at name} {
+    global DFF
+    set v [expr {$dedge eq "rise" ? 1 : 0}]
+    set t [expr {20.0 + $at}]
+    set ev [lsort -real -index 0 [list [list 10.0 "CLK = 1'b1"] [list 15.0 "CLK = 1'b0"] [list 20.0 "CLK = 1'b1"] \
+                                     [list $t "D = 1'b$v"] [list 23.0 "\$display(\"Q=%b\", Q)"]]]
+    set tb "`timescale 1ns / 1ps\nmodule tb;\n  reg CLK, D; wire Q;\n  $DFF u (.CLK(CLK), .D(D), .Q(Q));\n"
+    append tb "  initial begin\n    CLK = 1'b0; D = 1'b[expr {1 - $v}];\n"
+    set now 0.0
+    foreach e $ev {
+        append tb "    #[format %.3f [expr {[lindex $e 0] - $now}]] [lindex $e 1];\n"
+        set now [lindex $e 0]
+    }
+    append tb "    \$finish;\n  end\nendmodule\n"
+    set dir [gcg::test::out specify dff]
+    file mkdir $dir
+    set f [gcg::writefile [file join $dir $name.v] $tb]
+    exec iverilog -gspecify -o [file join $dir $name.vvp] $f $m 2>@1
+    regexp {Q=(\S+)} [exec vvp -n [file join $dir $name.vvp]] -> q
+    return $q
+}
+
+test specify-4.1 {the register's specify block: the CLK->Q path is the Liberty cell_rise/cell_fall, each $setuphold the setup_rising/hold_rising constraint, at the middle of their tables} -body {
+    set text [gcg::readfile $models]
+    set c [gcg::lib::cell [gcg::lib::readlib $lib] $DFF]
+    lassign [gcg::spec::midpoint [gcg::lib::table $c Q CLK cell_rise]] - - r
+    lassign [gcg::spec::midpoint [gcg::lib::table $c Q CLK cell_fall]] - - f
+    set l [dff_limits]
+    list [regexp "\\(posedge CLK => \\(Q \\+: D\\)\\) = \\($r, $f\\);" $text] \
+        [regexp "\\\$setuphold\\(posedge CLK, posedge D, [dict get $l setup,rise], [dict get $l hold,rise], notifier\\);" $text] \
+        [regexp "\\\$setuphold\\(posedge CLK, negedge D, [dict get $l setup,fall], [dict get $l hold,fall], notifier\\);" $text] \
+        [regexp {`ifdef __ICARUS__} $text]
+} -result {1 1 1 1}
+
+test specify-4.2 {a D change 1 ps inside the setup or the hold window makes Q x, 1 ps outside it does not; each D edge} -body {
+    set l [dff_limits]
+    set r {}
+    foreach e {rise fall} {
+        set s [dict get $l setup,$e]
+        set h [dict get $l hold,$e]
+        # setup: D moves S ns before the rise; hold: H ns after it
+        foreach {what at} [list setup_in [expr {-$s + 0.001}] setup_out [expr {-$s - 0.001}] \
+                               hold_in [expr {$h - 0.001}] hold_out [expr {$h + 0.001}]] {
+            set q [dff_sim $models $e $at ${e}_$what]
+            lappend r $e $what [expr {$q eq "x" ? "flagged" : "not flagged"}]
+        }
+    }
+    set r
+} -result {rise setup_in flagged rise setup_out {not flagged} rise hold_in flagged rise hold_out {not flagged} fall setup_in flagged fall setup_out {not flagged} fall hold_in flagged fall hold_out {not flagged}}
+
+test specify-4.3 {D long before the rise, the model takes it; long after, it keeps the old value} -body {
+    list [dff_sim $models rise -2.0 early] [dff_sim $models rise 2.0 late] [dff_sim $models fall -2.0 early_f]
+} -result {1 0 0}
+
+test specify-4.4 {the register's clock-to-Q delay halved in the models fails the specify check on that stage only} -body {
+    set text [gcg::readfile $models]
+    regexp {\(posedge CLK => \(Q \+: D\)\) = \(([0-9.]+), ([0-9.]+)\);} $text all r f
+    set t [string map [list $all "(posedge CLK => (Q +: D)) = ([format %.6f [expr {$r / 2.0}]], $f);"] $text]
+    lassign [run [copy dffhalf $t] dffhalf] code out rpt
+    list $code [lmap x [lines $rpt miss] {lrange $x 3 end}] [value $rpt result]
+} -result {1 {{sky130_gcg_sc__dfxtp_1 CLK->Q (rising_edge) rise}} fail}
 
 # ---- bad input: numbered errors ----------------------------------------
 

@@ -46,6 +46,19 @@ at most 1.2x.
 | sky130_gcg_sc__conb_1 | 4.80 | - | - | - | - | - | - | 0.00 | 1.00 | - | met |
 | sky130_fd_sc_hs__conb_1 | 4.80 | - | - | - | - | - | - | 3.00e-05 |  |  |  |
 
+## Registers
+
+At CLK and D transition 0.0586 ns and Q load 8.4 fF: clk-to-Q rise and
+fall (the rising_edge arc), setup and hold (the larger of the rise and
+fall constraints), CLK capacitance and CLK's own internal energy (the
+mean of its rise_power and fall_power).  Targets per register: area
+and clk-to-Q ratios (conf hs seq).
+
+| cell | area | clk-Q rise | clk-Q fall | setup | hold | CLK cap fF | CLK energy fJ | area ratio | clk-Q ratio | targets |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
+| sky130_gcg_sc__dfxtp_1 | 23.98 | 0.241 | 0.237 | 0.060 | -0.005 | 1.98 | 14.59 | 0.88 (<= 1.0) | 1.14 (<= 1.2) | met |
+| sky130_fd_sc_hs__dfxtp_1 | 27.17 | 0.211 | 0.224 | 0.114 | 0.007 | 3.00 | 21.96 |  |  |  |
+
 ## Unmet
 
 Each is a row of tests/unmet.txt:
