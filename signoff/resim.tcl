@@ -103,9 +103,24 @@ namespace eval gcg::resim {
         fall_power       {rel 0.10 abs 0.001   unit pJ}
         leakage          {rel 0.10 abs 0.001   unit nW}
     }
+    # Registers (a Liberty cell with an ff group; issue 7): the clock-to-Q
+    # arc under the same delay and transition limits, and the setup and
+    # hold constraints as exact types: at the Liberty limit plus a margin
+    # (seqbench margin_rel of the limit or margin_abs ns, whichever is
+    # larger) outside the window the register must hold ("holds"), at the
+    # limit minus the margin it must not ("fails"), each D edge.  A trial
+    # holds when Q reaches the captured value and its clock-to-Q is at most
+    # (1 + pushout) times the clock-to-Q with D settled long before (the
+    # criterion the Liberty header states).  Damages of tests/resim.test
+    # that fail here: clock-to-Q x2 and x0.5, the arc's rise and fall
+    # tables swapped, setup and hold swapped, a setup too small.
+    lappend limits setup_rising {exact 1} hold_rising {exact 1}
     # the order of the entry types in the summary
     variable types {cell_rise cell_fall rise_transition fall_transition timing_sense
-        function capacitance rise_capacitance fall_capacitance rise_power fall_power leakage}
+        function capacitance rise_capacitance fall_capacitance rise_power fall_power leakage
+        setup_rising hold_rising}
+    # the entry types of a register
+    variable seqtypes {cell_rise cell_fall rise_transition fall_transition setup_rising hold_rising}
 
     # ---- the bench ---------------------------------------------------------
     # driver      the cell (of the library) that drives the input under test,
@@ -145,6 +160,30 @@ namespace eval gcg::resim {
         tmax       0.002
         settled    0.05
         pg         {VPWR vdd VPB vdd VGND gnd VNB gnd}
+    }
+
+    # The register bench: CLK and D each driven by the bench's driver (fed
+    # by an ideal ramp of ramp ns) and Q loaded as a logic output (loads
+    # and cap); ns of the sources' 50 % points: CLK rises at t_load (loads
+    # the first value), falls at t_fall, rises at t_edge (the edge under
+    # test); D settled settle_d before t_edge in the references; Q read at
+    # t_stop.  A first deck measures the references (the CLK and D pin
+    # transitions, the drivers' delays, clock-to-Q); the second places
+    # each trial's D edge at its pin from the Liberty limit at those
+    # transitions.
+    variable seqbench {
+        margin_rel 0.15
+        margin_abs 0.015
+        pushout    0.10
+        t_load     1.0
+        t_fall     3.0
+        t_edge     5.0
+        settle_d   1.5
+        t_stop     8.0
+    }
+    proc seqbench {key} {
+        variable seqbench
+        return [dict get $seqbench $key]
     }
 
     proc bench {key} {
@@ -1258,6 +1297,278 @@ namespace eval gcg::resim {
         return -code error "GCG-RESIM-014 the bench's driver $drv is neither a buffer nor an inverter ($din=0: $lo, $din=1: $hi)"
     }
 
+    # ---- registers -----------------------------------------------------------
+    # register LIBG CELL -- {clock C data D out Q} of a cell with an ff group
+    # (clocked_on and next_state each a pin, the output whose function is
+    # the ff's first state), "" for any other cell
+    proc register {libg cell} {
+        set cg [lib::groups $libg cell $cell]
+        if {[llength $cg] != 1} { return "" }
+        set ff [lib::groups [lindex $cg 0] ff]
+        if {[llength $ff] == 0} { return "" }
+        set ff [lindex $ff 0]
+        set iq [lindex [dict get $ff args] 0]
+        set clk [lib::attr $ff clocked_on]
+        set dat [lib::attr $ff next_state]
+        set out ""
+        foreach p [lib::groups [lindex $cg 0] pin] {
+            if {[lib::attr $p direction] eq "output" && [string trim [lib::attr $p function] "()"] eq $iq} {
+                set out [lindex [dict get $p args] 0]
+            }
+        }
+        if {![regexp {^\w+$} $clk] || ![regexp {^\w+$} $dat] || $out eq ""} {
+            return -code error "GCG-RESIM-015 $cell: the bench knows a D flip-flop (clocked_on and next_state a pin, an output of the state), not ff $clk/$dat"
+        }
+        return [dict create clock $clk data $dat out $out]
+    }
+
+    # ctable LIBG GROUP -- {dslews cslews values} of a constraint table
+    # (values[D transition][CLK transition])
+    proc ctable {libg g} {
+        set tname [lindex [dict get $g args] 0]
+        set tmpl [lib::one $libg lu_table_template $tname "the library"]
+        set v1 [lib::attr $tmpl variable_1]
+        set v2 [lib::attr $tmpl variable_2]
+        set i1 [lib::numbers [lindex [expr {[lib::attr $g index_1] ne "" ? [lib::attr $g index_1] : [lib::attr $tmpl index_1]}] 0]]
+        set i2 [lib::numbers [lindex [expr {[lib::attr $g index_2] ne "" ? [lib::attr $g index_2] : [lib::attr $tmpl index_2]}] 0]]
+        set rows [lmap r [lib::attr $g values] {lib::numbers $r}]
+        if {$v1 eq "constrained_pin_transition" && $v2 eq "related_pin_transition"} {
+            return [list $i1 $i2 $rows]
+        }
+        if {$v2 eq "constrained_pin_transition" && $v1 eq "related_pin_transition"} {
+            set t {}
+            for {set j 0} {$j < [llength $i2]} {incr j} { lappend t [lmap r $rows {lindex $r $j}] }
+            return [list $i2 $i1 $t]
+        }
+        return -code error "GCG-RESIM-041 template $tname has variables '$v1' and '$v2', not the constrained and related pin transitions"
+    }
+
+    # constraint LIBG CELL REG TYPE EDGE DSLEW CSLEW -- the Liberty's
+    # TYPE (setup_rising|hold_rising) EDGE_constraint of the data pin at
+    # these transitions; "none" without one
+    proc constraint {libg cell reg type edge dslew cslew} {
+        set c [lib::one $libg cell $cell "the library"]
+        set p [lib::one $c pin [dict get $reg data] "cell $cell"]
+        foreach g [lib::groups $p timing] {
+            if {[lib::attr $g timing_type] ne $type || [lib::attr $g related_pin] ne [dict get $reg clock]} continue
+            set t [lib::groups $g ${edge}_constraint]
+            if {[llength $t] != 1} { return none }
+            return [interp [ctable $libg [lindex $t 0]] $dslew $cslew]
+        }
+        return none
+    }
+
+    # clkq LIBG CELL REG KIND SLEW LOAD -- the rising_edge arc's KIND table
+    # at SLEW and LOAD; "none" without one
+    proc clkq {libg cell reg kind slew load} {
+        set c [lib::one $libg cell $cell "the library"]
+        set p [lib::one $c pin [dict get $reg out] "cell $cell"]
+        foreach g [lib::groups $p timing] {
+            if {[lib::attr $g timing_type] ne "rising_edge" || [lib::attr $g related_pin] ne [dict get $reg clock]} continue
+            set t [lib::groups $g $kind]
+            if {[llength $t] != 1} { return none }
+            return [interp [lib::table $libg [lindex $t 0]] $slew $load]
+        }
+        return none
+    }
+
+    # seqdeck CELL REG CORNER THRESH TRIALS -- one instance per trial
+    # {name N d0 0|1 dev {{T V} ..} qedge rise|fall dmeas {T rise|fall}},
+    # T the sources' 50 % times (ns): CLK and D each through a driver, Q
+    # loaded as in the logic bench.  Measured (RESIM lines, suffix _N):
+    # ckm ckl cku (CLK pin 50/20/80 % times of the rise under test), dm dl
+    # du (D pin, the edge dmeas), qm ql qu (Q, its edge qedge after the CLK
+    # rise under test), qe (Q at t_stop)
+    proc seqdeck {cell reg corner thresh trials} {
+        set c [corner $corner]
+        set vdd [dict get $c vdd]
+        lassign $thresh pd pl pu
+        set drv [bench driver]
+        set r [bench ramp]
+        set d "* resim register $cell $corner\n"
+        append d ".lib \"[gcg::kitfile models]\" [dict get $c process]\n"
+        append d ".temp [dict get $c temp]\n"
+        set subs [list $cell $drv]
+        foreach l [bench loads] { lappend subs [lindex $l 0] }
+        foreach x [lsort -unique $subs] {
+            append d ".include \"[gcg::build spice $x.pex.spice]\"\n"
+        }
+        append d "Vvdd vdd 0 $vdd\nVhi hi 0 $vdd\nVlo lo 0 0\n"
+        set meas ""
+        set tdc [ns [expr {([seqbench t_fall] + [seqbench t_edge]) / 2.0}]]
+        foreach tr $trials {
+            set n [dict get $tr name]
+            # source PWL (the driver buffers; bench driver_inverts is
+            # checked by the caller)
+            foreach {src v0 ev} [list ck 0 [list [list [seqbench t_load] 1] [list [seqbench t_fall] 0] [list [seqbench t_edge] 1]] \
+                                     d [dict get $tr d0] [dict get $tr dev]] {
+                set pts "0 [expr {$v0 * $vdd}]"
+                set lv $v0
+                foreach e [lsort -real -index 0 $ev] {
+                    lassign $e t v
+                    append pts " [ns [expr {$t - $r / 2.0}]] [expr {$lv * $vdd}] [ns [expr {$t + $r / 2.0}]] [expr {$v * $vdd}]"
+                    set lv $v
+                }
+                append d "V${src}s_$n ${src}s_$n 0 PWL($pts)\n"
+                append d [xline D${src}_$n $drv [dict create [bench din] ${src}s_$n [bench dout] ${src}p_$n] vdd]
+            }
+            append d [xline U_$n $cell [dict create [dict get $reg clock] ckp_$n [dict get $reg data] dp_$n [dict get $reg out] q_$n] vdd]
+            set m 0
+            foreach l [bench loads] {
+                lassign $l lc lp lties
+                set ln [dict create $lp q_$n]
+                dict for {p v} $lties { dict set ln $p [expr {$v ? "hi" : "lo"}] }
+                foreach pp [ports $lc] {
+                    if {![dict exists $ln $pp] && ![dict exists [bench pg] $pp]} { dict set ln $pp "m${n}_${m}_$pp" }
+                }
+                append d [xline M${n}_$m $lc $ln vdd]
+                incr m
+            }
+            append d "Cl_$n q_$n 0 [bench cap]p\n"
+            lassign [dict get $tr dmeas] dt de
+            set tdd [ns [expr {$dt - 0.5}]]
+            foreach {v node td e} [list ck ckp_$n $tdc rise d dp_$n $tdd $de q q_$n $tdc [dict get $tr qedge]] {
+                foreach {k pct} [list m $pd l $pl u $pu] {
+                    append meas "meas tran ${v}${k}_$n when v($node)=[expr {$vdd * $pct / 100.0}] td=$td $e=1\n"
+                    append meas "echo \"RESIM ${v}${k}_$n \$&${v}${k}_$n\"\n"
+                }
+            }
+            append meas "meas tran qe_$n find v(q_$n) at=[ns [seqbench t_stop]]\n"
+            append meas "echo \"RESIM qe_$n \$&qe_$n\"\n"
+        }
+        append d ".control\nset num_threads=1\ntran [ns [bench tstep]] [ns [seqbench t_stop]] 0 [ns [bench tmax]]\n${meas}echo \"RESIM done 1\"\n.endc\n.end\n"
+        return $d
+    }
+
+    # Reftrials REG -- the two references: D settled settle_d before the edge
+    proc Reftrials {} {
+        set out {}
+        foreach e {rise fall} v {1 0} {
+            set t [expr {[seqbench t_edge] - [seqbench settle_d]}]
+            lappend out [dict create name ref_$e d0 [expr {1 - $v}] dev [list [list $t $v]] qedge $e dmeas [list $t $e]]
+        }
+        return $out
+    }
+
+    # seqrefs RES LOG -- per Q edge {ck (pin 50 % time) ckslew dslew dd
+    # (D driver delay) dc (CLK driver delay) delay slew qe} in ns
+    proc seqrefs {res log vdd} {
+        set out [dict create]
+        foreach e {rise fall} v {1 0} {
+            set n ref_$e
+            set qe [fig $res qe_$n $log]
+            if {abs($qe - $v * $vdd) > [bench settled] * $vdd} {
+                return -code error "GCG-RESIM-034 $log: Q did not take D in the reference of the $e edge ($qe V)"
+            }
+            set ck [expr {[fig $res ckm_$n $log] * 1e9}]
+            dict set out $e ck $ck
+            dict set out $e dc [expr {$ck - [seqbench t_edge]}]
+            dict set out $e ckslew [expr {abs([fig $res cku_$n $log] - [fig $res ckl_$n $log]) * 1e9}]
+            dict set out $e dslew [expr {abs([fig $res du_$n $log] - [fig $res dl_$n $log]) * 1e9}]
+            dict set out $e dd [expr {[fig $res dm_$n $log] * 1e9 - ([seqbench t_edge] - [seqbench settle_d])}]
+            dict set out $e delay [expr {[fig $res qm_$n $log] * 1e9 - $ck}]
+            dict set out $e slew [expr {abs([fig $res qu_$n $log] - [fig $res ql_$n $log]) * 1e9}]
+        }
+        return $out
+    }
+
+    # margin LIMIT -- the distance of a trial from the Liberty limit
+    proc margin {lim} {
+        return [expr {max([seqbench margin_rel] * abs($lim), [seqbench margin_abs])}]
+    }
+
+    # seqtrials LIBG CELL REG REFS -- the eight trials {name .. type edge
+    # side want limit x} placed from the Liberty's limits (none: no trial)
+    proc seqtrials {libg cell reg refs} {
+        set out {}
+        set ckslew [dict get $refs rise ckslew]
+        foreach type {setup_rising hold_rising} {
+            foreach e {rise fall} v {1 0} {
+                set lim [constraint $libg $cell $reg $type $e [dict get $refs $e dslew] $ckslew]
+                foreach side {pass fail} {
+                    set name [string range $type 0 0]${e}_$side
+                    if {$lim eq "none"} {
+                        lappend out [dict create name $name type $type edge $e side $side limit none]
+                        continue
+                    }
+                    set x [expr {$side eq "pass" ? $lim + [margin $lim] : $lim - [margin $lim]}]
+                    # the D pin's 50 % time; its source's, earlier by the
+                    # D driver's delay
+                    set ck [expr {[seqbench t_edge] + [dict get $refs rise dc]}]
+                    set dd [dict get $refs $e dd]
+                    if {$type eq "setup_rising"} {
+                        set t [expr {$ck - $x - $dd}]
+                        set tr [dict create d0 [expr {1 - $v}] dev [list [list $t $v]] qedge $e]
+                    } else {
+                        # D at the other value long before the edge, back
+                        # x ns after it: Q must take the other value
+                        set t0 [expr {[seqbench t_edge] - [seqbench settle_d]}]
+                        set t [expr {$ck + $x - $dd}]
+                        set tr [dict create d0 $v dev [list [list $t0 [expr {1 - $v}]] [list $t $v]] \
+                                    qedge [expr {$v ? "fall" : "rise"}]]
+                    }
+                    dict set tr dmeas [list $t $e]
+                    lappend out [dict merge $tr [dict create name $name type $type edge $e side $side limit $lim x $x]]
+                }
+            }
+        }
+        return $out
+    }
+
+    # seqlines CORNER CELL REG LIBG REFS TRIALS RES LOG -- the register's
+    # report lines
+    proc seqlines {corner cell reg libg refs trials res log} {
+        set vdd [dict get [corner $corner] vdd]
+        set lines {}
+        # the load the Liberty sees: the load cells' pins and the capacitor
+        set load [bench cap]
+        foreach l [bench loads] {
+            set cap [mean_capacitance $libg [lindex $l 0] [lindex $l 1]]
+            if {$cap eq "none"} {
+                return -code error "GCG-RESIM-042 the Liberty file gives no capacitance of the load [lindex $l 0]/[lindex $l 1]"
+            }
+            set load [expr {$load + $cap}]
+        }
+        set arc "[dict get $reg clock]->[dict get $reg out]"
+        foreach e {rise fall} {
+            set sl [dict get $refs $e ckslew]
+            foreach {type key} [list cell_$e delay ${e}_transition slew] {
+                lappend lines [Line $corner $cell $type $arc [dict get $refs $e $key] \
+                    [clkq $libg $cell $reg $type $sl $load] in rise slew [Num $sl] load [Num $load]]
+            }
+        }
+        foreach tr $trials {
+            set what "[dict get $reg data]-[dict get $tr edge]-[dict get $tr side]"
+            set want [expr {[dict get $tr side] eq "pass" ? "holds" : "fails"}]
+            if {[dict get $tr limit] eq "none"} {
+                lappend lines [Line $corner $cell [dict get $tr type] $what untested none]
+                continue
+            }
+            set n [dict get $tr name]
+            set qedge [dict get $tr qedge]
+            set ref [dict get $refs $qedge delay]
+            set qv [expr {$qedge eq "rise" ? 1 : 0}]
+            set ok 1
+            set push -
+            set qe [fig $res qe_$n $log]
+            if {abs($qe - $qv * $vdd) > [bench settled] * $vdd || ![dict exists $res qm_$n] || ![dict exists $res ckm_$n]} {
+                set ok 0
+            } else {
+                set push [expr {([dict get $res qm_$n] - [dict get $res ckm_$n]) * 1e9 / $ref}]
+                if {$push > 1.0 + [seqbench pushout]} { set ok 0 }
+                set push [format %.3f $push]
+            }
+            # the offset reached at the pins (D before the CLK rise for
+            # setup, after it for hold), ns
+            set off [expr {([fig $res ckm_$n $log] - [fig $res dm_$n $log]) * 1e9}]
+            if {[dict get $tr type] eq "hold_rising"} { set off [expr {-$off}] }
+            lappend lines [Line $corner $cell [dict get $tr type] $what [expr {$ok ? "holds" : "fails"}] $want \
+                limit [Num [dict get $tr limit]] at [Num $off] pushout $push \
+                dslew [Num [dict get $refs [dict get $tr edge] dslew]] ckslew [Num [dict get $refs rise ckslew]]]
+        }
+        return $lines
+    }
+
     # ---- main --------------------------------------------------------------
     proc usage {} {
         return "usage: tclsh signoff/resim.tcl -lib-dir DIR -out REPORT ?-corners {..}? ?-cells {..}? ?-jobs N? ?-run-dir DIR? ?-reuse DIR?"
@@ -1316,16 +1627,43 @@ namespace eval gcg::resim {
         # the load and driver cells are read from every Liberty file too
         set benchcells [list [bench driver]]
         foreach l [bench loads] { lappend benchcells [lindex $l 0] }
-        # discover, then write every deck
+        # discover, then write every deck; the registers have a bench of
+        # their own (two decks: the references, then the trials)
         set jobsl {}
         set work {}
+        set regwork {}
         foreach corner $corners {
             set lf [file normalize [libfile $libdir $corner]]
             set cdir [file join $rundir $corner]
-            set info [discover $lf [lsort -unique [concat $cells $benchcells]] [file join $cdir discover]]
             set libg [lib::read $lf]
             set thresh [thresholds $libg $lf]
+            dict set libgs $corner $libg
+            set logic {}
             foreach c $cells {
+                set reg [register $libg $c]
+                if {$reg eq ""} { lappend logic $c; continue }
+                set dir [file join $cdir $c refs]
+                set text [seqdeck $c $reg $corner $thresh [Reftrials]]
+                set log [file join $dir ngspice.log]
+                if {$reuse eq ""} {
+                    gcg::writefile [file join $dir deck.sp] $text
+                    file delete $log
+                    lappend jobsl $dir
+                } else {
+                    set log [file join $reuse $corner $c refs ngspice.log]
+                    set old [file join $reuse $corner $c refs deck.sp]
+                    if {![file isfile $log] || ![file isfile $old] || [gcg::readfile $old] ne $text} {
+                        return -code error "GCG-RESIM-051 -reuse: no run of this bench's reference deck of $c at $corner in $reuse"
+                    }
+                    gcg::writefile [file join $dir deck.sp] $text
+                }
+                lappend regwork [list $corner $c $reg $lf $thresh [file join $cdir $c] $log]
+            }
+            set info [discover $lf [lsort -unique [concat $logic $benchcells]] [file join $cdir discover]]
+            if {[llength $logic] < [llength $cells] && [driver_inverts $info]} {
+                return -code error "GCG-RESIM-015 the register bench needs a buffering driver, and [bench driver] inverts"
+            }
+            foreach c $logic {
                 if {![dict exists $info $c pins]} continue
                 set ci [dict get $info $c]
                 dict set ci arcs [arcs $ci]
@@ -1351,10 +1689,9 @@ namespace eval gcg::resim {
                     gcg::writefile [file join $dir deck.sp] $text
                 }
                 lappend work [list $corner $c $ci $lf $dir $log]
-                dict set libgs $corner $libg
             }
         }
-        if {[llength $work] == 0} {
+        if {[llength $work] == 0 && [llength $regwork] == 0} {
             return -code error "GCG-RESIM-006 none of the cells ([join $cells {, }]) has signal pins in the Liberty files"
         }
         runjobs $jobsl $jobs
@@ -1363,6 +1700,40 @@ namespace eval gcg::resim {
             lassign $w corner c ci lf dir log
             set res [measured $log]
             lappend lines {*}[check $corner $c $ci $res $lf [dict get $libgs $corner] $dir $log]
+        }
+        # the registers' trials, placed from the references and the
+        # Liberty limits; with -reuse, simulated again when the limits (so
+        # the deck) differ from the earlier run's
+        set tjobs {}
+        set tw {}
+        foreach w $regwork {
+            lassign $w corner c reg lf thresh dir log
+            set vdd [dict get [corner $corner] vdd]
+            set refs [seqrefs [measured $log] $log $vdd]
+            set trials [seqtrials [dict get $libgs $corner] $c $reg $refs]
+            set placed [lmap t $trials {expr {[dict get $t limit] eq "none" ? [continue] : $t}}]
+            set tdir [file join $dir trials]
+            set tlog [file join $tdir ngspice.log]
+            if {[llength $placed] > 0} {
+                set text [seqdeck $c $reg $corner $thresh $placed]
+                set old [file join $reuse $corner $c trials deck.sp]
+                if {$reuse ne "" && [file isfile $old] && [gcg::readfile $old] eq $text
+                    && [file isfile [file join $reuse $corner $c trials ngspice.log]]} {
+                    set tlog [file join $reuse $corner $c trials ngspice.log]
+                    gcg::writefile [file join $tdir deck.sp] $text
+                } else {
+                    gcg::writefile [file join $tdir deck.sp] $text
+                    file delete $tlog
+                    lappend tjobs $tdir
+                }
+            }
+            lappend tw [list $corner $c $reg $refs $trials $tlog $log]
+        }
+        runjobs $tjobs $jobs
+        foreach w $tw {
+            lassign $w corner c reg refs trials tlog log
+            set res [expr {[file isfile $tlog] ? [measured $tlog] : [dict create]}]
+            lappend lines {*}[seqlines $corner $c $reg [dict get $libgs $corner] $refs $trials $res $tlog]
         }
         lassign [report $lines $corners [file normalize $libdir]] text verdict
         gcg::writefile $out $text

@@ -182,7 +182,9 @@ test resim-1.2 {every cell with pins, every entry type, every corner (tt, ss) is
             if {[llength $pins] == 0} continue
             set ins 0
             foreach p $pins { if {[gcg::resim::lib::attr $p direction] eq "input"} { incr ins } }
-            set types [expr {$ins ? $gcg::resim::types : {function leakage}}]
+            set types [expr {$ins ? [lmap t $gcg::resim::types {expr {$t in {setup_rising hold_rising} ? [continue] : $t}}] : {function leakage}}]
+            # a register: its clock-to-Q arc, setup and hold
+            if {[gcg::resim::register $g $cell] ne ""} { set types $gcg::resim::seqtypes }
             foreach type $types {
                 incr n
                 if {[llength [entry $lines $corner $cell $type *]] == 0} { lappend missing "$corner $cell $type" }
@@ -317,6 +319,88 @@ test resim-2.12 {the undamaged file through the same path passes (the damages ab
     lassign [resim [damaged none $TT $t] $TT [list $INV $XOR] none] code lines
     list $code [fails $lines] [expr {[llength $lines] > 40}]
 } -result {0 {} 1}
+
+# ---------------------------------------------------------------------------
+# The register dfxtp_1 (issue 7): clock-to-Q, setup and hold re-simulated
+# on a bench of resim's own; damaged copies fail.
+set DFF ${L}__dfxtp_1
+
+test resim-2.13 {dfxtp_1 at tt and ss: clock-to-Q rise and fall, and each D edge just outside the setup and hold windows holds, just inside fails} -body {
+    set r {}
+    foreach corner [gcg::resim::default_corners] {
+        set e [lmap x [entries $RPT] {expr {[lrange $x 0 1] eq [list $corner $DFF] ? $x : [continue]}}]
+        set l [lmap x $e {lrange $x 2 5}]
+        lappend r [llength $l] [llength [fails $e]] \
+            [lsort -unique [lmap x $l {expr {[lindex $x 0] in {setup_rising hold_rising} ? [join $x " "] : [continue]}}]]
+    }
+    set r
+} -result [lrepeat 2 12 0 {{hold_rising D-fall-fail fails fails} {hold_rising D-fall-pass holds holds} {hold_rising D-rise-fail fails fails} {hold_rising D-rise-pass holds holds} {setup_rising D-fall-fail fails fails} {setup_rising D-fall-pass holds holds} {setup_rising D-rise-fail fails fails} {setup_rising D-rise-pass holds holds}}]
+
+# dff_scale TEXT ANCHORS F -- dfxtp_1's table after ANCHORS with every
+# value times F
+proc dff_scale {text anchors f} {
+    global DFF
+    return [table_edit $text $DFF $anchors [list all_scale $f]]
+}
+# dff_swap TEXT PIN A B -- the values of the first A and B tables after
+# PIN's first timing group of dfxtp_1 swapped
+proc dff_swap {text pin a b} {
+    global DFF
+    set i [anchor $text $DFF [list "pin (\"$pin\")" "timing ()"]]
+    set ja [string first "values (" $text [string first "$a (" $text $i]]
+    set jb [string first "values (" $text [string first "$b (" $text $i]]
+    set va [string range $text $ja [string first ");" $text $ja]]
+    set vb [string range $text $jb [string first ");" $text $jb]]
+    # the later one first
+    foreach x [lsort -integer -index 0 -decreasing [list [list $ja $va $vb] [list $jb $vb $va]]] {
+        lassign $x j v w
+        set text [string replace $text $j [expr {$j + [string length $v] - 1}] $w]
+    }
+    return $text
+}
+
+test resim-2.14 {dfxtp_1 clock-to-Q x2 fails cell_rise, x0.5 fails cell_fall} -body {
+    set t [dff_scale [libtext $TT] {{pin ("Q")} {timing ()} {cell_rise (}} 2.0]
+    lassign [resim [damaged dff_x2 $TT $t] $TT $DFF dff_x2] code1 lines1
+    set t [dff_scale [libtext $TT] {{pin ("Q")} {timing ()} {cell_fall (}} 0.5]
+    lassign [resim [damaged dff_x05 $TT $t] $TT $DFF dff_x05] code2 lines2
+    list $code1 [fails $lines1] $code2 [fails $lines2]
+} -result [list 1 [list [list $TT $DFF cell_rise CLK->Q]] 1 [list [list $TT $DFF cell_fall CLK->Q]]]
+
+test resim-2.15 {dfxtp_1 with the rise and fall tables of its clock-to-Q arc swapped fails (the transitions differ by far more than the limit)} -body {
+    set t [dff_swap [libtext $TT] Q cell_rise cell_fall]
+    set t [dff_swap $t Q rise_transition fall_transition]
+    lassign [resim [damaged dff_swap $TT $t] $TT $DFF dff_swap] code lines
+    set f [fails $lines]
+    list $code [expr {[list $TT $DFF rise_transition CLK->Q] in $f}] [expr {[list $TT $DFF fall_transition CLK->Q] in $f}]
+} -result {1 1 1}
+
+test resim-2.16 {dfxtp_1 with setup and hold swapped fails setup and hold} -body {
+    set text [libtext $TT]
+    set i [anchor $text $DFF {{pin ("D")}}]
+    set a [string first "timing_type : setup_rising;" $text $i]
+    set b [string first "timing_type : hold_rising;" $text $i]
+    set text [string replace $text $b [expr {$b + [string length "timing_type : hold_rising;"] - 1}] "timing_type : setup_rising;"]
+    set text [string replace $text $a [expr {$a + [string length "timing_type : setup_rising;"] - 1}] "timing_type : hold_rising;"]
+    lassign [resim [damaged dff_sh $TT $text] $TT $DFF dff_sh] code lines
+    list $code [lsort -unique [lmap x [fails $lines] {lindex $x 2}]]
+} -result {1 {hold_rising setup_rising}}
+
+test resim-2.17 {dfxtp_1 with a setup too small (setup_rising x0.5) fails the setup's passing side, each D edge} -body {
+    set t [dff_scale [libtext $TT] {{pin ("D")} {timing_type : setup_rising} {rise_constraint (}} 0.5]
+    set t [dff_scale $t {{pin ("D")} {timing_type : setup_rising} {fall_constraint (}} 0.5]
+    lassign [resim [damaged dff_setup $TT $t] $TT $DFF dff_setup] code lines
+    list $code [lsort [lmap x [fails $lines] {lindex $x 3}]]
+} -result {1 {D-fall-pass D-rise-pass}}
+
+test resim-2.18 {dfxtp_1: the undamaged file through the same path (its trials reused) passes} -body {
+    lassign [resim [damaged dff_same $TT [libtext $TT]] $TT $DFF dff_same] code lines
+    list $code [llength $lines] [fails $lines]
+} -result {0 12 {}}
+
+test resim-3.6 {the register bench's stated margin and push-out: 15 % of the limit or 15 ps; 10 %} -body {
+    list [gcg::resim::margin 0.2] [gcg::resim::margin -0.2] [gcg::resim::margin 0.05] [gcg::resim::seqbench pushout]
+} -result {0.03 0.03 0.015 0.10}
 
 # ---------------------------------------------------------------------------
 # The comparison: just inside the limit passes, just past it fails, too
