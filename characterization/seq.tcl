@@ -469,7 +469,9 @@ namespace eval gcg::char {
                         set what [expr {[dict get $b failed] ? "failed" : "passed"}]
                         return -code error "GCG-CHAR-093 $cell $corner $id: every trial $what, so the limit is outside seq range [dict get [searches [spec $cell]] $id range] ns; widen it in characterization/config.tcl"
                     }
-                    dict set out $corner $cell values $id [dict get $b hi]
+                    # the bracket's passing end, rid of the halvings'
+                    # rounding (a 0 is not written as -0.000000)
+                    dict set out $corner $cell values $id [expr {round([dict get $b hi] * 1e9) / 1e9}]
                 }
                 dict set out $corner $cell rounds $round
                 dict set out $corner $cell runs $nruns

@@ -139,4 +139,65 @@ test sta-1.5 {stacheck checks its arguments} -body {
     set r
 } -result {GCG-STA-001 GCG-STA-002 GCG-STA-003}
 
+# ---------------------------------------------------------------------------
+# The register (issue 7): OpenSTA times dfxtp_1 from the tables
+set DFF   ${L}__dfxtp_1
+set DPATH [gcg::path tests cases char dff_path.v]
+
+# sta_dff LIB SLEW LOAD -- OpenSTA on dff_path, the clock's and d's
+# transitions SLEW and LOAD on q: {setup-rise setup-fall hold-rise
+# hold-fall clkq-rise clkq-fall} as OpenSTA reports them: the library
+# setup time (a reduction of the required time, so -S), the library hold
+# time (H), the r1/Q delay of each Q edge
+proc sta_dff {lib slew load} {
+    set dir [gcg::test::out sta]
+    set s "read_liberty {$lib}\nread_verilog {$::DPATH}\nlink_design dff_path\n"
+    append s "create_clock -name c -period 10 \[get_ports clk\]\nset_clock_transition $slew \[get_clocks c\]\n"
+    append s "set_input_delay 1 -clock c \[get_ports d\]\nset_output_delay 0 -clock c \[get_ports q\]\n"
+    append s "set_input_transition $slew \[get_ports d\]\nset_load $load \[get_ports q\]\n"
+    foreach {m e} {max rise max fall min rise min fall} {
+        append s "puts \"== $m $e\"\nreport_checks -path_delay $m -${e}_to \[get_pins r1/D\] -digits 6\n"
+    }
+    foreach e {rise fall} {
+        append s "puts \"== q $e\"\nreport_checks -from \[get_pins r1/CLK\] -${e}_to \[get_ports q\] -digits 6\n"
+    }
+    append s "exit\n"
+    set f [gcg::writefile [file join $dir dff.tcl] $s]
+    set text [exec sta -no_init -no_splash -exit $f 2>@1]
+    gcg::writefile [file join $dir dff.out] $text
+    set out {}
+    foreach part [lrange [split [string map [list "== " \x01] $text] \x01] 1 end] {
+        set v none
+        if {[regexp {^max} $part]} {
+            if {[regexp -line {^\s*(-?[0-9.]+)\s+-?[0-9.]+\s+library setup time} $part -> x]} { set v [expr {-$x}] }
+        } elseif {[regexp {^min} $part]} {
+            regexp -line {^\s*(-?[0-9.]+)\s+-?[0-9.]+\s+library hold time} $part -> v
+        } else {
+            regexp -line {^\s*(-?[0-9.]+)\s+-?[0-9.]+\s+[v^] r1/Q } $part -> v
+        }
+        lappend out $v
+    }
+    return $out
+}
+
+test sta-2.1 {OpenSTA reads the register's constraint and clock-to-Q tables: setup, hold and clock-to-Q as the tables give them} -body {
+    set slew 0.0586
+    set load 0.0084
+    set got [sta_dff $LIBF $slew $load]
+    set c [gcg::lib::cell [gcg::lib::readlib $LIBF] $DFF]
+    set want {}
+    foreach t [gcg::lib::kids [gcg::lib::pin $c D] timing] {
+        foreach e {rise fall} {
+            lappend want [gcg::lib::interp [gcg::lib::gtable $t ${e}_constraint] $slew $slew]
+        }
+    }
+    lappend want [gcg::lib::interp [gcg::lib::table $c Q CLK cell_rise] $slew $load] \
+                 [gcg::lib::interp [gcg::lib::table $c Q CLK cell_fall] $slew $load]
+    set bad {}
+    foreach g $got w $want k {setup-rise setup-fall hold-rise hold-fall clkq-rise clkq-fall} {
+        if {$g eq "none" || abs($g - $w) > [gcg::char::conf tolerance time]} { lappend bad "$k: OpenSTA $g, tables [format %.6f $w]" }
+    }
+    list [llength $got] $bad
+} -result {6 {}}
+
 cleanupTests

@@ -2,7 +2,8 @@
 
 A SKY130 standard-cell library generated in Magic from Tcl, and the Tcl
 checks that sign it off. The cells: `inv_1`, `buf_2`, `nand2_1`, `nor2_1`,
-`xor2_1`, `xnor2_1`, `conb_1` (tie high and low), `tapvpwrvgnd_1` and
+`xor2_1`, `xnor2_1`, `conb_1` (tie high and low), `dfxtp_1` (positive-edge
+D flip-flop), `tapvpwrvgnd_1` and
 `fill_1/2/4/8` (all `sky130_gcg_sc__...`), each taken through every
 sign-off step and used in a routed OpenROAD block (`gcg_logic`, synthesized
 by yosys). Each step fails the build when it finds a problem.
@@ -51,8 +52,22 @@ passed/failed line.
   rise, fall and mean capacitance; leakage is given per input state and
   power pin (`when`, `related_pg_pin`); max_transition and max_capacitance
   are the characterized range.
+  A register (`dfxtp_1`, `characterization/seq.tcl`, numbers in
+  `seq` of config.tcl): `ff (IQ,IQ_N)`, CLK a clock pin; the
+  `rising_edge` CLK->Q tables (4x5, CLK transition x Q load) and their
+  internal energy from one deck per corner; `setup_rising`/`hold_rising`
+  rise/fall_constraint (3x3, D x CLK transition, their own template) and
+  min_pulse_width_high/low of CLK by a parallel bisection (every search
+  of a corner one trial a round, the trials in decks of 20) on a stated
+  criterion: a 10 % clock-to-Q push-out or a missed value, to 5 ps; CLK
+  internal energy when Q stays (`when` D&Q, !D&!Q), D's with CLK low and
+  high; leakage per (CLK, D, Q) state from a settled long transient.
+  About 3 CPU-minutes a corner.
 - `views/verilog/sky130_gcg_sc.v`, the models with a specify block from
-  the tt Liberty file (state-dependent paths for the `when` arcs).
+  the tt Liberty file (state-dependent paths for the `when` arcs; the
+  register's edge-sensitive CLK->Q path and `$setuphold`, with the same
+  windows checked in the model under `__ICARUS__`, whose simulator does
+  not evaluate timing checks).
 - `views/lef/sky130_gcg_sc.lef`, the cell LEF.
 - `reports/hs_compare.md`, each cell beside the sky130_fd_sc_hs cell of
   the same function (area, delay, transition, internal energy, input
@@ -81,13 +96,13 @@ has tests just inside and just past its limit on each side.
 | KLayout deck (feol beol offgrid floating_met) | 0 faults | the kit's sky130A_mr.drc | drclimit-1.2 bars at 0.17 µm; klayout-1.1 | drclimit-1.2 bars at 0.165 µm (one li.3); klayout-2.x damages |
 | LVS (netgen, W/L) | unique match, no property error | the kit's netgen setup | signoff-2.1; block-1.6 | signoff-2.2/2.3 (contact removed, output cut), signoff-2.4 (W 0.65→0.42); block-2.5 |
 | LEF against layout | pins on drawn, labelled metal within half a database unit; SIZE = boundary; VPB/VNB = wells; every li1/met1 shape in a pin or OBS | the GDS database unit; the template | lefcheck-1.1, lefcheck-6.2 (pin moved 0.9 × tolerance) | lefcheck-6.3 (1.1 × tolerance), 2.x (OBS removed), 3.x (SIZE), 4.x (wells); make-1.2 (a LEF it cannot read stops make) |
-| Liberty regeneration | 1 % or the floor of the kind: 0.5 ps, 0.01 fF, 0.05 fJ, 0.1 pW | characterization/config.tcl | char-1.10 (0.99 %, up and down, 15 entry types), char-1.11 (0.98 × floor) | char-1.10 (1.01 %), char-1.11 (1.02 × floor) |
+| Liberty regeneration | 1 % or the floor of the kind: 0.5 ps, 0.01 fF, 0.05 fJ, 0.1 pW | characterization/config.tcl | char-1.10 (0.99 %, up and down, 22 entry types: the register's constraints and their index, pulse widths, CLK energy too), char-1.11 (0.98 × floor) | char-1.10 (1.01 %), char-1.11 (1.02 × floor) |
 | Verilog regeneration | equal line for line | — | char-4.1 | char-4.2 |
 | OpenSTA reads every corner | no warning | — | sta-1.1a | sta-1.1b (undefined template) |
 | STA against the tables | 0.5 ps per stage delay, slew and arrival | config.tcl tolerance time | sta-1.1c (0.49 ps, early and late) | sta-1.1c (0.51 ps) |
-| Extracted simulation | 1 at ≥ 0.8 VDD, 0 at ≤ 0.2 VDD, x between | config.tcl extsim | extsim-1.3 (0.81 and 0.19 VDD); extsim-1.9 | extsim-1.3 (0.79 and 0.21 VDD read x); extsim-1.4/1.5/1.6/1.10 cut outputs |
-| Re-simulation | see `signoff/resim.tcl` (per entry type) | stated there | resim tests | resim tests (damaged Liberty copies) |
-| Verilog specify, simulated | one time unit (1 ps) | the models' timescale | specify-2.1a (the simulated times just inside, late and early) | specify-2.1a (just past), 2.1 (halved), 2.2 (rise/fall swapped) |
+| Extracted simulation | 1 at ≥ 0.8 VDD, 0 at ≤ 0.2 VDD, x between | config.tcl extsim | extsim-1.3 (0.81 and 0.19 VDD); extsim-1.9; extsim-2.1 (the register at tt and ss, D just outside each Liberty window) | extsim-1.3 (0.79 and 0.21 VDD read x); extsim-1.4/1.5/1.6/1.10 cut outputs; extsim-2.2/2.3 (register's Q or D cut) |
+| Re-simulation | see `signoff/resim.tcl` (per entry type; registers: clock-to-Q 5 % or 2 ps, D 15 % or 15 ps outside each setup/hold window holds, inside fails) | stated there | resim tests, resim-2.13 | resim tests (damaged Liberty copies), resim-2.14 to 2.17 (register) |
+| Verilog specify, simulated | one time unit (1 ps) | the models' timescale | specify-2.1a (the simulated times just inside, late and early); specify-4.2 (a D change 1 ps outside each window not flagged) | specify-2.1a (just past), 2.1 (halved), 2.2 (rise/fall swapped), 4.4 (register); specify-4.2 (1 ps inside: Q x) |
 | XOR against the kit | diff/tap and poly both under 5 % = a copy | rules/sky130_gcg.tcl `xor` | xor-2.4 (poly at 1.1 × the fraction is clear) | xor-2.4 (0.9 ×), xor-2.1/2.2 (extra met1 square, front-end copy) |
 | Tap reach | < 15 µm (LU.2/LU.3) | rules/sky130_gcg.tcl `latchup_reach` | block-2.1a (14.9 µm) | block-2.1a (15.1 µm), block-2.1, block-2.2 |
 | Block limits | no max_transition / max_capacitance violation | the Liberty files | block-2.1b (0.99 × each) | block-2.1b (1.01 × each) |
