@@ -56,7 +56,7 @@ and clk-to-Q ratios (conf hs seq).
 
 | cell | area | clk-Q rise | clk-Q fall | setup | hold | CLK cap fF | CLK energy fJ | area ratio | clk-Q ratio | targets |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
-| sky130_gcg_sc__dfxtp_1 | 23.98 | 0.241 | 0.237 | 0.060 | -0.005 | 1.98 | 14.59 | 0.88 (<= 1.0) | 1.14 (<= 1.2) | met |
+| sky130_gcg_sc__dfxtp_1 | 28.77 | 0.367 | 0.361 | 0.080 | -0.005 | 1.94 | 26.84 | 1.06 (<= 1.0) | 1.74 (<= 1.2) | area missed, clk-to-Q missed |
 | sky130_fd_sc_hs__dfxtp_1 | 27.17 | 0.211 | 0.224 | 0.114 | 0.007 | 3.00 | 21.96 |  |  |  |
 
 ## Unmet
@@ -68,3 +68,5 @@ Each is a row of tests/unmet.txt:
 - sky130_gcg_sc__nor2_1 delay vs sky130_fd_sc_hs__nor2_1: 1.31x (worst cell_fall 0.119 ns vs 0.091 ns), target <= 1.2x hs
 - sky130_gcg_sc__xor2_1 delay vs sky130_fd_sc_hs__xor2_1: 1.26x (worst cell_fall 0.228 ns vs 0.181 ns), target <= 1.2x hs
 - sky130_gcg_sc__xnor2_1 area vs sky130_fd_sc_hs__xnor2_1: 1.14x (12.79 um^2 vs 11.19 um^2), target <= 1.0x hs
+- sky130_gcg_sc__dfxtp_1 area vs sky130_fd_sc_hs__dfxtp_1: 1.06x (28.77 um^2 vs 27.17 um^2), target <= 1.0x hs
+- sky130_gcg_sc__dfxtp_1 clk-to-Q vs sky130_fd_sc_hs__dfxtp_1: 1.74x (clkq_rise 0.367 ns vs 0.211 ns), target <= 1.2x hs at 0.0586 ns, 8.4 fF
