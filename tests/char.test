@@ -604,6 +604,37 @@ test char-5.8 {dfxtp_1 search decks: one thread, at most deck_trials trials each
     list [lsort -unique $n] [lsort -unique $r]
 } -result {1 1}
 
+# a fake seqstatic run of dfxtp_1 at tt: every state settled at Q's
+# value, leakage 1 nW per power pin at the end and F nW at half the time
+proc fake_static {name f {qbad -1}} {
+    global DFF
+    set dir [gcg::test::out char $name]
+    file mkdir $dir
+    set spec [gcg::char::spec $DFF]
+    set pins [gcg::char::seqpins $spec]
+    set t ""
+    set k 0
+    foreach v [gcg::char::seqstates $pins] {
+        set q [dict get $v [dict get $pins out]]
+        if {$k == $qbad} { set q [expr {1 - $q}] }
+        append t "m_lq_$k = [expr {$q * 1.8}]\n"
+        foreach p {VPB VPWR} {
+            # A at the supply: W = 1.8 V * I
+            append t "m_leakb_${k}_$p = [expr {-1.0e-9 / 1.8}]\nm_leaka_${k}_$p = [expr {-$f * 1.0e-9 / 1.8}]\n"
+        }
+        incr k
+    }
+    foreach i {CLK D} { append t "m_qr_$i = -3.6e-15\nm_qf_$i = 3.6e-15\n" }
+    gcg::writefile [file join $dir ngspice.out] $t
+    set data [dict create]
+    set code [catch {gcg::char::seqcollect [dict create dir $dir kind seqstatic cell $DFF] 1.8 data} msg]
+    return [list $code [lindex $msg 0]]
+}
+
+test char-5.9 {register leakage: a state whose supply current still moves (1.02 x at half the time) is an error, 1.005 x is settled; Q off its stored value is an error} -body {
+    list [fake_static settled 1.005] [fake_static moving 1.02] [fake_static qoff 1.0 3]
+} -result {{0 {}} {1 GCG-CHAR-096} {1 GCG-CHAR-095}}
+
 # ---------------------------------------------------------------------------
 test char-3.1 {corners: process, temperature and supply from the name} -body {
     lmap c [gcg::rule library corners] {

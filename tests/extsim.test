@@ -204,6 +204,17 @@ test extsim-2.3 {dfxtp_1 with D cut from the gates it drives (the master never s
     list [expr {$n > 0}] [expr {[llength $bad] > 0}]
 } -result {1 1}
 
+test extsim-2.5 {a setup-side D change right before a hold-side one (D a narrow pulse at one rise), or sides that do not match the changes, is a numbered error} -body {
+    set keep [gcg::char::conf extsim seq_sides]
+    set r {}
+    foreach sides {{hold hold setup hold} {hold hold setup}} {
+        dict set gcg::char::cfg extsim seq_sides $sides
+        lappend r [catch {gcg::char::seqwave $DFF $TT} m] [lindex $m 0]
+    }
+    dict set gcg::char::cfg extsim seq_sides $keep
+    set r
+} -result {1 GCG-EXT-011 1 GCG-EXT-011}
+
 test extsim-2.4 {a D change inside the setup window: the model makes Q x, so a netlist that captured it still mismatches (the bench keeps outside the windows)} -body {
     set w [gcg::char::seqwave $DFF $TT]
     set lim [dict get $w limits]
