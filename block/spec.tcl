@@ -27,7 +27,8 @@ namespace eval gcg::spec {
 #             set_max_fanout on the design); the transition and
 #             capacitance limits may not exceed the Liberty's own
 #             max_transition / max_capacitance of any pin at any corner
-#             (GCG-BLK-141, block/sdc.tcl)
+#             (GCG-BLK-141, block/sdc.tcl): 0.5 ns, inside the 0.6 ns
+#             CLK transition range the register is characterized over
 # ---------------------------------------------------------------------------
 dict set gcg::spec::spec clock {
     period             10.0
@@ -43,7 +44,7 @@ dict set gcg::spec::spec derate {
     late   1.05
 }
 dict set gcg::spec::spec limits {
-    max_transition   1.0
+    max_transition   0.5
     max_capacitance  0.05
     max_fanout       8
 }

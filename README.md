@@ -124,7 +124,7 @@ has tests just inside and just past its limit on each side.
 | clock uncertainty | setup 0.2 ns, hold 0.1 ns | SDC |
 | input / output delay | 2.0 / 2.0 ns (every input but the clock, every output) | SDC |
 | timing derate | early 0.95, late 1.05 | SDC |
-| limits | max transition 1.0 ns, max capacitance 0.05 pF (both at most the Liberty's 1.5 ns / 0.1 pF, checked), max fanout 8 | SDC |
+| limits | max transition 0.5 ns, max capacitance 0.05 pF (both at most the smallest Liberty limit of any pin at any corner: the register's 0.6 ns CLK range, 0.1 pF; checked), max fanout 8 | SDC |
 | corners | tt_025C_1v80 with the nom RC (the flow's corner), ss_100C_1v60 with max RC, ff_n40C_1v95 with min RC; each with build/lib/sky130_gcg_sc__<corner>.lib | STA, setRC.tcl |
 | RC | see below | setRC.tcl, STA |
 
