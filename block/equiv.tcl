@@ -9,7 +9,9 @@
 # TOP      the top module of RTL and NETLIST
 #
 # Both designs are elaborated and flattened by yosys (the models read with
-# USE_POWER_PINS, so that a netlist written with power pins reads too).
+# USE_POWER_PINS, so that a netlist written with power pins reads too, and
+# FUNCTIONAL, so that a register is its clocked process alone, without the
+# timing-check notifier that makes it x).
 # Physical cells (tap, fill: models without a signal port) flatten to
 # nothing; the tie cell conb_1 flattens to its constants; after flattening
 # the gate must hold no library cell (each one was replaced by its model's
@@ -183,7 +185,7 @@ proc gcg::equiv::check {rtl netlist models top work} {
     append s "read_verilog [q $rtl]\nhierarchy -check -top $top\nproc\nflatten\nopt_clean -purge\n"
     append s "select -assert-none t:* t:\$* %d\nrename $top gold\nhierarchy -top gold\nwrite_rtlil [q $gold_il]\n"
     append s "design -reset\n"
-    append s "read_verilog -DUSE_POWER_PINS [q $models]\nread_verilog [q $netlist]\nhierarchy -check -top $top\n"
+    append s "read_verilog -DUSE_POWER_PINS -DFUNCTIONAL [q $models]\nread_verilog [q $netlist]\nhierarchy -check -top $top\n"
     append s "proc\nflatten\nopt_clean -purge\nselect -assert-none t:* t:\$* %d\nrename $top gate\nhierarchy -top gate\nwrite_rtlil [q $gate_il]\n"
     lassign [yosys $work read $s] code log
     if {$code} {

@@ -172,7 +172,11 @@ namespace eval gcg::char {
         append b "`else\n"
         append b "    always @(posedge $clk) $iq <= $data;\n"
         append b "`endif\n"
+        # FUNCTIONAL (as the kit's models have it): the function alone, the
+        # register one clocked process (block/equiv.tcl reads it so)
+        append b "`ifndef FUNCTIONAL\n"
         append b "    always @(notifier) $iq <= 1'bx;\n"
+        append b "`endif\n"
         set c ""
         foreach e {rise fall} v {posedge negedge} {
             lassign [dict get $lim setup $e] ds cs sv

@@ -308,14 +308,14 @@ proc gcg::gen::cell {name spec} {
     # probes: a plain label on the first contact of each
     if {[dict exists $spec probes]} {
         foreach net [dict get $spec probes] {
-            set r {}
+            set at {}
             foreach s $fixed {
-                if {[lindex $s 0] eq "li1" && [lindex $s 5] eq $net} { set r [lrange $s 1 4]; break }
+                if {[lindex $s 0] eq "li1" && [lindex $s 5] eq $net} { set at [lrange $s 1 4]; break }
             }
-            if {$r eq {} || $net in [dict keys [dict get $spec pins]]} {
+            if {$at eq {} || $net in [dict keys [dict get $spec pins]]} {
                 return -code error "GCG-GEN-070 cell $name: probe $net is not an internal net with a contact"
             }
-            setbox {*}$r
+            setbox {*}$at
             label $net FreeSans 20 0 0 0 c li1
         }
     }

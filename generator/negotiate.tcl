@@ -258,7 +258,7 @@ proc gcg::route::nc::repair {bad routes rspec met1} {
         set new $routes
         set done {}
         foreach n $order {
-            if {[catch {net $n [dict get $nets $n] [expr {$n in $pins}] $met1 hard} r opt]} {
+            if {[catch {net $n [dict get $nets $n] [expr {$n in $pins}] [expr {$met1 && $n ni $pins}] hard} r opt]} {
                 if {[dict get $opt -errorcode] ne {GCG NOROUTE}} { return -options $opt $r }
                 break
             }
@@ -519,8 +519,11 @@ proc gcg::route::nc::draw {rspec routes} {
 }
 
 # ---- the whole cell --------------------------------------------------------------
-# met1 is open from the first round: its steps and vias cost more than
-# li1's, so a net takes it only where li1 is taken.  GCG_NC_TRACE set in
+# met1 is open from the first round to every net but the pins: its steps
+# and vias cost more than li1's, so a net takes it only where li1 is
+# taken.  A pin stays on li1, as the kit's pins do, so that the block
+# router finds it under free met1 (a pin's met1 would wall the cell's
+# other pins in).  GCG_NC_TRACE set in
 # the environment writes one line a round to stderr.
 proc gcg::route::negotiate {rspec} {
     variable spec
@@ -542,7 +545,7 @@ proc gcg::route::negotiate {rspec} {
         set k [expr {$round % [llength $order]}]
         foreach n [concat [lrange $order $k end] [lrange $order 0 [expr {$k - 1}]]] {
             if {[dict exists $routes $n]} { nc::use $n [lindex [dict get $routes $n] 0] -1 }
-            if {[catch {nc::net $n [dict get $nets $n] [expr {$n in $pins}] 1 $pres} r opt]} {
+            if {[catch {nc::net $n [dict get $nets $n] [expr {$n in $pins}] [expr {$n ni $pins}] $pres} r opt]} {
                 if {[dict get $opt -errorcode] ne {GCG NOROUTE}} { return -options $opt $r }
                 # walled in by fixed shapes: no round can change that
                 return -code error "GCG-GEN-082 negotiating router: $r"

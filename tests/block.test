@@ -205,6 +205,9 @@ foreach top [gcg::spec::blocks] {
         } -result [list [list [gcg::rule library name]__buf_2] 1 1 1 1]
     }
 }
+# the damage cases below take gcg_logic (it holds every combinational
+# cell); the loop above left top at the last block
+set top gcg_logic
 set so  [gcg::build signoff $top]
 set res [gcg::build block results sky130gcg $top base]
 

@@ -83,9 +83,9 @@ test gen-3.6 {cell: an unknown router is refused} -body {
     gen_case cell_bad_route
 } -match glob -result {GCG-GEN-070 *route must be orders or negotiate*}
 
-test gen-3.7 {cell: the negotiating router wires the xor2 (its pins on tracks)} -body {
+test gen-3.7 {cell: the negotiating router wires an inverter (its pins on tracks, on li1)} -body {
     gen_case cell_negotiate
-} -result {ok 8 {VGND VPWR VNB VPB A B X}}
+} -result {ok 3 {VGND VPWR VNB VPB A Y}}
 
 test gen-3.8 {cell: a probe on a pin is refused (a probe labels an internal net)} -body {
     gen_case cell_bad_probe

@@ -106,7 +106,7 @@ module sky130_gcg_sc__dfxtp_1 (
     realtime tc, td;
     initial begin tc = -1.0e9; td = -1.0e9; end
     function inwin(input d); // the last D edge against the last CLK rise
-        inwin = d ? (td > tc - 0.080000 && td < tc + -0.040000) : (td > tc - 0.070000 && td < tc + -0.005000);
+        inwin = d ? (td > tc - 0.100000 && td < tc + -0.045000) : (td > tc - 0.095000 && td < tc + -0.015000);
     endfunction
     always @(posedge CLK) begin
         tc = $realtime;
@@ -120,12 +120,14 @@ module sky130_gcg_sc__dfxtp_1 (
 `else
     always @(posedge CLK) IQ <= D;
 `endif
+`ifndef FUNCTIONAL
     always @(notifier) IQ <= 1'bx;
+`endif
     assign Q = IQ;
     specify
-        (posedge CLK => (Q +: D)) = (0.460246, 0.421473);  // cell_rise, cell_fall at 0.058600 ns, 0.025000 pF, rising_edge
-        $setuphold(posedge CLK, posedge D, 0.080000, -0.040000, notifier);  // setup_rising, hold_rising rise_constraint at D 0.058600 ns, CLK 0.058600 ns
-        $setuphold(posedge CLK, negedge D, 0.070000, -0.005000, notifier);  // setup_rising, hold_rising fall_constraint at D 0.058600 ns, CLK 0.058600 ns
+        (posedge CLK => (Q +: D)) = (0.450607, 0.418049);  // cell_rise, cell_fall at 0.058600 ns, 0.025000 pF, rising_edge
+        $setuphold(posedge CLK, posedge D, 0.100000, -0.045000, notifier);  // setup_rising, hold_rising rise_constraint at D 0.058600 ns, CLK 0.058600 ns
+        $setuphold(posedge CLK, negedge D, 0.095000, -0.015000, notifier);  // setup_rising, hold_rising fall_constraint at D 0.058600 ns, CLK 0.058600 ns
     endspecify
 endmodule
 `endcelldefine

@@ -1,8 +1,9 @@
-# the xor2 of the library routed by the negotiating router
-set c [gcg::gen::cell gcg_case_xor_nc {
-    pins {A input B input X output}
+# an inverter routed by the negotiating router: the gate to its pin's
+# access point, the two drains joined, both pins on li1 tracks
+set c [gcg::gen::cell gcg_case_inv_nc {
+    pins {A input Y output}
     route negotiate
-    n {{w 0.65 chain {n1 A VGND B n1}} {w 0.65 chain {X A s B VGND n1 X}}}
-    p {{w 1.00 chain {VPWR A m B n1}} {w 1.00 chain {p A VPWR B p n1 X}}}
+    n {{w 0.65 chain {VGND A Y}}}
+    p {{w 1.00 chain {VPWR A Y}}}
 }]
 list [dict get $c sites] [dict get $c ports]

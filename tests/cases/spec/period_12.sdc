@@ -29,6 +29,6 @@ set_timing_derate -late 1.0500
 ###############################################################################
 # Design Rules
 ###############################################################################
-set_max_transition 1.0000 [current_design]
+set_max_transition 0.5000 [current_design]
 set_max_capacitance 0.0500 [current_design]
 set_max_fanout 8.0000 [current_design]

@@ -56,7 +56,7 @@ and clk-to-Q ratios (conf hs seq).
 
 | cell | area | clk-Q rise | clk-Q fall | setup | hold | CLK cap fF | CLK energy fJ | area ratio | clk-Q ratio | targets |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
-| sky130_gcg_sc__dfxtp_1 | 28.77 | 0.367 | 0.361 | 0.080 | -0.005 | 1.94 | 26.84 | 1.06 (<= 1.0) | 1.74 (<= 1.2) | area missed, clk-to-Q missed |
+| sky130_gcg_sc__dfxtp_1 | 28.77 | 0.357 | 0.358 | 0.100 | -0.015 | 1.95 | 25.83 | 1.06 (<= 1.0) | 1.69 (<= 1.2) | area missed, clk-to-Q missed |
 | sky130_fd_sc_hs__dfxtp_1 | 27.17 | 0.211 | 0.224 | 0.114 | 0.007 | 3.00 | 21.96 |  |  |  |
 
 ## Unmet
@@ -69,4 +69,4 @@ Each is a row of tests/unmet.txt:
 - sky130_gcg_sc__xor2_1 delay vs sky130_fd_sc_hs__xor2_1: 1.26x (worst cell_fall 0.228 ns vs 0.181 ns), target <= 1.2x hs
 - sky130_gcg_sc__xnor2_1 area vs sky130_fd_sc_hs__xnor2_1: 1.14x (12.79 um^2 vs 11.19 um^2), target <= 1.0x hs
 - sky130_gcg_sc__dfxtp_1 area vs sky130_fd_sc_hs__dfxtp_1: 1.06x (28.77 um^2 vs 27.17 um^2), target <= 1.0x hs
-- sky130_gcg_sc__dfxtp_1 clk-to-Q vs sky130_fd_sc_hs__dfxtp_1: 1.74x (clkq_rise 0.367 ns vs 0.211 ns), target <= 1.2x hs at 0.0586 ns, 8.4 fF
+- sky130_gcg_sc__dfxtp_1 clk-to-Q vs sky130_fd_sc_hs__dfxtp_1: 1.69x (clkq_rise 0.357 ns vs 0.211 ns), target <= 1.2x hs at 0.0586 ns, 8.4 fF
