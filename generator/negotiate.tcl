@@ -479,8 +479,23 @@ proc gcg::route::nc::net {net terms ispin met1 pres} {
     return [list [lsort -unique $ids] $paths $picks]
 }
 
+# around RECT IDS -- those of the resources IDS within the largest spacing
+# of RECT (all of them when RECT is empty)
+proc gcg::route::nc::around {rect ids} {
+    variable res
+    if {$rect eq {}} { return $ids }
+    set out {}
+    foreach id $ids {
+        foreach r $res($id) {
+            if {[gcg::route::gap [lrange $r 1 4] $rect] < 0.25} { lappend out $id; break }
+        }
+    }
+    return $out
+}
+
 # ---- drawing a conflict-free round ------------------------------------------------
-# draws the nets with route.tcl's shapes; returns "" or {net reason}
+# draws the nets with route.tcl's shapes; returns {"" access} or {net
+# reason rect}: the net, what failed and where
 proc gcg::route::nc::draw {rspec routes} {
     set gcg::route::shapes [dict get $rspec fixed]
     set pins [dict get $rspec pins]
@@ -495,7 +510,9 @@ proc gcg::route::nc::draw {rspec routes} {
         }
     }
     dict for {net r} $routes {
-        if {![gcg::route::bridge $net]} { return [list $net "notch of net $net cannot be bridged"] }
+        if {![gcg::route::bridge $net]} {
+            return [list $net "notch of net $net cannot be bridged" [lindex $gcg::route::failed_at 1]]
+        }
     }
     # every drawn shape keeps its spacing to every other net's
     set nfixed [llength [dict get $rspec fixed]]
@@ -503,13 +520,13 @@ proc gcg::route::nc::draw {rspec routes} {
         lassign $s layer x1 y1 x2 y2 net
         if {$layer ni {li1 met1 poly}} continue
         if {![gcg::route::fits $layer [list $x1 $y1 $x2 $y2] $net]} {
-            return [list $net "$layer of net $net too near another net"]
+            return [list $net "$layer of net $net too near another net" [list $x1 $y1 $x2 $y2]]
         }
     }
     set acc [dict create]
     foreach p $pins {
         set a [gcg::route::access $p]
-        if {$a eq {}} { return [list $p "pin $p has no access point"] }
+        if {$a eq {}} { return [list $p "pin $p has no access point" {}] }
         dict set acc $p $a
         lassign $a x y
         set c [expr {[gcg::drc mcon_size] / 2.0 + [gcg::drc m1_mcon_enc1]}]
@@ -569,7 +586,7 @@ proc gcg::route::negotiate {rspec} {
         }
         set dear [dict keys $hot]
         if {[dict size $hot] == 0} {
-            lassign [nc::draw $rspec $routes] bad acc
+            lassign [nc::draw $rspec $routes] bad acc where
             if {$bad eq ""} {
                 set out {}
                 set used 0
@@ -580,10 +597,11 @@ proc gcg::route::negotiate {rspec} {
                 }
                 return [dict create shapes $out access $acc met1 $used]
             }
-            # a notch or spacing only the drawing sees: make the net's
-            # resources dearer and go on
-            set why [lindex $bad 1]
-            set dear [lindex [dict get $routes [lindex $bad 0]] 0]
+            # a notch or spacing only the drawing sees: the net's resources
+            # there (all of them when the place is unknown) cost more, and
+            # the rounds go on
+            set why $acc
+            set dear [nc::around $where [lindex [dict get $routes $bad] 0]]
         } else {
             set why "[dict size $hot] resources in conflict"
         }
@@ -602,6 +620,7 @@ proc gcg::route::negotiate {rspec} {
                 foreach p [lsort [dict keys $pairs]] { puts stderr "  $p" }
             }
         }
+        # the contested places cost more from now on
         foreach id $dear {
             set nc::hist($id) [expr {$nc::hist($id) + [dict get $w nc_history]}]
         }

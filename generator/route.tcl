@@ -33,6 +33,7 @@ namespace eval gcg::route {
     variable shapes {}      ;# {layer x1 y1 x2 y2 net}
     variable spec {}
     variable crowd {}       ;# gate net -> the li1 nodes near its contact places
+    variable failed_at {}   ;# the last bridge that could not be drawn {layer rect}
 }
 
 # ---- geometry ---------------------------------------------------------------
@@ -290,7 +291,10 @@ proc gcg::route::bridge {net} {
                     # already filled by other shapes of the net: no notch
                     if {[covered $br $net $layer]} continue
                     set br [widen $br $layer]
-                    if {![fits $layer $br $net]} { return 0 }
+                    if {![fits $layer $br $net]} {
+                        variable failed_at [list $layer $br]
+                        return 0
+                    }
                     add $layer $br $net
                     set found 1
                 }

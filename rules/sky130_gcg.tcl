@@ -158,7 +158,7 @@ dict set gcg::rules wiring {
     cost_met1_v      4
     cost_gate_room   30
     tries            24
-    nc_rounds        100
+    nc_rounds        300
     nc_present       0.3
     nc_present_mult  1.1
     nc_present_max   10.0

@@ -176,6 +176,13 @@ test gen-5.4 {negotiating router: a wall of another net on li1 sends the net to 
     list [dict get $r met1] [expr {[llength [lsearch -all -index 0 [dict get $r shapes] mcon]] >= 2}] [spaced [concat $wall [dict get $r shapes]]]
 } -result {1 1 0}
 
+test gen-5.6 {negotiating router: a drawing failure makes the failing net's resources near it dearer, not those far off} -body {
+    set s [route_spec {} {a {{contact {{2 1}}} {contact {{6 5}}}}}]
+    set gcg::route::spec $s
+    gcg::route::nc::build $s
+    lsort [gcg::route::nc::around [gcg::route::sq 2 1] {n,2,1 n,6,5 lh,2,1 lh,5,5}]
+} -result {lh,2,1 n,2,1}
+
 test gen-5.5 {negotiating router: a pin gets an access point on an li1 track} -body {
     set r [gcg::route::negotiate [route_spec {{li1 0.635 0.47 0.805 1.01 a}} {a {{contact {{2 1} {2 2}}}}} a]]
     lassign [dict get $r access a] x y

@@ -32,6 +32,7 @@ passed/failed line.
 | `generator/gen.tcl` | the cell generator (Magic): primitives `mos` (the kit's `sky130_fd_pr__nfet_01v8`/`pfet_01v8` gencells), `polycon`, `wire`, `pin`, `tap`, each with `_defaults`, `_check`, `_draw` |
 | `generator/cell.tcl` | `gcg::gen::cell NAME SPEC`: a cell from its devices and nets; places the strips on gate columns, draws the poly, calls the router |
 | `generator/route.tcl` | the in-cell router (plain Tcl): li1 first, met1 only where li1 cannot reach |
+| `generator/negotiate.tcl` | the negotiating router for cells too dense for one net after another (`route negotiate`, the flip-flop): negotiated congestion, every net rerouted each round until no two nets' shapes break a spacing |
 | `cells/` | one short Tcl source per cell, and its hand-written CDL |
 | `characterization/` | ngspice benches, Liberty and Verilog writers, Liberty check, extracted simulation, STA, the comparison with sky130_fd_sc_hs, and the registers' energy bench (`make energy`: per-cycle energy, NSD and stage toggles on an LFSR sequence; not yet in `make all`) |
 | `signoff/` | Magic views, layouts for abutment, Magic DRC, netgen LVS, verdicts; `signoff/klayout/` the kit's KLayout deck and the XOR against kit cells |
@@ -204,6 +205,14 @@ coordinate. For example `cells/sky130_gcg_sc__nand2_1.tcl`:
   an li1 track and a met1 track), is wired by `generator/route.tcl` on a
   grid: li1 first, met1 only when no net order routes on li1 alone (the
   rule is in the `wiring` table of `rules/sky130_gcg.tcl`).
+- A cell as dense as a flip-flop (four split poly columns, a dozen nets)
+  has no net order that routes: `route negotiate` hands it to
+  `generator/negotiate.tcl`, which routes every net in every round and
+  lets nets take each other's room at a price that grows each round
+  (PathFinder); its poly contacts may also sit a little above or below a
+  row (`pad_dy`), and its pins stay on li1 so that a block router reaches
+  them under free met1. `probes {NET ..}` puts a plain label on internal
+  nets that a bench reads (a stage's stored value).
 - The width in sites follows from the strips (`sites` asks for more).
 - Write the hand-written CDL beside it (`cells/<name>.cdl`), the cell's
   function in `characterization/config.tcl`, and `make` signs it off.
