@@ -30,7 +30,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 GEN_SRC := rules/sky130_gcg.tcl common/gcg.tcl generator/gen.tcl
 
 .PHONY: all cells views test clean accept
-all: signoff block_signoff hscompare specify resim
+all: signoff block_signoff hscompare specify resim energy
 
 # ---- layout -----------------------------------------------------------
 $(BUILD)/mag/%.mag: cells/%.tcl $(GEN_SRC)
@@ -75,6 +75,7 @@ accept:
 	cp $(CHAR_V) views/verilog/
 	@mkdir -p reports
 	cp $(BUILD)/reports/hs_compare.md reports/
+	cp $(ENERGY_MD) reports/
 	cp $(BUILD)/reports/unmet.txt tests/unmet.txt
 
 clean:

@@ -57,10 +57,13 @@ hscompare: $(CHAR_LIB) characterization/hscompare.tcl characterization/config.tc
 	tclsh characterization/hscompare.tcl -lib $(CHAR_LIB) -out $(BUILD)/reports/hs_compare.md -unmet $(BUILD)/reports/unmet.txt
 
 # make energy  the registers' energy per clock cycle on the LFSR bench
-#              (characterization/energy.tcl; issue 8, item 2)
-#              -> build/reports/energy.md; not yet part of make all: the
-#              secure flip-flop it is for is still being drawn
+#              (characterization/energy.tcl; issue 8, item 2): every cell of
+#              conf energy cells (dfxtp_1 and the hs register so far) at
+#              every corner -> build/reports/energy.md (make accept copies
+#              it to reports/) and the measured data build/reports/energy.data
 .PHONY: energy
-energy: $(BUILD)/views.stamp characterization/energy.tcl characterization/hsextract.tcl characterization/config.tcl
+ENERGY_MD := $(BUILD)/reports/energy.md
+energy: $(ENERGY_MD)
+$(ENERGY_MD): $(BUILD)/views.stamp characterization/energy.tcl characterization/hsextract.tcl characterization/config.tcl characterization/sim.tcl
 	@mkdir -p $(BUILD)/reports
-	tclsh characterization/energy.tcl -out $(BUILD)/reports/energy.md -jobs $(NPROC)
+	tclsh characterization/energy.tcl -out $@ -data $(BUILD)/reports/energy.data -jobs $(NPROC)

@@ -261,6 +261,7 @@ dict set gcg::char::cfg energy {
     tmax      0.005
     sample    7.0
     cells {
+        sky130_gcg_sc__dfxtp_1   {source ours stages {Q}}
         sky130_fd_sc_hs__dfxtp_1 {source hs stages {Q}}
     }
 }

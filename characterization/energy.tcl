@@ -3,9 +3,10 @@
 # capacitance, on one ngspice deck per corner, driven by one CLK and one D
 # (an 8-bit LFSR sequence), each instance on a supply of its own.
 #
-#   tclsh characterization/energy.tcl -out REPORT ?-corners {..}? ?-jobs N?
+#   tclsh characterization/energy.tcl -out REPORT ?-data FILE? ?-corners {..}? ?-jobs N?
 #       runs the decks (build/run/energy/<corner>/), writes the markdown
-#       REPORT; exit 1 on an error
+#       REPORT (and the measured data, a Tcl dict {corner {"cell load"
+#       {cell load e stages}}}, to FILE); exit 1 on an error
 #
 # Per instance (cell and Q load) and measured cycle k:
 #   E_k   = VDD * integral of the supply current over [kT, (k+1)T), J
@@ -330,8 +331,8 @@ namespace eval gcg::energy {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "energy.tcl"} {
-    set usage "GCG-ENERGY-001 usage: tclsh characterization/energy.tcl -out REPORT ?-corners {..}? ?-jobs N?"
-    set opts [dict create -out "" -corners [gcg::rule library corners] -jobs 1]
+    set usage "GCG-ENERGY-001 usage: tclsh characterization/energy.tcl -out REPORT ?-data FILE? ?-corners {..}? ?-jobs N?"
+    set opts [dict create -out "" -data "" -corners [gcg::rule library corners] -jobs 1]
     if {[llength $argv] % 2} { puts stderr $usage; exit 2 }
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { puts stderr $usage; exit 2 }
@@ -341,6 +342,7 @@ if {[info exists argv0] && [file tail $argv0] eq "energy.tcl"} {
     if {[catch {
         set data [gcg::energy::run [dict get $opts -corners] [dict get $opts -jobs]]
         gcg::writefile [dict get $opts -out] [gcg::energy::report $data]
+        if {[dict get $opts -data] ne ""} { gcg::writefile [dict get $opts -data] $data }
     } msg]} {
         puts stderr $msg
         exit 1

@@ -49,6 +49,13 @@ test energy-1.5 {the deck: one supply per instance, every cycle measured, CLK ri
         ".subckt sky130_fd_sc_hs__dfxtp_1 VNB VPB VPWR VGND CLK Q D\n.ends\n"
     set old [expr {[info exists ::env(GCG_BUILD)] ? $::env(GCG_BUILD) : ""}]
     set ::env(GCG_BUILD) [gcg::test::out energy build]
+    # and one for each of our cells of the bench
+    file mkdir [file join $::env(GCG_BUILD) spice]
+    dict for {cell v} [gcg::energy::conf cells] {
+        if {[dict get $v source] ne "ours"} continue
+        gcg::writefile [file join $::env(GCG_BUILD) spice $cell.pex.spice] \
+            ".subckt $cell CLK D VGND VNB VPB VPWR Q\n.ends\n"
+    }
     file mkdir [file join $::env(GCG_BUILD) energy]
     file delete -force [file join $::env(GCG_BUILD) energy hs]
     file link -symbolic [file join $::env(GCG_BUILD) energy hs] [file join $dir hs]
@@ -78,5 +85,62 @@ test energy-1.6 {bad input: a zero seed, an unknown cell, a missing netlist are 
     set ::env(GCG_BUILD) $old
     set r
 } -result {GCG-ENERGY-010 GCG-ENERGY-011 GCG-ENERGY-013}
+
+# ---- the bench run (make energy) ------------------------------------------
+set EMD   [gcg::build reports energy.md]
+set EDATA [gcg::build reports energy.data]
+testConstraint energyrun [expr {[file exists $EMD] && [file exists $EDATA]}]
+
+test energy-2.1 {the committed reports/energy.md is the report of the run} -constraints energyrun -body {
+    expr {[gcg::readfile [gcg::path reports energy.md]] eq [gcg::readfile $EMD]}
+} -result 1
+
+test energy-2.2 {every corner, every cell of the bench, every load of the corner: 128 measured cycles} -constraints energyrun -body {
+    set data [gcg::readfile $EDATA]
+    set bad {}
+    foreach corner [gcg::rule library corners] {
+        foreach cell [dict keys [gcg::energy::conf cells]] {
+            foreach load [gcg::energy::loads $corner] {
+                set k "$cell [format %.1f [expr {$load * 1000}]]"
+                if {![dict exists $data $corner $k]} { lappend bad "$corner $k missing"; continue }
+                set n [llength [dict get $data $corner $k e]]
+                if {$n != [gcg::energy::conf warmup] + [gcg::energy::conf cycles]} { lappend bad "$corner $k $n cycles" }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test energy-2.3 {a plain register toggles with the data: on every measured edge of every run its stage changes exactly when D did (our dfxtp_1 and the hs register)} -constraints energyrun -body {
+    set data [gcg::readfile $EDATA]
+    set w [gcg::energy::conf warmup]
+    set bits [gcg::energy::lfsr [expr {$w + [gcg::energy::conf cycles]}]]
+    set want {}
+    for {set k $w} {$k < [llength $bits]} {incr k} {
+        lappend want [expr {[lindex $bits $k] != [lindex $bits [expr {$k - 1}]]}]
+    }
+    set bad {}
+    dict for {corner runs} $data {
+        dict for {k v} $runs {
+            if {[dict get $v cell] ni {sky130_gcg_sc__dfxtp_1 sky130_fd_sc_hs__dfxtp_1}} continue
+            if {[gcg::energy::toggles [dict get $v stages]] ne $want} { lappend bad "$corner $k" }
+        }
+    }
+    list [llength $bad] [lsort -unique $want]
+} -result {0 {0 1}}
+
+test energy-2.4 {a register whose stage stops following D (stuck after 40 cycles) fails the toggle check of energy-2.3} -constraints energyrun -body {
+    set data [gcg::readfile $EDATA]
+    set v [dict get $data [lindex [gcg::rule library corners] 0] "sky130_gcg_sc__dfxtp_1 8.4"]
+    set q [dict get $v stages Q]
+    set stuck [concat [lrange $q 0 39] [lrepeat [expr {[llength $q] - 40}] [lindex $q 39]]]
+    set w [gcg::energy::conf warmup]
+    set bits [gcg::energy::lfsr [expr {$w + [gcg::energy::conf cycles]}]]
+    set want {}
+    for {set k $w} {$k < [llength $bits]} {incr k} {
+        lappend want [expr {[lindex $bits $k] != [lindex $bits [expr {$k - 1}]]}]
+    }
+    expr {[gcg::energy::toggles [dict create Q $stuck]] eq $want}
+} -result 0
 
 cleanupTests

@@ -34,7 +34,7 @@ passed/failed line.
 | `generator/route.tcl` | the in-cell router (plain Tcl): li1 first, met1 only where li1 cannot reach |
 | `generator/negotiate.tcl` | the negotiating router for cells too dense for one net after another (`route negotiate`, the flip-flop): negotiated congestion, every net rerouted each round until no two nets' shapes break a spacing |
 | `cells/` | one short Tcl source per cell, and its hand-written CDL |
-| `characterization/` | ngspice benches, Liberty and Verilog writers, Liberty check, extracted simulation, STA, the comparison with sky130_fd_sc_hs, and the registers' energy bench (`make energy`: per-cycle energy, NSD and stage toggles on an LFSR sequence; not yet in `make all`) |
+| `characterization/` | ngspice benches, Liberty and Verilog writers, Liberty check, extracted simulation, STA, the comparison with sky130_fd_sc_hs, and the registers' energy bench (`make energy`: per-cycle energy, NSD and stage toggles on an LFSR sequence) |
 | `signoff/` | Magic views, layouts for abutment, Magic DRC, netgen LVS, verdicts; `signoff/klayout/` the kit's KLayout deck and the XOR against kit cells |
 | `qa/` | the QA kit: GDS and LEF readers, LEF against layout |
 | `block/` | the block spec (`spec.tcl`), the ORFS platform written at run time, the routed blocks (`<block>.v`, `<block>.config.mk`) and their sign-off |
@@ -75,6 +75,14 @@ passed/failed line.
   the same function (area, delay, transition, internal energy, input
   capacitance, leakage at tt); a missed target is a row of
   `tests/unmet.txt`.
+- `reports/energy.md`, the registers' energy per clock cycle on one bench
+  (`make energy`, `characterization/energy.tcl`): dfxtp_1 and
+  sky130_fd_sc_hs__dfxtp_1 (extracted by Magic from the flow's hs GDS) on
+  their extracted netlists, each on a supply of its own, CLK 10 ns, D from
+  the 8-bit LFSR (x^8+x^6+x^5+x^4+1, seed 0xB5), 128 measured cycles:
+  E_mean, sigma, NSD, the class means (previous, new stored bit) and the
+  stage toggles per edge, at three corners and at 2, 8.4 and 20 fF on Q at
+  tt. A plain register toggles with the data (tests energy-2.3/2.4).
 
 `make` rebuilds all of them under `build/` and the tests compare each with
 the committed copy; after a change that moves a figure, `make accept`
