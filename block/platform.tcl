@@ -54,13 +54,24 @@ proc gcg::platform::tech_lef {src} {
     return $text
 }
 
-# make_tracks -- one make_tracks line per routing layer, from the rule file
+# make_tracks -- one make_tracks line per routing layer, from the rule file.
+# The pin layer (li1) crosses its vertical tracks with the met1 tracks, as
+# the sky130hs platform's make_tracks does and as the template puts every
+# pin's access point (an li1 track x, a met1 track y: rules/sky130_gcg.tcl
+# pin_layer); the QA kit checks pins against these crossings.
 proc gcg::platform::make_tracks {} {
     set out "# written by block/platform.tcl from rules/sky130_gcg.tcl\n"
+    set pinl [gcg::rule template pin_layer]
     foreach layer [dict keys [gcg::rule tracks]] {
         set p [gcg::track $layer pitch]
         set o [gcg::track $layer offset]
-        append out "make_tracks $layer -x_offset $o -x_pitch $p -y_offset $o -y_pitch $p\n"
+        set yp $p
+        set yo $o
+        if {$layer eq $pinl} {
+            set yp [gcg::track met1 pitch]
+            set yo [gcg::track met1 offset]
+        }
+        append out "make_tracks $layer -x_offset $o -x_pitch $p -y_offset $yo -y_pitch $yp\n"
     }
     return $out
 }

@@ -1,6 +1,9 @@
 # lefcheck.tcl -- QA kit: a library's LEF against its layout (GDS).
 #
 #   gcg::qa::check LEF GDSFILES
+#   gcg::qa::check_macros MACROS GDS   the same on a macro dict (the form of
+#       gcg::lef::read) and a GDS of read_gds; qa/gcgqa.tcl calls it with
+#       the macros OpenROAD's odb read
 #       -> dict with
 #            findings   list of {code cell kind detail}, empty when the LEF
 #                       agrees with the layout (codes GCG-LEF-1NN below)
@@ -327,12 +330,18 @@ proc gcg::qa::boundary {gds cell} {
 # ---------------------------------------------------------------------------
 
 proc gcg::qa::check {lef gdsfiles} {
-    variable eps
     set macros [gcg::lef::read $lef]
     if {[dict size $macros] == 0} {
         return -code error "GCG-LEF-013 $lef holds no MACRO"
     }
-    set gds [read_gds $gdsfiles]
+    return [check_macros $macros [read_gds $gdsfiles]]
+}
+
+# check_macros MACROS GDS -- the check itself, on macros in the form of
+# gcg::lef::read (qa/gcgqa.tcl gives the macros OpenROAD's odb read) and a
+# GDS cell dict of read_gds
+proc gcg::qa::check_macros {macros gds} {
+    variable eps
     set eps [tolerance [dict get $gds dbu]]
     set findings {}
     set notes {}

@@ -45,6 +45,7 @@ dict set gcg::rules drc {
     diff_width        0.150   difftap.1
     diff_space        0.270   difftap.3
     nwell_width       0.840   nwell.1
+    nwell_space       1.270   nwell.2a, nwell spacing and notch
     nwell_pdiff_enc   0.180   difftap.8, nwell enclosure of p+ diffusion
     nwell_ndiff_space 0.340   difftap.9, n+ diffusion to nwell
     nwell_ntap_enc    0.180   difftap.10, nwell enclosure of n+ tap
