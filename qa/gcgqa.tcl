@@ -160,7 +160,8 @@ proc gcg::gcgqa::run {a} {
     set pa [gcg::pinaccess::check $tech $lib $site $cells [dict get $a tracks] $signal]
     dict set found tracks [concat $f [dict get $pa findings]]
     dict set info tracks [dict create signal_pins [llength [concat {*}[dict values $signal]]] \
-        pin_access_instances [dict get $pa instances] pin_access_pins [dict get $pa pins]]
+        pin_access_instances [dict get $pa instances] pin_access_pins [dict get $pa pins] \
+        pin_access_runs [dict get $pa runs] pin_access_seconds [dict get $pa seconds]]
     dict set times tracks [expr {([clock milliseconds] - $t) / 1000.0}]
 
     # the rows: cells of CLASS CORE (taps, fill and logic)
@@ -180,7 +181,7 @@ proc gcg::gcgqa::run {a} {
     dict set times tapreach [expr {([clock milliseconds] - $t) / 1000.0}]
 
     set t [clock milliseconds]
-    set lc [gcg::qa::check_macros $macros $gds]
+    set lc [gcg::qa::check_macros $macros $gds [dict get $a well_pins]]
     dict set found lef [lmap f [dict get $lc findings] {
         lassign $f code cell kind detail
         dict create check lef code $code cell $cell rule "LEF against layout: $kind" \

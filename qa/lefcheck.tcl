@@ -1,9 +1,13 @@
 # lefcheck.tcl -- QA kit: a library's LEF against its layout (GDS).
 #
 #   gcg::qa::check LEF GDSFILES
-#   gcg::qa::check_macros MACROS GDS   the same on a macro dict (the form of
-#       gcg::lef::read) and a GDS of read_gds; qa/gcgqa.tcl calls it with
-#       the macros OpenROAD's odb read
+#   gcg::qa::check_macros MACROS GDS ?WELLS?   the same on a macro dict (the
+#       form of gcg::lef::read) and a GDS of read_gds; qa/gcgqa.tcl calls it
+#       with the macros OpenROAD's odb read.  WELLS "area" (this library's
+#       rule, the default: the well pins hold the whole wells, 110-114) or
+#       "port" (a library whose VPB/VNB are port shapes only, as the kit's
+#       sky130_fd_sc_hd: 110, 113 and 114 do not apply; 104 still puts
+#       every well pin shape on drawn nwell, 111 and 112 still apply)
 #       -> dict with
 #            findings   list of {code cell kind detail}, empty when the LEF
 #                       agrees with the layout (codes GCG-LEF-1NN below)
@@ -340,7 +344,10 @@ proc gcg::qa::check {lef gdsfiles} {
 # check_macros MACROS GDS -- the check itself, on macros in the form of
 # gcg::lef::read (qa/gcgqa.tcl gives the macros OpenROAD's odb read) and a
 # GDS cell dict of read_gds
-proc gcg::qa::check_macros {macros gds} {
+proc gcg::qa::check_macros {macros gds {wellmode area}} {
+    if {$wellmode ni {area port}} {
+        return -code error "GCG-LEF-025 well pins are 'area' or 'port', not '$wellmode'"
+    }
     variable eps
     set eps [tolerance [dict get $gds dbu]]
     set findings {}
@@ -461,12 +468,12 @@ proc gcg::qa::check_macros {macros gds} {
         set vpb [dict get $wells nwell]
         if {[llength $nw] > 0 && [llength $vpb] == 0} {
             lappend findings [list GCG-LEF-112 $cell well "nwell is drawn but no POWER pin (VPB) has an nwell shape"]
-        } else {
+        } elseif {$wellmode eq "area"} {
             foreach reg [regions [diff $nw $vpb]] {
                 lappend findings [list GCG-LEF-110 $cell well "drawn nwell not in a POWER pin's nwell: [where $reg]"]
             }
         }
-        if {$bnd ne ""} {
+        if {$bnd ne "" && $wellmode eq "area"} {
             set pw [diff [list $bnd] $nw]
             set vnb [dict get $wells pwell]
             if {[llength $pw] > 0 && [llength $vnb] == 0} {

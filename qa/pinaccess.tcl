@@ -3,8 +3,8 @@
 # database holding every cell in every legal orientation.  Only for
 # OpenROAD (odb and drt).
 #
-#   gcg::pinaccess::check TECH LIB SITE MASTERS TRACKS SIGNAL
-#       MASTERS  names of the cells to place
+#   gcg::pinaccess::check TECH LIB SITE MASTERS TRACKS SIGNAL ?BATCH?
+#       MASTERS  names of the cells to place (BATCH of them a database)
 #       TRACKS   layer -> dict xoff xpitch yoff ypitch (microns)
 #       SIGNAL   cell -> its signal pins
 #       -> dict findings {...} instances N pins N seconds S
@@ -18,31 +18,31 @@
 # make_tracks file, and pin_access runs with -min_access_points 1 (one
 # access point is what the check asks for; more only cost time).
 #
+# The cells go in batches (a database each), so that a cell for which
+# pin_access finds no valid access pattern (DRT-0087, which stops the run
+# with DRT-0085) costs a rerun of its batch only, without it.
+#
 # Findings:
 #   GCG-QA-112 OpenROAD's pin access finds no access point for a signal
 #              pin of a cell in an orientation
+#   GCG-QA-114 OpenROAD's pin access finds no valid access pattern for a
+#              cell (DRT-0087)
+# Errors: GCG-QA-015 pin_access stopped for another reason
 namespace eval gcg::pinaccess {}
 
-proc gcg::pinaccess::check {tech lib site masters tracks signal} {
+# place TECH SITE MASTERS SIGNAL TRACKS -> the instances of a new chip and
+# block holding MASTERS (dbMaster) in both rows, in every orientation
+proc gcg::pinaccess::place {tech site masters signal tracks} {
     set db [ord::get_db]
-    set t0 [clock milliseconds]
-    set dbu [$tech getDbUnitsPerMicron]
+    set chip [$db getChip]
+    if {$chip ne "NULL" && $chip ne ""} { odb::dbChip_destroy $chip }
     set chip [odb::dbChip_create $db $tech]
     set block [odb::dbBlock_create $chip gcgqa_pinaccess]
-    $block setDefUnits $dbu
+    $block setDefUnits [$tech getDbUnitsPerMicron]
     set sw [$site getWidth]
     set sh [$site getHeight]
-    set placed {}
     set total 0
-    foreach name $masters {
-        set m [$lib findMaster $name]
-        if {$m eq "NULL" || ![dict exists $signal $name] || [llength [dict get $signal $name]] == 0} continue
-        lappend placed $m
-        incr total [$m getWidth]
-    }
-    if {[llength $placed] == 0} {
-        return [dict create findings {} instances 0 pins 0 seconds 0]
-    }
+    foreach m $masters { incr total [$m getWidth] }
     # two rows long enough for every cell twice
     set nsites [expr {2 * $total / $sw + 2}]
     odb::dbRow_create $block gcgqa_row0 $site 0 0 R0 HORIZONTAL $nsites $sw
@@ -54,7 +54,7 @@ proc gcg::pinaccess::check {tech lib site masters tracks signal} {
     foreach {y orients} [list 0 {R0 MY} $sh {MX R180}] {
         set x 0
         foreach o $orients {
-            foreach m $placed {
+            foreach m $masters {
                 if {$o in {MY R180} && ![$m getSymmetryY]} continue
                 set inst [odb::dbInst_create $block $m "gcgqa_i[incr i]"]
                 $inst setOrient $o
@@ -74,24 +74,67 @@ proc gcg::pinaccess::check {tech lib site masters tracks signal} {
         make_tracks $layer -x_offset [dict get $t xoff] -x_pitch [dict get $t xpitch] \
             -y_offset [dict get $t yoff] -y_pitch [dict get $t ypitch]
     }
-    pin_access -min_access_points 1
-    set names {R0 N MY FN MX FS R180 S}
+    return $insts
+}
+
+proc gcg::pinaccess::check {tech lib site names tracks signal {batch 60}} {
+    set t0 [clock milliseconds]
+    set masters {}
+    foreach name $names {
+        set m [$lib findMaster $name]
+        if {$m eq "NULL" || ![dict exists $signal $name] || [llength [dict get $signal $name]] == 0} continue
+        lappend masters $m
+    }
+    set orientname {R0 N MY FN MX FS R180 S}
     set out {}
     set pins 0
-    foreach inst $insts {
-        set m [$inst getMaster]
-        foreach it [$inst getITerms] {
-            set pin [[$it getMTerm] getName]
-            if {$pin ni [dict get $signal [$m getName]]} continue
-            incr pins
-            if {[llength [$it getPrefAccessPoints]] == 0} {
-                set o [dict get $names [$inst getOrient]]
-                lappend out [dict create check tracks code GCG-QA-112 cell [$m getName] \
-                    rule "OpenROAD pin access (pin_access)" where "pin $pin, orientation $o" \
+    set ninsts 0
+    set runs 0
+    # in batches: a cell for which pin_access finds no valid access
+    # pattern stops the whole run (DRT-0085); its batch is run again
+    # without it (a finding), so the cost of a rerun stays a batch
+    for {set b 0} {$b < [llength $masters]} {incr b $batch} {
+        set todo [lrange $masters $b [expr {$b + $batch - 1}]]
+        while {[llength $todo]} {
+            set insts [place $tech $site $todo $signal $tracks]
+            incr runs
+            utl::redirectStringBegin
+            set failed [catch {pin_access -min_access_points 1} msg]
+            set log [utl::redirectStringEnd]
+            if {!$failed} break
+            set bad {}
+            foreach {- m} [regexp -all -inline {DRT-0087\] No valid pattern for unique instance \S+, master is (\S+)\.} $log] {
+                lappend bad $m
+            }
+            set bad [lsort -unique $bad]
+            if {[llength $bad] == 0} {
+                return -code error "GCG-QA-015 OpenROAD's pin_access stopped: $msg"
+            }
+            foreach m $bad {
+                lappend out [dict create check tracks code GCG-QA-114 cell $m \
+                    rule "OpenROAD pin access (pin_access)" \
+                    where "no valid access pattern for the cell (DRT-0087; its batch stopped with DRT-0085 and was run again without it)" \
                     measured 0 limit 1]
+            }
+            set todo [lmap m $todo { if {[$m getName] in $bad} continue; set m }]
+        }
+        if {[llength $todo] == 0} continue
+        incr ninsts [llength $insts]
+        foreach inst $insts {
+            set m [$inst getMaster]
+            foreach it [$inst getITerms] {
+                set pin [[$it getMTerm] getName]
+                if {$pin ni [dict get $signal [$m getName]]} continue
+                incr pins
+                if {[llength [$it getPrefAccessPoints]] == 0} {
+                    lappend out [dict create check tracks code GCG-QA-112 cell [$m getName] \
+                        rule "OpenROAD pin access (pin_access)" \
+                        where "pin $pin, orientation [dict get $orientname [$inst getOrient]]" \
+                        measured 0 limit 1]
+                }
             }
         }
     }
-    return [dict create findings $out instances [llength $insts] pins $pins \
+    return [dict create findings $out instances $ninsts pins $pins runs $runs \
                 seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }

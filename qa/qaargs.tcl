@@ -36,6 +36,7 @@ namespace eval gcg::qaargs {
         {tap_distance.arg ""  "tapcell -distance, microns"}
         {cells.arg        ""  "check only these cells (a Tcl list); default every MACRO of the LEF"}
         {report.arg       ""  "report file (JSON); the summary is written beside it (.txt)"}
+        {well_pins.arg    area "what LEF well pins (VPB/VNB) hold: area (the whole wells) or port (a port shape only)"}
         {threads.arg      1   "OpenROAD threads"}
         {work.arg         ""  "run folder (default REPORT.run)"}
     }
@@ -157,6 +158,9 @@ proc gcg::qaargs::parse {argv} {
     set d [dict get $a tap_distance]
     if {![string is double -strict $d] || $d <= 0} {
         return -code error "GCG-QA-001 usage: -tap_distance '$d' is not a positive number of microns"
+    }
+    if {[dict get $a well_pins] ni {area port}} {
+        return -code error "GCG-QA-001 usage: -well_pins is area or port, not '[dict get $a well_pins]'"
     }
     set t [dict get $a threads]
     if {![string is integer -strict $t] || $t < 1} {

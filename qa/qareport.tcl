@@ -58,7 +58,7 @@ proc gcg::qareport::json {r} {
         gds [json::write array {*}[lmap g [dict get $a gds] {str $g}]] \
         liberty [str [dict get $a liberty]] site [str [dict get $a site]] \
         tracks [str [dict get $a tracks_file]] tap_cell [str [dict get $a tap_cell]] \
-        tap_distance [val [dict get $a tap_distance]] \
+        tap_distance [val [dict get $a tap_distance]] well_pins [str [dict get $a well_pins]] \
         cells [json::write array {*}[lmap c [dict get $a cells] {str $c}]]]
     set s [dict get $r site]
     set checks {}
