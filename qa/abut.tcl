@@ -16,9 +16,10 @@
 # a cell of row 0 (N) under a cell of the flipped row above (FS) sharing
 # VPWR, and over a cell of the flipped row below sharing VGND.  A rule
 # that measures at most L only sees geometry within L of the line, so each
-# side of a cell is reduced to its profile: its shapes of the layer within
-# L of that edge (the cell's whole width when it is narrower: beyond it lie
-# other cells, and a run that reaches there is not measured).  Cells with
+# side of a cell is reduced to its profile: its shapes within 2 L of that
+# edge, L the largest limit (a neighbour's shapes may reach past its edge;
+# the cell's whole width when it is narrower: beyond it lie other cells,
+# and a run that reaches there is not measured).  Cells with
 # equal profiles behave alike, so the covering set is:
 #   side by side  every right profile (of N, or a left one mirrored: FN)
 #                 against every left profile: the same result as every
@@ -350,10 +351,14 @@ proc gcg::abut::check {gds cells bounds {layers ""}} {
     variable eps
     if {$layers eq ""} { set layers [layers] }
     set eps $gcg::qa::eps
+    # the window: twice the largest limit, so that a run shorter than a
+    # limit is seen whole even where a neighbour's shapes reach past its
+    # edge into the cell (the kit's wells do)
     set W 0.0
     dict for {l lim} $layers {
-        set W [expr {max($W, [dict get $lim width], [dict get $lim space]) + 2 * $eps}]
+        set W [expr {max($W, [dict get $lim width], [dict get $lim space])}]
     }
+    set W [expr {2.0 * $W + 2 * $eps}]
     set geo [geometry $gds $cells $bounds $layers]
     set findings {}
     set npairs 0

@@ -26,28 +26,40 @@
 #   GCG-QA-112 OpenROAD's pin access finds no access point for a signal
 #              pin of a cell in an orientation
 #   GCG-QA-114 OpenROAD's pin access finds no valid access pattern for a
-#              cell (DRT-0087)
+#              cell (DRT-0087), or stops on the cell (an error naming it,
+#              as DRT-0320 for a pin shape off the manufacturing grid)
 # Errors: GCG-QA-015 pin_access stopped for another reason
 namespace eval gcg::pinaccess {}
 
-# place TECH SITE MASTERS SIGNAL TRACKS -> the instances of a new chip and
-# block holding MASTERS (dbMaster) in both rows, in every orientation
-proc gcg::pinaccess::place {tech site masters signal tracks} {
+# block TECH SITE WIDTH TRACKS -> a new block with two rows WIDTH (dbu)
+# long and the tracks (made once: pin access keeps its access points in
+# the block's objects, so the block stays and only its instances change)
+proc gcg::pinaccess::block {tech site width tracks} {
     set db [ord::get_db]
-    set chip [$db getChip]
-    if {$chip ne "NULL" && $chip ne ""} { odb::dbChip_destroy $chip }
     set chip [odb::dbChip_create $db $tech]
     set block [odb::dbBlock_create $chip gcgqa_pinaccess]
     $block setDefUnits [$tech getDbUnitsPerMicron]
     set sw [$site getWidth]
     set sh [$site getHeight]
-    set total 0
-    foreach m $masters { incr total [$m getWidth] }
-    # two rows long enough for every cell twice
-    set nsites [expr {2 * $total / $sw + 2}]
+    set nsites [expr {$width / $sw + 2}]
     odb::dbRow_create $block gcgqa_row0 $site 0 0 R0 HORIZONTAL $nsites $sw
     odb::dbRow_create $block gcgqa_row1 $site 0 $sh MX HORIZONTAL $nsites $sw
     $block setDieArea [odb::new_Rect 0 0 [expr {$nsites * $sw}] [expr {2 * $sh}]]
+    dict for {layer t} $tracks {
+        if {[$tech findLayer $layer] eq "NULL"} continue
+        make_tracks $layer -x_offset [dict get $t xoff] -x_pitch [dict get $t xpitch] \
+            -y_offset [dict get $t yoff] -y_pitch [dict get $t ypitch]
+    }
+    return $block
+}
+
+# place BLOCK SITE MASTERS SIGNAL -> the instances of MASTERS (dbMaster) in
+# both rows, in every orientation (the block's earlier instances and nets
+# removed first)
+proc gcg::pinaccess::place {block site masters signal} {
+    foreach inst [$block getInsts] { odb::dbInst_destroy $inst }
+    foreach net [$block getNets] { odb::dbNet_destroy $net }
+    set sh [$site getHeight]
     set i 0
     set n 0
     set insts {}
@@ -69,11 +81,6 @@ proc gcg::pinaccess::place {tech site masters signal tracks} {
             }
         }
     }
-    dict for {layer t} $tracks {
-        if {[$tech findLayer $layer] eq "NULL"} continue
-        make_tracks $layer -x_offset [dict get $t xoff] -x_pitch [dict get $t xpitch] \
-            -y_offset [dict get $t yoff] -y_pitch [dict get $t ypitch]
-    }
     return $insts
 }
 
@@ -86,6 +93,16 @@ proc gcg::pinaccess::check {tech lib site names tracks signal {batch 60}} {
         lappend masters $m
     }
     set orientname {R0 N MY FN MX FS R180 S}
+    # rows for the widest batch, each cell twice a row
+    set width 0
+    for {set b 0} {$b < [llength $masters]} {incr b $batch} {
+        set w 0
+        foreach m [lrange $masters $b [expr {$b + $batch - 1}]] { incr w [expr {2 * [$m getWidth]}] }
+        set width [expr {max($width, $w)}]
+    }
+    if {[llength $masters]} {
+        set block [block $tech $site $width $tracks]
+    }
     set out {}
     set pins 0
     set ninsts 0
@@ -96,26 +113,36 @@ proc gcg::pinaccess::check {tech lib site names tracks signal {batch 60}} {
     for {set b 0} {$b < [llength $masters]} {incr b $batch} {
         set todo [lrange $masters $b [expr {$b + $batch - 1}]]
         while {[llength $todo]} {
-            set insts [place $tech $site $todo $signal $tracks]
+            set insts [place $block $site $todo $signal]
             incr runs
             utl::redirectStringBegin
             set failed [catch {pin_access -min_access_points 1} msg]
             set log [utl::redirectStringEnd]
             if {!$failed} break
-            set bad {}
+            # the cells the run names: without a valid access pattern
+            # (DRT-0087), or in the error that stopped it (an off-grid pin
+            # shape, DRT-0320, ...)
+            set errs [lsearch -all -inline -regexp [split $log \n] {\[ERROR }]
+            set bad [dict create]
             foreach {- m} [regexp -all -inline {DRT-0087\] No valid pattern for unique instance \S+, master is (\S+)\.} $log] {
-                lappend bad $m
+                dict set bad $m "no valid access pattern for the cell (DRT-0087; its batch stopped and was run again without it)"
             }
-            set bad [lsort -unique $bad]
-            if {[llength $bad] == 0} {
-                return -code error "GCG-QA-015 OpenROAD's pin_access stopped: $msg"
+            foreach m $todo {
+                set name [$m getName]
+                foreach e $errs {
+                    if {[string first $name $e] >= 0 && ![dict exists $bad $name]} {
+                        dict set bad $name "pin_access stopped on the cell: [string trim $e] (its batch was run again without it)"
+                    }
+                }
             }
-            foreach m $bad {
+            if {[dict size $bad] == 0} {
+                return -code error "GCG-QA-015 OpenROAD's pin_access stopped: $msg [join $errs {; }]"
+            }
+            dict for {m why} $bad {
                 lappend out [dict create check tracks code GCG-QA-114 cell $m \
-                    rule "OpenROAD pin access (pin_access)" \
-                    where "no valid access pattern for the cell (DRT-0087; its batch stopped with DRT-0085 and was run again without it)" \
-                    measured 0 limit 1]
+                    rule "OpenROAD pin access (pin_access)" where $why measured 0 limit 1]
             }
+            set bad [dict keys $bad]
             set todo [lmap m $todo { if {[$m getName] in $bad} continue; set m }]
         }
         if {[llength $todo] == 0} continue

@@ -119,9 +119,28 @@ proc gcg::qaargs::platform {dir} {
                 tap_distance $dist]
 }
 
+# reports ARGV -> the report and summary files argv names (to delete a
+# stale report even when the arguments are refused)
+proc gcg::qaargs::reports {argv} {
+    set i [lsearch -exact $argv -report]
+    if {$i < 0 || $i + 1 >= [llength $argv]} { return {} }
+    set r [file normalize [lindex $argv $i+1]]
+    return [list $r [expr {[file extension $r] eq ".json" ? "[file rootname $r].txt" : "$r.txt"}]]
+}
+
 proc gcg::qaargs::parse {argv} {
     variable options
     variable required
+    set known [lmap o $options { regsub {\.arg$} [lindex $o 0] "" }]
+    for {set i 0} {$i < [llength $argv]} {incr i 2} {
+        set k [lindex $argv $i]
+        if {![string match -* $k] || [string range $k 1 end] ni $known} {
+            return -code error "GCG-QA-001 usage: unknown option '$k'\n[usage]"
+        }
+        if {$i + 1 >= [llength $argv]} {
+            return -code error "GCG-QA-001 usage: $k needs a value\n[usage]"
+        }
+    }
     if {[catch {cmdline::getoptions argv $options ""} a]} {
         return -code error "GCG-QA-001 usage: [string trim [lindex [split $a \n] 0]]\n[usage]"
     }
@@ -173,7 +192,7 @@ proc gcg::qaargs::parse {argv} {
         return -code error "GCG-QA-001 usage: -report '$r' is a folder"
     }
     dict set a report $r
-    dict set a summary [expr {[file extension $r] eq ".json" ? "[file rootname $r].txt" : "$r.txt"}]
+    dict set a summary [lindex [reports [list -report $r]] 1]
     if {[dict get $a work] eq ""} { dict set a work "$r.run" }
     dict set a work [file normalize [dict get $a work]]
     return $a
