@@ -30,7 +30,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 GEN_SRC := rules/sky130_gcg.tcl common/gcg.tcl generator/gen.tcl
 
 .PHONY: all cells views test clean accept
-all: signoff block_signoff hscompare specify resim
+all: signoff block_signoff hscompare specify resim qa
 
 # ---- layout -----------------------------------------------------------
 $(BUILD)/mag/%.mag: cells/%.tcl $(GEN_SRC)
@@ -57,6 +57,7 @@ include signoff/signoff.mk
 -include block/equiv.mk
 -include characterization/specify.mk
 -include signoff/resim.mk
+-include qa/qa.mk
 
 # build and sign off everything first (a miss does not stop the tests,
 # which report it), then run the tests.  The characterization runs alone

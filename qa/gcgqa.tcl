@@ -105,6 +105,7 @@ proc gcg::gcgqa::run {a} {
     set cells [dict get $a cells]
     if {[llength $cells] == 0} {
         set cells [lsort [dict keys $all]]
+        if {[dict get $a first] > 0} { set cells [lrange $cells 0 [dict get $a first]-1] }
     }
     foreach c $cells {
         if {![dict exists $all $c]} {

@@ -35,6 +35,7 @@ namespace eval gcg::qaargs {
         {tap_cell.arg     ""  "tap cell"}
         {tap_distance.arg ""  "tapcell -distance, microns"}
         {cells.arg        ""  "check only these cells (a Tcl list); default every MACRO of the LEF"}
+        {first.arg        0   "check only the first N cells of the LEF in name order (0: all; the tap cell is read regardless)"}
         {report.arg       ""  "report file (JSON); the summary is written beside it (.txt)"}
         {well_pins.arg    area "what LEF well pins (VPB/VNB) hold: area (the whole wells) or port (a port shape only)"}
         {threads.arg      1   "OpenROAD threads"}
@@ -180,6 +181,10 @@ proc gcg::qaargs::parse {argv} {
     }
     if {[dict get $a well_pins] ni {area port}} {
         return -code error "GCG-QA-001 usage: -well_pins is area or port, not '[dict get $a well_pins]'"
+    }
+    set n [dict get $a first]
+    if {![string is integer -strict $n] || $n < 0} {
+        return -code error "GCG-QA-001 usage: -first '$n' is not a whole number"
     }
     set t [dict get $a threads]
     if {![string is integer -strict $t] || $t < 1} {
