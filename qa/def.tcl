@@ -1,6 +1,9 @@
 # def.tcl -- a DEF reader in plain Tcl (the parts of DEF 5.x a placed and
 # routed block needs checked).
 #
+# Why a hand reader: its callers (block/tapreach.tcl, block/flowcheck.tcl)
+# run in plain tclsh after the flow, where OpenROAD's odb is not there.
+#
 #   gcg::def::read FILE
 #       -> dict with
 #            design      the DESIGN name

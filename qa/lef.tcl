@@ -1,6 +1,12 @@
 # lef.tcl -- a LEF reader in plain Tcl, for the QA kit (the macro part of
 # LEF 5.x: what a standard-cell library LEF holds).
 #
+# Why a hand reader: its callers run in plain tclsh (the LEF check of
+# make signoff, block/tapreach.tcl, block/v2spice.tcl, the
+# characterization), where OpenROAD's odb is not there.  The QA kit
+# command (qa/gcgqa) runs in OpenROAD and reads LEF with odb
+# (qa/odblef.tcl) instead.
+#
 #   gcg::lef::read FILE
 #       -> dict of macro name -> dict with
 #            class size {w h} origin {x y} site symmetry foreign

@@ -36,7 +36,11 @@
 #   GCG-LEF-104 pin      a pin rectangle (on a layer with a drawing purpose)
 #                        is not on drawn shapes of its layer (flattened)
 #   GCG-LEF-105 label    a pin has no label of its name (label or pin
-#                        purpose of the pin's layer) inside its rectangles
+#                        purpose of the pin's layer) inside its rectangles,
+#                        nor one on the metal below inside them, on a shape
+#                        joined to the pin's metal by a drawn cut (mcon,
+#                        via...) under the pin (sky130_fd_sc_hd labels its
+#                        met1 pins on the li1 beneath)
 #   GCG-LEF-106 net      a pin rectangle lies on drawn metal that carries
 #                        the label of another pin of the cell
 #   GCG-LEF-110 well     drawn nwell not covered by the nwell shapes of the
@@ -329,6 +333,44 @@ proc gcg::qa::boundary {gds cell} {
     return [dict create rect {} kind none source none]
 }
 
+# the metal stack, bottom up, with the cut between each two metals
+proc gcg::qa::stack {} {
+    return {li1 mcon met1 via met2 via2 met3 via3 met4 via4 met5}
+}
+
+# label_below PIN PORTS DRAWN LABELS -- is a pin labelled through a cut: a
+# label of its name on the metal below its layer, inside one of its
+# rectangles, on a drawn shape joined to drawn cut under that rectangle
+# (the kit's sky130_fd_sc_hd labels met1 pins on the li1 beneath)
+proc gcg::qa::label_below {pin ports drawn labels} {
+    set st [stack]
+    foreach port $ports {
+        lassign $port layer r
+        set i [lsearch -exact $st $layer]
+        if {$i < 2} continue
+        set cut [lindex $st $i-1]
+        set low [lindex $st $i-2]
+        if {![dict exists $drawn $cut] || ![dict exists $labels $low]} continue
+        set cuts [lmap c [dict get $drawn $cut] { if {![overlap $c $r]} continue; set c }]
+        if {[llength $cuts] == 0} continue
+        set lows [dict get $drawn $low]
+        foreach t [dict get $labels $low] {
+            lassign $t s x y
+            if {$s ne $pin || ![inside $x $y $r]} continue
+            foreach g [clusters $lows] {
+                set comp [lmap k $g {lindex $lows $k}]
+                set has 0
+                foreach q $comp { if {[inside $x $y $q]} { set has 1; break } }
+                if {!$has} continue
+                foreach c $cuts {
+                    foreach q $comp { if {[overlap $c $q]} { return 1 } }
+                }
+            }
+        }
+    }
+    return 0
+}
+
 # ---------------------------------------------------------------------------
 # The check.
 # ---------------------------------------------------------------------------
@@ -442,6 +484,9 @@ proc gcg::qa::check_macros {macros gds {wellmode area}} {
                     lappend findings [list GCG-LEF-106 $cell net \
                         "$pin: $layer rectangle ([fmt $r]) lies on drawn $layer labelled $name"]
                 }
+            }
+            if {$checked && !$labelled} {
+                set labelled [label_below $pin [dict get $p ports] $drawn $labels]
             }
             if {$checked && !$labelled} {
                 lappend findings [list GCG-LEF-105 $cell label "$pin: no label $pin inside its pin shapes"]

@@ -1,5 +1,10 @@
 # strm.tcl -- a small GDSII stream reader and writer in plain Tcl.
 #
+# Why a hand reader: OpenROAD's odb (26Q2) holds GDS objects (dbGDSLib ...)
+# but its Tcl interface has no GDS reader, and KLayout is the kit's DRC
+# deck and XOR only; so every GDS the QA kit reads, in tclsh or in
+# OpenROAD (qa/gcgqa), goes through this reader.
+#
 #   gcg::strm::read FILE                 whole library -> dict (see below)
 #   gcg::strm::cellnames FILE            the structure names of a file (fast)
 #   gcg::strm::flatten LIB CELL ?LAYERS? flattened polygons of one cell

@@ -33,7 +33,7 @@ passed/failed line.
 | `cells/` | one short Tcl source per cell, and its hand-written CDL |
 | `characterization/` | ngspice benches, Liberty and Verilog writers, Liberty check, extracted simulation, STA, the comparison with sky130_fd_sc_hs, and the registers' energy bench (`make energy`: per-cycle energy, NSD and stage toggles on an LFSR sequence; not yet in `make all`) |
 | `signoff/` | Magic views, layouts for abutment, Magic DRC, netgen LVS, verdicts; `signoff/klayout/` the kit's KLayout deck and the XOR against kit cells |
-| `qa/` | the QA kit: GDS and LEF readers, LEF against layout |
+| `qa/` | the QA kit: the command `qa/gcgqa` for any library (site grid, pins on tracks and OpenROAD pin access, abutment, tap reach, LEF against layout), GDS and LEF readers |
 | `block/` | the ORFS platform written at run time and the routed block |
 | `views/` | committed small views: LEF, Liberty, Verilog |
 | `tests/` | tcltest files, `cases/` (inputs we write), `fixtures/` (taken from elsewhere), `golden/`, `unmet.txt` |
@@ -68,6 +68,46 @@ Build outputs go under `build/`, laid out like the kit's `libs.ref`
 (`gds`, `mag`, `lef`, `lib`, `spice`, `cdl`, `verilog`); reports under
 `build/signoff/`.
 
+## The QA kit
+
+`qa/gcgqa` checks any standard-cell library (ours, the kit's
+sky130_fd_sc_hd, the flow's sky130hs cells):
+
+    qa/gcgqa -tech_lef F -lef F -gds {F ...} -liberty F \
+             (-platform DIR | -site S -tracks F -tap_cell C -tap_distance UM) \
+             -report F.json ?-cells {C ...}? ?-first N? ?-well_pins area|port? ?-threads N?
+
+The arguments are declared and checked in tclsh (`qa/qaargs.tcl`, tcllib
+cmdline); the checks run in OpenROAD (`qa/gcgqa.tcl`), which reads the LEF
+with odb and the Liberty file with OpenSTA; the GDS goes through the kit's
+own stream reader (odb's Tcl interface has no GDS reader). A platform
+folder of OpenROAD-flow-scripts gives the site (`PLACE_SITE`), the tap cell
+(`TAP_CELL_NAME`), the tracks (`make_tracks.tcl`) and the tap distance
+(`tapcell.tcl`). The report is JSON (every finding: id, check, code, cell,
+rule, where, measured, limit) with a summary beside it (`.txt`, ending in
+`result pass|fail`). Exit 0 pass, 1 findings, 2 could not check: a
+numbered `GCG-QA-0NN` error and no report (bad arguments, a missing file,
+a LEF or GDS it cannot read, an unknown site, a cell of the LEF not in the
+GDS, ...).
+
+| check | findings | what |
+| --- | --- | --- |
+| (a) site | GCG-QA-101/102 | width a whole number of sites, height of rows |
+| (b) tracks | GCG-QA-111/113, 112/114 | each signal pin holds a layer-width square on a track crossing of its layer, in every placement and orientation (`qa/grid.tcl`); OpenROAD's `pin_access` on a placed database of every cell in every orientation finds an access point for each pin (`qa/pinaccess.tcl`) |
+| (c) abutment | GCG-QA-121/122/123 | nwell (nwell.1, nwell.2a) and nsdm/psdm (nsd/psd .1, .2) width, gap, notch and corner across abutting cells, unflipped and flipped, and across two rows sharing a rail, on the GDS; cells reduced to edge profiles (the covering set is stated in `qa/abut.tcl`) |
+| (d) tapreach | GCG-QA-131/132/133 | with taps placed as OpenROAD's tapcell does at the tap distance, the farthest diffusion of each cell from a tap of its well against LU.2/LU.3 (`latchup_reach`, 15 µm) |
+| (e) lef | GCG-LEF-1NN | `qa/lefcheck.tcl`'s check on the macros odb read (`-well_pins port` for a library whose VPB/VNB are port shapes only) |
+
+`make qa` runs it on our library (`build/lef`, `build/gds`, the committed
+tt Liberty, the platform files written by `qa/qaplatform.tcl`) and fails
+the build on a finding (`build/signoff/qa.txt`; part of `make all`).
+`make qa_full` runs it on the whole of sky130_fd_sc_hd and sky130hs and
+times hd on 50, 100, 200 and all cells (`qa/qafull.tcl`);
+`reports/qa_hd_hs.md` gives the counts, what the findings mean and the
+cost. `tests/qa.test` plants one fault per check (`tests/cases/qa/`),
+each with its case just inside, and compares 20 hd cells with
+`tests/golden/qa/hd_sample.tsv`.
+
 ## Gates
 
 Every sign-off step is a gate: its report ends in `result pass|fail`
@@ -90,6 +130,7 @@ has tests just inside and just past its limit on each side.
 | Verilog specify, simulated | one time unit (1 ps) | the models' timescale | specify-2.1a (the simulated times just inside, late and early) | specify-2.1a (just past), 2.1 (halved), 2.2 (rise/fall swapped) |
 | XOR against the kit | diff/tap and poly both under 5 % = a copy | rules/sky130_gcg.tcl `xor` | xor-2.4 (poly at 1.1 × the fraction is clear) | xor-2.4 (0.9 ×), xor-2.1/2.2 (extra met1 square, front-end copy) |
 | Tap reach | < 15 µm (LU.2/LU.3) | rules/sky130_gcg.tcl `latchup_reach` | block-2.1a (14.9 µm) | block-2.1a (15.1 µm), block-2.1, block-2.2 |
+| QA kit (make qa) | 0 findings | the five checks of qa/gcgqa | qa-1.1; qa-2.1 (on the grid), 2.2 (notch 1.275 µm), 2.3/2.4 (the library), 2.5 (14.9 µm) | qa-2.1 (width 0.005 off the grid), 2.2 (notch 1.265 µm), 2.3 (pin square over no li1, pin 0.005 off its li1), 2.4 (OBS removed), 2.5 (15.1 µm); qa-3.x bad input |
 | Block limits | no max_transition / max_capacitance violation | the Liberty files | block-2.1b (0.99 × each) | block-2.1b (1.01 × each) |
 | Routed netlist = RTL | proved (SAT and equiv_status) | — | equiv-1.1, 1.2 | equiv-2.x (inputs swapped, wrong gate, wrong tie) |
 | Flow result | every netlist instance placed, every logic cell used, every net routed | — | block-1.3 | block-2.4 |
