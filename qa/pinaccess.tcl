@@ -56,7 +56,7 @@ proc gcg::pinaccess::block {tech site width tracks} {
 # place BLOCK SITE MASTERS SIGNAL -> the instances of MASTERS (dbMaster) in
 # both rows, in every orientation (the block's earlier instances and nets
 # removed first)
-proc gcg::pinaccess::place {block site masters signal} {
+proc gcg::pinaccess::place {block site masters signal {gap 0}} {
     foreach inst [$block getInsts] { odb::dbInst_destroy $inst }
     foreach net [$block getNets] { odb::dbNet_destroy $net }
     set sh [$site getHeight]
@@ -77,14 +77,14 @@ proc gcg::pinaccess::place {block site masters signal} {
                     $it connect [odb::dbNet_create $block "gcgqa_n[incr n]"]
                 }
                 lappend insts $inst
-                incr x [$m getWidth]
+                incr x [expr {[$m getWidth] + $gap * [$site getWidth]}]
             }
         }
     }
     return $insts
 }
 
-proc gcg::pinaccess::check {tech lib site names tracks signal {batch 60}} {
+proc gcg::pinaccess::check {tech lib site names tracks signal {batch 60} {gap 0}} {
     set t0 [clock milliseconds]
     set masters {}
     foreach name $names {
@@ -97,7 +97,7 @@ proc gcg::pinaccess::check {tech lib site names tracks signal {batch 60}} {
     set width 0
     for {set b 0} {$b < [llength $masters]} {incr b $batch} {
         set w 0
-        foreach m [lrange $masters $b [expr {$b + $batch - 1}]] { incr w [expr {2 * [$m getWidth]}] }
+        foreach m [lrange $masters $b [expr {$b + $batch - 1}]] { incr w [expr {2 * ([$m getWidth] + $gap * [$site getWidth])}] }
         set width [expr {max($width, $w)}]
     }
     if {[llength $masters]} {
@@ -113,7 +113,7 @@ proc gcg::pinaccess::check {tech lib site names tracks signal {batch 60}} {
     for {set b 0} {$b < [llength $masters]} {incr b $batch} {
         set todo [lrange $masters $b [expr {$b + $batch - 1}]]
         while {[llength $todo]} {
-            set insts [place $block $site $todo $signal]
+            set insts [place $block $site $todo $signal $gap]
             incr runs
             utl::redirectStringBegin
             set failed [catch {pin_access -min_access_points 1} msg]
