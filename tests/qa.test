@@ -264,6 +264,47 @@ test qa-2.5 {(d) the tap distance that puts the farthest diffusion 0.1 um past t
         $c2 [qa::found $r2 tapreach] [format %.3f [lindex [dict get $r2 checks tapreach worst] 1]]
 } -result {1 GCG-QA-131 15.100 15.0 0 {} 14.900}
 
+# pinrects NAME CELL PIN RECTS -- a copy of the library LEF in which the
+# pin's port holds only RECTS (li1)
+proc qa::pinrects {name cell pin rects} {
+    global LEF DIR
+    set text [gcg::readfile $LEF]
+    set m [string first "MACRO $cell\n" $text]
+    set p [string first "  PIN $pin\n" $text $m]
+    set b [string first "    PORT\n" $text $p]
+    set e [string first "    END\n" $text $b]
+    if {$m < 0 || $p < 0 || $b < 0 || $e < 0} { error "no PIN $pin in $cell" }
+    set port "    PORT\n      LAYER li1 ;\n"
+    foreach r $rects { append port "        RECT [join [lmap v $r {format %.3f $v}] { }] ;\n" }
+    return [gcg::writefile [file join $DIR $name.lef] [string replace $text $b [expr {$e - 1}] $port]]
+}
+
+test qa-2.6 {(b) a pin with no track crossing (an li1 square centred between two li1 tracks) is caught; centred on a track it passes (b)} -body {
+    set cell ${L}__inv_1
+    set a [gcg::track li1 width]
+    set x [expr {[gcg::track li1 offset] + [gcg::track li1 pitch] / 2.0}]
+    set y1 [expr {[gcg::track met1 offset] + 4 * [gcg::track met1 pitch] - 0.4}]
+    set y2 [expr {$y1 + 0.8}]
+    set off [qa::pinrects pin_off $cell A [list [list [expr {$x - $a / 2}] $y1 [expr {$x + $a / 2}] $y2]]]
+    set x [gcg::track li1 offset]
+    set on [qa::pinrects pin_on $cell A [list [list [expr {$x - $a / 2}] $y1 [expr {$x + $a / 2}] $y2]]]
+    lassign [qa::run pin_off -lef $off] c1 o1 r1
+    lassign [qa::run pin_on -lef $on] c2 o2 r2
+    list $c1 [qa::found $r1 tracks] [regexp {^pin A \(li1\) N: } [dict get [lindex [dict get $r1 findings] 0] where]] \
+        [qa::found $r2 tracks]
+} -result [list 1 [list [list GCG-QA-111 ${L}__inv_1]] 1 {}]
+
+test qa-2.7 {(b) OpenROAD's pin access stops on a pin shape off the manufacturing grid: the cell is a finding and the others are still checked} -body {
+    set cell ${L}__inv_1
+    set r0 [lindex [dict get [gcg::lef::read $LEF] $cell pins A ports] 0 1]
+    lassign $r0 x1 y1 x2 y2
+    set bad [qa::pinrects pin_offgrid $cell A [list [list $x1 $y1 [expr {$x2 + 0.001}] $y2]]]
+    lassign [qa::run pin_offgrid -lef $bad] code out r
+    set t [dict get $r checks tracks]
+    list $code [lsearch -inline [qa::found $r tracks] GCG-QA-114*] [dict get $t pin_access_runs] \
+        [regexp {DRT-0320} [join [lmap f [dict get $r findings] {dict get $f where}]]]
+} -result [list 1 [list GCG-QA-114 ${L}__inv_1] 2 1]
+
 # ---------------------------------------------------------------------------
 # Bad input: a numbered error, exit 2, no report (an earlier one deleted).
 proc qa::bad {name args} {
@@ -315,6 +356,36 @@ test qa-3.7 {usage: an unknown option, no -report, a tap distance that is not a 
     list [qa::bad opt -bogus 1] [lrange [qa::bad norep -report -] 0 1] \
          [qa::bad dist -tap_distance far] [qa::bad wells -well_pins all]
 } -result {{2 GCG-QA-001 0 0} {2 GCG-QA-001} {2 GCG-QA-001 0 0} {2 GCG-QA-001 0 0}}
+
+# ---------------------------------------------------------------------------
+# The abutment measures on drawn pairs (qa/abut.tcl, in the frame of a
+# pair: A at u <= 0, B at u >= 0, the common edge at u = 0), each just past
+# and just inside the nwell limits (nwell.1 0.84, nwell.2a 1.27).
+source [gcg::path qa abut.tcl]
+set NW [dict get [gcg::abut::layers] nwell]
+
+# kinds and measures of the violations of a pair
+proc qa::pair {rects} {
+    global NW
+    return [lmap v [gcg::abut::pair $rects -2.6 2.6 -10 10 $NW] { list [lindex $v 0] [format %.3f [lindex $v 1]] }]
+}
+
+test qa-5.1 {width across the edge: an nwell stub of A 0.835 um wide not continued by B is caught, 0.845 passes} -body {
+    list [qa::pair {{A -0.835 0 0 2} {A -2.6 3 0 5} {B 0 3 2.6 5}}] \
+         [qa::pair {{A -0.845 0 0 2} {A -2.6 3 0 5} {B 0 3 2.6 5}}]
+} -result {{{width 0.835}} {}}
+
+test qa-5.2 {space: a gap of 1.265 um between A's and B's nwell is caught (as is a notch), 1.275 passes; a gap inside one cell is not the abutment's} -body {
+    list [qa::pair {{A -2 0 -0.6 2} {B 0.665 0 2 2}}] \
+         [qa::pair {{A -2 0 -0.6 2} {B 0.675 0 2 2}}] \
+         [qa::pair {{A -2 0 -0.6 2} {A -2 2 2 3} {B 0.665 0 2 3}}] \
+         [qa::pair {{A -2.5 0 -1.7 2} {A -1.2 0 0 2} {B 0 0 2 2}}]
+} -result {{{space 1.265}} {} {{space 1.265}} {}}
+
+test qa-5.3 {corner: A's and B's nwell apart in u and v by 0.89 um each (1.259 um) is caught, 0.9 um each (1.273 um) passes} -body {
+    list [qa::pair {{A -2 0 -0.445 2} {B 0.445 2.89 2 5}}] \
+         [qa::pair {{A -2 0 -0.45 2} {B 0.45 2.9 2 5}}]
+} -result {{{corner 1.259}} {}}
 
 # ---------------------------------------------------------------------------
 # A fixed sample of sky130_fd_sc_hd: the findings against the golden
