@@ -130,7 +130,7 @@ has tests just inside and just past its limit on each side.
 | Verilog specify, simulated | one time unit (1 ps) | the models' timescale | specify-2.1a (the simulated times just inside, late and early) | specify-2.1a (just past), 2.1 (halved), 2.2 (rise/fall swapped) |
 | XOR against the kit | diff/tap and poly both under 5 % = a copy | rules/sky130_gcg.tcl `xor` | xor-2.4 (poly at 1.1 × the fraction is clear) | xor-2.4 (0.9 ×), xor-2.1/2.2 (extra met1 square, front-end copy) |
 | Tap reach | < 15 µm (LU.2/LU.3) | rules/sky130_gcg.tcl `latchup_reach` | block-2.1a (14.9 µm) | block-2.1a (15.1 µm), block-2.1, block-2.2 |
-| QA kit (make qa) | 0 findings | the five checks of qa/gcgqa | qa-1.1; qa-2.1 (on the grid), 2.2 (notch 1.275 µm), 2.3/2.4 (the library), 2.5 (14.9 µm) | qa-2.1 (width 0.005 off the grid), 2.2 (notch 1.265 µm), 2.3 (pin square over no li1, pin 0.005 off its li1), 2.4 (OBS removed), 2.5 (15.1 µm); qa-3.x bad input |
+| QA kit (make qa) | 0 findings | the five checks of qa/gcgqa; nwell.1/2a, nsd/psd.1/2, LU.2/3 from the rule file | qa-1.1; qa-2.1 (on the grid), 2.2 (notch 1.275 µm), 2.3/2.4 (the library), 2.5 (14.9 µm), 2.6 (pin on a track); qa-5.x (0.845 µm wide, 1.275 µm gap, 1.273 µm corner) | qa-2.1 (width 0.005 off the grid), 2.2 (notch 1.265 µm), 2.3 (pin square over no li1, pin 0.005 off its li1), 2.4 (OBS removed), 2.5 (15.1 µm), 2.6 (pin between tracks), 2.7 (off-grid pin stops pin access); qa-5.x (0.835, 1.265, 1.259 µm); qa-3.x bad input |
 | Block limits | no max_transition / max_capacitance violation | the Liberty files | block-2.1b (0.99 × each) | block-2.1b (1.01 × each) |
 | Routed netlist = RTL | proved (SAT and equiv_status) | — | equiv-1.1, 1.2 | equiv-2.x (inputs swapped, wrong gate, wrong tie) |
 | Flow result | every netlist instance placed, every logic cell used, every net routed | — | block-1.3 | block-2.4 |
