@@ -1,10 +1,12 @@
 # abut.tcl -- QA kit check (c): well and implant continuity on abutment,
 # on the GDS geometry of the cells.
 #
-#   gcg::abut::check GDS CELLS BOUNDS ?LAYERS?
+#   gcg::abut::check GDS CELLS BOUNDS ROWH ?LAYERS?
 #       GDS     a GDS cell dict (gcg::qa::read_gds)
 #       CELLS   the cells to place (standard cells of the rows)
 #       BOUNDS  cell -> {x1 y1 x2 y2} boundary in the GDS (gcg::qa::boundary)
+#       ROWH    the row height (a cell as high as two rows has VGND at its
+#               top edge too)
 #       LAYERS  layer -> dict width space wrule srule (default: layers)
 #       -> dict findings {dict ...} pairs N classes {...}
 #   gcg::abut::layers -> nwell, nsdm, psdm with the kit's limits from the
@@ -14,7 +16,10 @@
 # What is placed.  Two cells side by side in a row (their common edge, the
 # "line"), each unflipped (N) or flipped (FN); and two rows sharing a rail:
 # a cell of row 0 (N) under a cell of the flipped row above (FS) sharing
-# VPWR, and over a cell of the flipped row below sharing VGND.  A rule
+# VPWR, and over a cell of the flipped row below sharing VGND (a cell two
+# rows high has VGND at its top edge too: its top strip goes with the
+# VGND strips).  Side by side, two cells of different heights are compared
+# up to the lower one's top edge (above it lies another row's cell).  A rule
 # that measures at most L only sees geometry within L of the line, so each
 # side of a cell is reduced to its profile: its shapes within 2 L of that
 # edge, L the largest limit (a neighbour's shapes may reach past its edge;
@@ -347,7 +352,7 @@ proc gcg::abut::finding {code layer lim v names where} {
         measured [format %.3f $d] limit [format %.3f $limit]]
 }
 
-proc gcg::abut::check {gds cells bounds {layers ""}} {
+proc gcg::abut::check {gds cells bounds rowh {layers ""}} {
     variable eps
     if {$layers eq ""} { set layers [layers] }
     set eps $gcg::qa::eps
@@ -371,18 +376,19 @@ proc gcg::abut::check {gds cells bounds {layers ""}} {
     foreach c $cells {
         set g [dict get $geo $c]
         set w [dict get $g w]
+        set h [dict get $g h]
         set reach [expr {min($W, $w)}]
         foreach {side orient dict_} {R N right L FN right L N left R FN left} {
             set p [dict create]
             dict for {l lim} $layers {
                 dict set p $l [side [dict get $g $l] $w $side $reach]
             }
-            set k [list $reach [dict map {l r} $p {key $r}]]
+            set k [list $reach $h [dict map {l r} $p {key $r}]]
             if {$dict_ eq "right"} {
-                if {![dict exists $right $k]} { dict set right $k [dict create prof $p reach $reach cells {}] }
+                if {![dict exists $right $k]} { dict set right $k [dict create prof $p reach $reach h $h cells {}] }
                 dict set right $k cells [linsert [dict get $right $k cells] end "$c $orient"]
             } else {
-                if {![dict exists $left $k]} { dict set left $k [dict create prof $p reach $reach cells {}] }
+                if {![dict exists $left $k]} { dict set left $k [dict create prof $p reach $reach h $h cells {}] }
                 dict set left $k cells [linsert [dict get $left $k cells] end "$c $orient"]
             }
         }
@@ -391,8 +397,11 @@ proc gcg::abut::check {gds cells bounds {layers ""}} {
     dict for {ka a} $right {
         dict for {kb b} $left {
             incr npairs
+            set ha [dict get $a h]
+            set hb [dict get $b h]
+            set vhi [expr {abs($ha - $hb) < $eps ? 1e3 : min($ha, $hb)}]
             set vs [place [dict get $a prof] [dict get $b prof] $layers \
-                        [expr {-[dict get $a reach]}] [dict get $b reach] -1e3 1e3]
+                        [expr {-[dict get $a reach]}] [dict get $b reach] -1e3 $vhi]
             if {[llength $vs] == 0} continue
             set ca [lindex [dict get $a cells] 0]
             set cb [lindex [dict get $b cells] 0]
@@ -407,10 +416,21 @@ proc gcg::abut::check {gds cells bounds {layers ""}} {
 
     # --- rows sharing a rail: T (VPWR, the flipped row above) and B (VGND,
     # the flipped row below)
-    foreach rail {T B} {
+    # the rail strips, by the rail they lie on: the bottom edge of a cell
+    # (placed N) is VGND, its top edge VPWR for an odd number of rows and
+    # VGND for an even one (a double-height cell)
+    set strips [dict create VPWR {} VGND {}]
+    foreach c $cells {
+        set g [dict get $geo $c]
+        set rows [expr {max(1, round([dict get $g h] / $rowh))}]
+        dict lappend strips VGND [list $c B]
+        dict lappend strips [expr {$rows % 2 ? "VPWR" : "VGND"}] [list $c T]
+    }
+    foreach rname {VPWR VGND} {
         set uni [dict create]
         set nonuni {}
-        foreach c $cells {
+        foreach cs [dict get $strips $rname] {
+            lassign $cs c rail
             set g [dict get $geo $c]
             set h [dict get $g h]
             set w [dict get $g w]
@@ -423,15 +443,15 @@ proc gcg::abut::check {gds cells bounds {layers ""}} {
                 set b [bands [dict get $p $l] $w]
                 if {$b eq ""} { set uniform 0 } else { dict set bs $l [lindex $b 0] }
             }
+            set name [expr {$rail eq "T" ? $c : "$c (its bottom)"}]
             if {$uniform} {
                 set k [list $reach $bs]
                 if {![dict exists $uni $k]} { dict set uni $k [dict create bands $bs reach $reach cells {}] }
-                dict set uni $k cells [linsert [dict get $uni $k cells] end $c]
+                dict set uni $k cells [linsert [dict get $uni $k cells] end $name]
             } else {
-                lappend nonuni [dict create cell $c prof $p reach $reach w $w]
+                lappend nonuni [dict create cell $name prof $p reach $reach w $w]
             }
         }
-        set rname [expr {$rail eq "T" ? "VPWR" : "VGND"}]
         # a band set as a profile across [lo, hi]
         set bandprof {{bands lo hi} {
             dict map {l bl} $bands {

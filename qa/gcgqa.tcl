@@ -168,7 +168,7 @@ proc gcg::gcgqa::run {a} {
     # the rows: cells of CLASS CORE (taps, fill and logic)
     set rowcells [lmap c $cells { if {[lindex [dict get $all $c class] 0] ne "CORE"} continue; set c }]
     set t [clock milliseconds]
-    set ab [gcg::abut::check $gds $rowcells $bounds]
+    set ab [gcg::abut::check $gds $rowcells $bounds [dict get $sitedim h]]
     dict set found abutment [dict get $ab findings]
     dict set info abutment [dict create profile_pairs [dict get $ab pairs] cells [llength $rowcells]]
     dict set times abutment [expr {([clock milliseconds] - $t) / 1000.0}]
