@@ -37,10 +37,10 @@
 #                        is not on drawn shapes of its layer (flattened)
 #   GCG-LEF-105 label    a pin has no label of its name (label or pin
 #                        purpose of the pin's layer) inside its rectangles,
-#                        nor one on the metal below inside them, on a shape
-#                        joined to the pin's metal by a drawn cut (mcon,
-#                        via...) under the pin (sky130_fd_sc_hd labels its
-#                        met1 pins on the li1 beneath)
+#                        nor one on the metal below, on shapes joined to the
+#                        pin's metal by a drawn cut (mcon, via...) under the
+#                        pin (sky130_fd_sc_hd labels its met1 pins on the
+#                        li1 they connect to)
 #   GCG-LEF-106 net      a pin rectangle lies on drawn metal that carries
 #                        the label of another pin of the cell
 #   GCG-LEF-110 well     drawn nwell not covered by the nwell shapes of the
@@ -339,9 +339,10 @@ proc gcg::qa::stack {} {
 }
 
 # label_below PIN PORTS DRAWN LABELS -- is a pin labelled through a cut: a
-# label of its name on the metal below its layer, inside one of its
-# rectangles, on a drawn shape joined to drawn cut under that rectangle
-# (the kit's sky130_fd_sc_hd labels met1 pins on the li1 beneath)
+# label of its name on the metal below its layer, on a drawn shape of that
+# metal joined (touching shapes) to a drawn cut under one of the pin's
+# rectangles (the kit's sky130_fd_sc_hd labels met1 pins on the li1 they
+# connect to)
 proc gcg::qa::label_below {pin ports drawn labels} {
     set st [stack]
     foreach port $ports {
@@ -356,7 +357,7 @@ proc gcg::qa::label_below {pin ports drawn labels} {
         set lows [dict get $drawn $low]
         foreach t [dict get $labels $low] {
             lassign $t s x y
-            if {$s ne $pin || ![inside $x $y $r]} continue
+            if {$s ne $pin} continue
             foreach g [clusters $lows] {
                 set comp [lmap k $g {lindex $lows $k}]
                 set has 0
