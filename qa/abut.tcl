@@ -21,10 +21,11 @@
 # VGND strips).  Side by side, two cells of different heights are compared
 # up to the lower one's top edge (above it lies another row's cell).  A rule
 # that measures at most L only sees geometry within L of the line, so each
-# side of a cell is reduced to its profile: its shapes within 2 L of that
-# edge, L the largest limit (a neighbour's shapes may reach past its edge;
-# the cell's whole width when it is narrower: beyond it lie other cells,
-# and a run that reaches there is not measured).  Cells with
+# side of a cell is reduced to its profile, layer by layer: its shapes of
+# the layer within 2 L of that edge, L the layer's largest limit (a
+# neighbour's shapes may reach past its edge; the cell's whole width when
+# it is narrower: beyond it lie other cells, and a run that reaches there
+# is not measured).  Cells with
 # equal profiles behave alike, so the covering set is:
 #   side by side  every right profile (of N, or a left one mirrored: FN)
 #                 against every left profile: the same result as every
@@ -156,6 +157,23 @@ proc gcg::abut::scan {slabs lo hi lim line} {
     return $out
 }
 
+# convex RECTS P SU SV -- is P a corner of the merged rectangles facing
+# (SU, SV): the three points just outside it that way are not drawn
+proc gcg::abut::convex {rects p su sv} {
+    variable eps
+    lassign $p x y
+    set e [expr {2.0 * $eps}]
+    foreach {dx dy} [list $su $sv $su [expr {-$sv}] [expr {-$su}] $sv] {
+        set qx [expr {$x + $dx * $e}]
+        set qy [expr {$y + $dy * $e}]
+        foreach r $rects {
+            lassign $r - a1 b1 a2 b2
+            if {$qx > $a1 && $qx < $a2 && $qy > $b1 && $qy < $b2} { return 0 }
+        }
+    }
+    return 1
+}
+
 # corners RECTS LIM -> {corner d u1 u2 v1 v2} of rectangles of two owners
 # apart in both directions, nothing between them, closer than the space
 # limit (rects {owner u1 v1 u2 v2})
@@ -174,6 +192,14 @@ proc gcg::abut::corners {rects lim} {
             if {$du <= $eps || $dv <= $eps} continue
             set d [expr {hypot($du, $dv)}]
             if {$d >= $smin - $eps} continue
+            # the facing corners must be corners of the merged shapes: just
+            # outside each, beside and beyond it, nothing drawn (else an
+            # edge goes on there and the runs measure it)
+            set su [expr {$c1 >= $a2 ? 1 : -1}]
+            set sv [expr {$d1 >= $b2 ? 1 : -1}]
+            set pa [list [expr {$su > 0 ? $a2 : $a1}] [expr {$sv > 0 ? $b2 : $b1}]]
+            set pb [list [expr {$su > 0 ? $c1 : $c2}] [expr {$sv > 0 ? $d1 : $d2}]]
+            if {![convex $rects $pa $su $sv] || ![convex $rects $pb [expr {-$su}] [expr {-$sv}]]} continue
             # the gap between the facing corners
             set g1 [expr {$c1 >= $a2 ? $a2 : $c2}]
             set g2 [expr {$c1 >= $a2 ? $c1 : $a1}]
@@ -317,29 +343,6 @@ proc gcg::abut::bands {prof w} {
 # The check.
 # ---------------------------------------------------------------------------
 
-# one pair of profiles (a dict layer -> rects of each side, frame u, v)
-# placed on either side of the line; A's u negated into u <= 0 is already
-# so, B's is mirrored to u >= 0.  -> violations with their layer
-proc gcg::abut::place {profA profB layers ulo uhi vlo vhi} {
-    set out {}
-    dict for {l lim} $layers {
-        set rects {}
-        foreach r [dict get $profA $l] {
-            lassign $r u1 v1 u2 v2
-            lappend rects [list A $u1 $v1 $u2 $v2]
-        }
-        foreach r [dict get $profB $l] {
-            lassign $r u1 v1 u2 v2
-            lappend rects [list B [expr {-$u2}] $v1 [expr {-$u1}] $v2]
-        }
-        if {[llength $rects] == 0} continue
-        foreach v [pair $rects [lindex $ulo 0] [lindex $uhi 0] $vlo $vhi $lim] {
-            lappend out [list $l {*}$v]
-        }
-    }
-    return $out
-}
-
 proc gcg::abut::finding {code layer lim v names where} {
     lassign $v l kind d u1 u2 v1 v2
     set rule [dict get $lim [expr {$kind eq "width" ? "wrule" : "srule"}]]
@@ -352,70 +355,35 @@ proc gcg::abut::finding {code layer lim v names where} {
         measured [format %.3f $d] limit [format %.3f $limit]]
 }
 
+# a profile dict as a one-layer place: A and B rectangles of one layer
+proc gcg::abut::place1 {ra rb lim ulo uhi vlo vhi} {
+    set rects {}
+    foreach r $ra {
+        lassign $r u1 v1 u2 v2
+        lappend rects [list A $u1 $v1 $u2 $v2]
+    }
+    foreach r $rb {
+        lassign $r u1 v1 u2 v2
+        lappend rects [list B [expr {-$u2}] $v1 [expr {-$u1}] $v2]
+    }
+    if {[llength $rects] == 0} { return {} }
+    return [pair $rects $ulo $uhi $vlo $vhi $lim]
+}
+
+# add a member to a class of equal profiles (dict key -> dict ... cells)
+proc gcg::abut::member {classesVar k init name} {
+    upvar 1 $classesVar classes
+    if {![dict exists $classes $k]} { dict set classes $k [dict merge $init [dict create cells {}]] }
+    dict set classes $k cells [linsert [dict get $classes $k cells] end $name]
+}
+
 proc gcg::abut::check {gds cells bounds rowh {layers ""}} {
     variable eps
     if {$layers eq ""} { set layers [layers] }
     set eps $gcg::qa::eps
-    # the window: twice the largest limit, so that a run shorter than a
-    # limit is seen whole even where a neighbour's shapes reach past its
-    # edge into the cell (the kit's wells do)
-    set W 0.0
-    dict for {l lim} $layers {
-        set W [expr {max($W, [dict get $lim width], [dict get $lim space])}]
-    }
-    set W [expr {2.0 * $W + 2 * $eps}]
     set geo [geometry $gds $cells $bounds $layers]
     set findings {}
     set npairs 0
-
-    # --- side by side
-    # right profiles: R of N, L of FN; left profiles (seen from the line,
-    # mirrored into u <= 0): L of N, R of FN.  A profile: reach and layers.
-    set right [dict create]
-    set left [dict create]
-    foreach c $cells {
-        set g [dict get $geo $c]
-        set w [dict get $g w]
-        set h [dict get $g h]
-        set reach [expr {min($W, $w)}]
-        foreach {side orient dict_} {R N right L FN right L N left R FN left} {
-            set p [dict create]
-            dict for {l lim} $layers {
-                dict set p $l [side [dict get $g $l] $w $side $reach]
-            }
-            set k [list $reach $h [dict map {l r} $p {key $r}]]
-            if {$dict_ eq "right"} {
-                if {![dict exists $right $k]} { dict set right $k [dict create prof $p reach $reach h $h cells {}] }
-                dict set right $k cells [linsert [dict get $right $k cells] end "$c $orient"]
-            } else {
-                if {![dict exists $left $k]} { dict set left $k [dict create prof $p reach $reach h $h cells {}] }
-                dict set left $k cells [linsert [dict get $left $k cells] end "$c $orient"]
-            }
-        }
-    }
-    set seen [dict create]
-    dict for {ka a} $right {
-        dict for {kb b} $left {
-            incr npairs
-            set ha [dict get $a h]
-            set hb [dict get $b h]
-            set vhi [expr {abs($ha - $hb) < $eps ? 1e3 : min($ha, $hb)}]
-            set vs [place [dict get $a prof] [dict get $b prof] $layers \
-                        [expr {-[dict get $a reach]}] [dict get $b reach] -1e3 $vhi]
-            if {[llength $vs] == 0} continue
-            set ca [lindex [dict get $a cells] 0]
-            set cb [lindex [dict get $b cells] 0]
-            set n [expr {[llength [dict get $a cells]] * [llength [dict get $b cells]]}]
-            foreach v $vs {
-                set l [lindex $v 0]
-                lappend findings [finding "" $l [dict get $layers $l] $v [list "[lindex $ca 0] ([lindex $ca 1]) | [lindex $cb 0] ([lindex $cb 1])" $n] \
-                    "side by side, u = x from the common edge, v = y"]
-            }
-        }
-    }
-
-    # --- rows sharing a rail: T (VPWR, the flipped row above) and B (VGND,
-    # the flipped row below)
     # the rail strips, by the rail they lie on: the bottom edge of a cell
     # (placed N) is VGND, its top edge VPWR for an odd number of rows and
     # VGND for an even one (a double-height cell)
@@ -426,86 +394,119 @@ proc gcg::abut::check {gds cells bounds rowh {layers ""}} {
         dict lappend strips VGND [list $c B]
         dict lappend strips [expr {$rows % 2 ? "VPWR" : "VGND"}] [list $c T]
     }
-    foreach rname {VPWR VGND} {
-        set uni [dict create]
-        set nonuni {}
-        foreach cs [dict get $strips $rname] {
-            lassign $cs c rail
+    # a band set as rectangles across [lo, hi]
+    set bandrects {{bands lo hi} {
+        lmap b $bands { lassign $b u1 u2; list $u1 $lo $u2 $hi }
+    }}
+
+    # each layer on its own: its window is twice its largest limit, so that
+    # a run shorter than a limit is seen whole even where a neighbour's
+    # shapes reach past its edge into the cell (the kit's wells do)
+    dict for {l lim} $layers {
+        set W [expr {2.0 * max([dict get $lim width], [dict get $lim space]) + 2 * $eps}]
+
+        # --- side by side.  Right profiles: R of N, L of FN; left profiles
+        # (seen from the line, mirrored into u <= 0): L of N, R of FN.
+        set right [dict create]
+        set left [dict create]
+        foreach c $cells {
             set g [dict get $geo $c]
-            set h [dict get $g h]
             set w [dict get $g w]
-            set reach [expr {min($W, $h)}]
-            set p [dict create]
-            set bs [dict create]
-            set uniform 1
-            dict for {l lim} $layers {
-                dict set p $l [rail [dict get $g $l] $h $rail $reach]
-                set b [bands [dict get $p $l] $w]
-                if {$b eq ""} { set uniform 0 } else { dict set bs $l [lindex $b 0] }
-            }
-            set name [expr {$rail eq "T" ? $c : "$c (its bottom)"}]
-            if {$uniform} {
-                set k [list $reach $bs]
-                if {![dict exists $uni $k]} { dict set uni $k [dict create bands $bs reach $reach cells {}] }
-                dict set uni $k cells [linsert [dict get $uni $k cells] end $name]
-            } else {
-                lappend nonuni [dict create cell $name prof $p reach $reach w $w]
+            set h [dict get $g h]
+            set reach [expr {min($W, $w)}]
+            foreach {sd orient var} {R N right L FN right L N left R FN left} {
+                set p [side [dict get $g $l] $w $sd $reach]
+                member $var [list $reach $h [key $p]] [dict create prof $p reach $reach h $h] "$c $orient"
             }
         }
-        # a band set as a profile across [lo, hi]
-        set bandprof {{bands lo hi} {
-            dict map {l bl} $bands {
-                lmap b $bl { lassign $b u1 u2; list $u1 $lo $u2 $hi }
-            }
-        }}
-        set ukeys [dict keys $uni]
-        foreach ka $ukeys {
-            set a [dict get $uni $ka]
-            foreach kb $ukeys {
-                set b [dict get $uni $kb]
+        dict for {ka a} $right {
+            dict for {kb b} $left {
                 incr npairs
-                set vs [place [apply $bandprof [dict get $a bands] -1.0 2.0] \
-                              [apply $bandprof [dict get $b bands] -1.0 2.0] $layers \
-                              [expr {-[dict get $a reach]}] [dict get $b reach] 0.0 1.0]
+                set ha [dict get $a h]
+                set hb [dict get $b h]
+                set vhi [expr {abs($ha - $hb) < $eps ? 1e3 : min($ha, $hb)}]
+                set vs [place1 [dict get $a prof] [dict get $b prof] $lim \
+                            [expr {-[dict get $a reach]}] [dict get $b reach] -1e3 $vhi]
+                if {[llength $vs] == 0} continue
+                set ca [lindex [dict get $a cells] 0]
+                set cb [lindex [dict get $b cells] 0]
                 set n [expr {[llength [dict get $a cells]] * [llength [dict get $b cells]]}]
                 foreach v $vs {
-                    set l [lindex $v 0]
-                    lappend findings [finding "" $l [dict get $layers $l] $v \
-                        [list "[lindex [dict get $a cells] 0] (N) / [lindex [dict get $b cells] 0] (FS)" $n] \
-                        "rows sharing $rname, u = distance across the rail, v = x"]
+                    lappend findings [finding "" $l $lim [list $l {*}$v] \
+                        [list "[lindex $ca 0] ([lindex $ca 1]) | [lindex $cb 0] ([lindex $cb 1])" $n] \
+                        "side by side, u = x from the common edge, v = y"]
                 }
             }
         }
-        foreach a $nonuni {
-            set c [dict get $a cell]
-            set w [dict get $a w]
-            set others {}
-            # itself flipped over it, aligned
-            lappend others [list $c [dict get $a prof] [dict get $a reach] 0.0 $w]
-            foreach kb $ukeys {
-                set b [dict get $uni $kb]
-                lappend others [list [lindex [dict get $b cells] 0] \
-                    [apply $bandprof [dict get $b bands] [expr {-$W}] [expr {$w + $W}]] [dict get $b reach] 0.0 $w]
-            }
-            foreach b $nonuni {
-                if {[dict get $b cell] eq $c} continue
-                set wb [dict get $b w]
-                # aligned left, aligned right (B's v moved by the offset)
-                foreach off [list 0.0 [expr {$w - $wb}]] {
-                    set pb [dict map {l rs} [dict get $b prof] {
-                        lmap r $rs { lassign $r u1 v1 u2 v2; list $u1 [expr {$v1 + $off}] $u2 [expr {$v2 + $off}] }
-                    }]
-                    lappend others [list [dict get $b cell] $pb [dict get $b reach] \
-                        [expr {max(0.0, $off)}] [expr {min($w, $off + $wb)}]]
+
+        # --- rows sharing a rail
+        foreach rname {VPWR VGND} {
+            set uni [dict create]
+            set nonuni [dict create]
+            foreach cs [dict get $strips $rname] {
+                lassign $cs c rail
+                set g [dict get $geo $c]
+                set h [dict get $g h]
+                set w [dict get $g w]
+                set reach [expr {min($W, $h)}]
+                set p [rail [dict get $g $l] $h $rail $reach]
+                set b [bands $p $w]
+                set name [expr {$rail eq "T" ? $c : "$c (its bottom)"}]
+                if {$b ne ""} {
+                    member uni [list $reach [lindex $b 0]] [dict create bands [lindex $b 0] reach $reach] $name
+                } else {
+                    # equal profiles of equal width behave alike: one entry
+                    member nonuni [list $w $reach [key $p]] [dict create prof $p reach $reach w $w] $name
                 }
             }
-            foreach o $others {
-                lassign $o cb pb rb vlo vhi
-                incr npairs
-                foreach v [place [dict get $a prof] $pb $layers [expr {-[dict get $a reach]}] $rb $vlo $vhi] {
-                    set l [lindex $v 0]
-                    lappend findings [finding "" $l [dict get $layers $l] $v [list "$c (N) / $cb (FS)" 1] \
-                        "rows sharing $rname, u = distance across the rail, v = x"]
+            set where "rows sharing $rname, u = distance across the rail, v = x"
+            set ukeys [dict keys $uni]
+            foreach ka $ukeys {
+                set a [dict get $uni $ka]
+                foreach kb $ukeys {
+                    set b [dict get $uni $kb]
+                    incr npairs
+                    set vs [place1 [apply $bandrects [dict get $a bands] -1.0 2.0] \
+                                   [apply $bandrects [dict get $b bands] -1.0 2.0] $lim \
+                                   [expr {-[dict get $a reach]}] [dict get $b reach] 0.0 1.0]
+                    set n [expr {[llength [dict get $a cells]] * [llength [dict get $b cells]]}]
+                    foreach v $vs {
+                        lappend findings [finding "" $l $lim [list $l {*}$v] \
+                            [list "[lindex [dict get $a cells] 0] (N) / [lindex [dict get $b cells] 0] (FS)" $n] $where]
+                    }
+                }
+            }
+            # a strip that is not uniform: against itself flipped over it
+            # (aligned), every band set, and every other such strip aligned
+            # left and aligned right
+            dict for {ka a} $nonuni {
+                set c [lindex [dict get $a cells] 0]
+                set w [dict get $a w]
+                set others [list [list $c [dict get $a prof] [dict get $a reach] 0.0 $w]]
+                foreach kb $ukeys {
+                    set b [dict get $uni $kb]
+                    lappend others [list [lindex [dict get $b cells] 0] \
+                        [apply $bandrects [dict get $b bands] [expr {-$W}] [expr {$w + $W}]] [dict get $b reach] 0.0 $w]
+                }
+                dict for {kb b} $nonuni {
+                    if {$kb eq $ka} continue
+                    set wb [dict get $b w]
+                    foreach off [lsort -unique -real [list 0.0 [expr {$w - $wb}]]] {
+                        set pb [lmap r [dict get $b prof] {
+                            lassign $r u1 v1 u2 v2
+                            list $u1 [expr {$v1 + $off}] $u2 [expr {$v2 + $off}]
+                        }]
+                        lappend others [list [lindex [dict get $b cells] 0] $pb [dict get $b reach] \
+                            [expr {max(0.0, $off)}] [expr {min($w, $off + $wb)}]]
+                    }
+                }
+                foreach o $others {
+                    lassign $o cb pb rb vlo vhi
+                    incr npairs
+                    foreach v [place1 [dict get $a prof] $pb $lim [expr {-[dict get $a reach]}] $rb $vlo $vhi] {
+                        lappend findings [finding "" $l $lim [list $l {*}$v] \
+                            [list "$c (N) / $cb (FS)" [llength [dict get $a cells]]] $where]
+                    }
                 }
             }
         }

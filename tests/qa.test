@@ -382,10 +382,11 @@ test qa-5.2 {space: a gap of 1.265 um between A's and B's nwell is caught (as is
          [qa::pair {{A -2.5 0 -1.7 2} {A -1.2 0 0 2} {B 0 0 2 2}}]
 } -result {{{space 1.265}} {} {{space 1.265}} {}}
 
-test qa-5.3 {corner: A's and B's nwell apart in u and v by 0.89 um each (1.259 um) is caught, 0.9 um each (1.273 um) passes} -body {
+test qa-5.3 {corner: A's and B's nwell apart in u and v by 0.89 um each (1.259 um) is caught, 0.9 um each (1.273 um) passes; a corner that is not one of the merged shapes is not measured} -body {
     list [qa::pair {{A -2 0 -0.445 2} {B 0.445 2.89 2 5}}] \
-         [qa::pair {{A -2 0 -0.45 2} {B 0.45 2.9 2 5}}]
-} -result {{{corner 1.259}} {}}
+         [qa::pair {{A -2 0 -0.45 2} {B 0.45 2.9 2 5}}] \
+         [qa::pair {{A -2 1.66 0.19 3} {B -0.19 1.66 2 3} {B 0.85 1.0 2 1.66}}]
+} -result {{{corner 1.259}} {} {}}
 
 # ---------------------------------------------------------------------------
 # A fixed sample of sky130_fd_sc_hd: the findings against the golden
