@@ -183,10 +183,17 @@ proc gcg::gcgqa::run {a} {
 
     set t [clock milliseconds]
     set lc [gcg::qa::check_macros $macros $gds [dict get $a well_pins]]
+    # the LEF check's detail is its place; measured: the area left out (an
+    # um2 figure of the detail) or what is missing
     dict set found lef [lmap f [dict get $lc findings] {
         lassign $f code cell kind detail
+        if {![regexp {([0-9.]+ um2)} $detail -> measured]} {
+            set measured [dict get {missing "no cell" size "SIZE differs" pin "off drawn metal"
+                label "no label" net "on another net" well "well differs" cover "uncovered"
+                obs "off drawn metal"} $kind]
+        }
         dict create check lef code $code cell $cell rule "LEF against layout: $kind" \
-            where $detail measured "" limit [format "%g um" [dict get $lc tolerance]]
+            where $detail measured $measured limit [format "%g um" [dict get $lc tolerance]]
     }]
     dict set info lef [dict create notes [llength [dict get $lc notes]] unchecked [dict get $lc unchecked]]
     dict set times lef [expr {([clock milliseconds] - $t) / 1000.0}]
