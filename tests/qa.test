@@ -357,6 +357,29 @@ test qa-3.7 {usage: an unknown option, no -report, a tap distance that is not a 
          [qa::bad dist -tap_distance far] [qa::bad wells -well_pins all]
 } -result {{2 GCG-QA-001 0 0} {2 GCG-QA-001} {2 GCG-QA-001 0 0} {2 GCG-QA-001 0 0}}
 
+test qa-3.8 {the argument checks in the process: the numbered messages of qa/qaargs.tcl} -setup {
+    source [gcg::path qa qaargs.tcl]
+    set plat [file join $DIR noplat]
+    file mkdir $plat
+    gcg::writefile [file join $plat config.mk] "export PLACE_SITE = unithd\n"
+    gcg::writefile [file join $plat tapcell.tcl] "tapcell -distance 14\n"
+    gcg::writefile [file join $plat make_tracks.tcl] "make_tracks li1 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34\n"
+    set good [list -tech_lef $LEF -lef $LEF -gds [lindex [qa::gds] 0] -liberty $LIB -report [file join $DIR x.json]]
+} -body {
+    set r {}
+    foreach argv [list [lrange $good 0 end-2] [concat $good -bogus 1] [concat $good -first -2] \
+                       [concat $good -platform $plat] [concat $good -platform [file join $DIR none]]] {
+        catch {gcg::qaargs::parse $argv} msg
+        lappend r [lindex $msg 0]
+    }
+    catch {gcg::qaargs::tracks [gcg::writefile [file join $DIR t1.tcl] "make_tracks li1 -x_offset 0.2 -x_pitch 0 -y_offset 0 -y_pitch 1\n"]} msg
+    lappend r [lindex $msg 0]
+    catch {gcg::qaargs::tracks [gcg::writefile [file join $DIR t2.tcl] "# no tracks\n"]} msg
+    lappend r [lindex $msg 0]
+    catch {gcg::qaargs::tracks [gcg::writefile [file join $DIR t3.tcl] "make_tracks li1 -x_offset a -x_pitch 1 -y_offset 0 -y_pitch 1\n"]} msg
+    lappend r [lindex $msg 0] [dict get [gcg::qaargs::tracks [file join $plat make_tracks.tcl]] li1 ypitch]
+} -result {GCG-QA-001 GCG-QA-001 GCG-QA-001 GCG-QA-012 GCG-QA-002 GCG-QA-008 GCG-QA-008 GCG-QA-008 0.34}
+
 # ---------------------------------------------------------------------------
 # The abutment measures on drawn pairs (qa/abut.tcl, in the frame of a
 # pair: A at u <= 0, B at u >= 0, the common edge at u = 0), each just past
