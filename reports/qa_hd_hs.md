@@ -106,17 +106,20 @@ loosened: each fix has a test that still fails on the fault):
 | sky130_fd_sc_hd | 437 (all) | 277.5 | 257.9 | 1.5 | 12.5 | 4.3 |
 | sky130_fd_sc_hs | 390 (all) | 291.0 | 223.1 | 41.1 | 18.6 | 5.7 |
 
-The whole of hd takes 277.5 s, inside the 5-minute target. Nearly all of
-it is OpenROAD's `pin_access` (every cell in four orientations, 1668
-instances, 7052 pins); it grows about linearly with the pins placed,
-faster than the cell count because the later cells of hd in name order
-(flip-flops, muxes) have more pins. The kit's own checks take 18 s for hd.
+The whole of hd took 277.5 s in this run and 324.3 s in a run just after
+(613 s of CPU, pin access 300 s of it): the 5-minute target is at the edge
+and not met reliably, so it stands as a row of `tests/unmet.txt`. Nearly
+all of the time is OpenROAD's `pin_access` (every cell in four
+orientations, 1668 instances, 7052 pins); it grows about linearly with
+the pins placed, faster than the cell count because the later cells of hd
+in name order (flip-flops, muxes) have more pins (50 cells 21 s, 100
+61 s, 200 102 s, 437 278 s). The kit's own checks take about 20 s for hd.
 The abutment check compares edge profiles layer by layer, so its cost
 follows the distinct profiles, not the cells squared: hd's uniform
 implant bands give 13 235 pairs (1.5 s), hs's implants drawn around each
-diffusion 222 297 (41 s). Caution: the same `pin_access` took 320-394 s
-in earlier runs of this session on a busier machine, so the margin to the
-target is not large.
+diffusion 222 297 (41 s). Earlier runs in this session, before the
+abutment check worked layer by layer and on a busier machine, took
+372-458 s for hd.
 
 ## Limits stated by the checks
 
