@@ -54,6 +54,9 @@ passed/failed line.
 - `views/verilog/sky130_gcg_sc.v`, the models with a specify block from
   the tt Liberty file (state-dependent paths for the `when` arcs).
 - `views/lef/sky130_gcg_sc.lef`, the cell LEF.
+- `reports/qa_hd_hs.md`, the QA kit (`make qa_full`) on the whole of
+  sky130_fd_sc_hd and the sky130hs cells: counts per check, what the
+  findings mean (the library or the check), the cost.
 - `reports/hs_compare.md`, each cell beside the sky130_fd_sc_hs cell of
   the same function (area, delay, transition, internal energy, input
   capacitance, leakage at tt); a missed target is a row of
