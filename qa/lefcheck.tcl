@@ -1,6 +1,13 @@
 # lefcheck.tcl -- QA kit: a library's LEF against its layout (GDS).
 #
 #   gcg::qa::check LEF GDSFILES
+#   gcg::qa::check_macros MACROS GDS ?WELLS?   the same on a macro dict (the
+#       form of gcg::lef::read) and a GDS of read_gds; qa/gcgqa.tcl calls it
+#       with the macros OpenROAD's odb read.  WELLS "area" (this library's
+#       rule, the default: the well pins hold the whole wells, 110-114) or
+#       "port" (a library whose VPB/VNB are port shapes only, as the kit's
+#       sky130_fd_sc_hd: 110, 113 and 114 do not apply; 104 still puts
+#       every well pin shape on drawn nwell, 111 and 112 still apply)
 #       -> dict with
 #            findings   list of {code cell kind detail}, empty when the LEF
 #                       agrees with the layout (codes GCG-LEF-1NN below)
@@ -29,7 +36,11 @@
 #   GCG-LEF-104 pin      a pin rectangle (on a layer with a drawing purpose)
 #                        is not on drawn shapes of its layer (flattened)
 #   GCG-LEF-105 label    a pin has no label of its name (label or pin
-#                        purpose of the pin's layer) inside its rectangles
+#                        purpose of the pin's layer) inside its rectangles,
+#                        nor one on the metal below, on shapes joined to the
+#                        pin's metal by a drawn cut (mcon, via...) under the
+#                        pin (sky130_fd_sc_hd labels its met1 pins on the
+#                        li1 they connect to)
 #   GCG-LEF-106 net      a pin rectangle lies on drawn metal that carries
 #                        the label of another pin of the cell
 #   GCG-LEF-110 well     drawn nwell not covered by the nwell shapes of the
@@ -322,17 +333,65 @@ proc gcg::qa::boundary {gds cell} {
     return [dict create rect {} kind none source none]
 }
 
+# the metal stack, bottom up, with the cut between each two metals
+proc gcg::qa::stack {} {
+    return {li1 mcon met1 via met2 via2 met3 via3 met4 via4 met5}
+}
+
+# label_below PIN PORTS DRAWN LABELS -- is a pin labelled through a cut: a
+# label of its name on the metal below its layer, on a drawn shape of that
+# metal joined (touching shapes) to a drawn cut under one of the pin's
+# rectangles (the kit's sky130_fd_sc_hd labels met1 pins on the li1 they
+# connect to)
+proc gcg::qa::label_below {pin ports drawn labels} {
+    set st [stack]
+    foreach port $ports {
+        lassign $port layer r
+        set i [lsearch -exact $st $layer]
+        if {$i < 2} continue
+        set cut [lindex $st $i-1]
+        set low [lindex $st $i-2]
+        if {![dict exists $drawn $cut] || ![dict exists $labels $low]} continue
+        set cuts [lmap c [dict get $drawn $cut] { if {![overlap $c $r]} continue; set c }]
+        if {[llength $cuts] == 0} continue
+        set lows [dict get $drawn $low]
+        foreach t [dict get $labels $low] {
+            lassign $t s x y
+            if {$s ne $pin} continue
+            foreach g [clusters $lows] {
+                set comp [lmap k $g {lindex $lows $k}]
+                set has 0
+                foreach q $comp { if {[inside $x $y $q]} { set has 1; break } }
+                if {!$has} continue
+                foreach c $cuts {
+                    foreach q $comp { if {[overlap $c $q]} { return 1 } }
+                }
+            }
+        }
+    }
+    return 0
+}
+
 # ---------------------------------------------------------------------------
 # The check.
 # ---------------------------------------------------------------------------
 
 proc gcg::qa::check {lef gdsfiles} {
-    variable eps
     set macros [gcg::lef::read $lef]
     if {[dict size $macros] == 0} {
         return -code error "GCG-LEF-013 $lef holds no MACRO"
     }
-    set gds [read_gds $gdsfiles]
+    return [check_macros $macros [read_gds $gdsfiles]]
+}
+
+# check_macros MACROS GDS -- the check itself, on macros in the form of
+# gcg::lef::read (qa/gcgqa.tcl gives the macros OpenROAD's odb read) and a
+# GDS cell dict of read_gds
+proc gcg::qa::check_macros {macros gds {wellmode area}} {
+    if {$wellmode ni {area port}} {
+        return -code error "GCG-LEF-025 well pins are 'area' or 'port', not '$wellmode'"
+    }
+    variable eps
     set eps [tolerance [dict get $gds dbu]]
     set findings {}
     set notes {}
@@ -428,6 +487,9 @@ proc gcg::qa::check {lef gdsfiles} {
                 }
             }
             if {$checked && !$labelled} {
+                set labelled [label_below $pin [dict get $p ports] $drawn $labels]
+            }
+            if {$checked && !$labelled} {
                 lappend findings [list GCG-LEF-105 $cell label "$pin: no label $pin inside its pin shapes"]
             }
         }
@@ -452,12 +514,12 @@ proc gcg::qa::check {lef gdsfiles} {
         set vpb [dict get $wells nwell]
         if {[llength $nw] > 0 && [llength $vpb] == 0} {
             lappend findings [list GCG-LEF-112 $cell well "nwell is drawn but no POWER pin (VPB) has an nwell shape"]
-        } else {
+        } elseif {$wellmode eq "area"} {
             foreach reg [regions [diff $nw $vpb]] {
                 lappend findings [list GCG-LEF-110 $cell well "drawn nwell not in a POWER pin's nwell: [where $reg]"]
             }
         }
-        if {$bnd ne ""} {
+        if {$bnd ne "" && $wellmode eq "area"} {
             set pw [diff [list $bnd] $nw]
             set vnb [dict get $wells pwell]
             if {[llength $pw] > 0 && [llength $vnb] == 0} {

@@ -36,7 +36,7 @@ passed/failed line.
 | `cells/` | one short Tcl source per cell, and its hand-written CDL |
 | `characterization/` | ngspice benches, Liberty and Verilog writers, Liberty check, extracted simulation, STA, the comparison with sky130_fd_sc_hs, and the registers' energy bench (`make energy`: per-cycle energy, NSD and stage toggles on an LFSR sequence) |
 | `signoff/` | Magic views, layouts for abutment, Magic DRC, netgen LVS, verdicts; `signoff/klayout/` the kit's KLayout deck and the XOR against kit cells |
-| `qa/` | the QA kit: GDS and LEF readers, LEF against layout |
+| `qa/` | the QA kit: the command `qa/gcgqa` for any library (site grid, pins on tracks and OpenROAD pin access, abutment, tap reach, LEF against layout), GDS and LEF readers |
 | `block/` | the block spec (`spec.tcl`), the ORFS platform written at run time, the routed blocks (`<block>.v`, `<block>.config.mk`) and their sign-off |
 | `views/` | committed small views: LEF, Liberty, Verilog |
 | `tests/` | tcltest files, `cases/` (inputs we write), `fixtures/` (taken from elsewhere), `golden/`, `unmet.txt` |
@@ -71,6 +71,9 @@ passed/failed line.
   windows checked in the model under `__ICARUS__`, whose simulator does
   not evaluate timing checks).
 - `views/lef/sky130_gcg_sc.lef`, the cell LEF.
+- `reports/qa_hd_hs.md`, the QA kit (`make qa_full`) on the whole of
+  sky130_fd_sc_hd and the sky130hs cells: counts per check, what the
+  findings mean (the library or the check), the cost.
 - `reports/hs_compare.md`, each cell beside the sky130_fd_sc_hs cell of
   the same function (area, delay, transition, internal energy, input
   capacitance, leakage at tt); a missed target is a row of
@@ -92,6 +95,46 @@ be reviewed and committed.
 Build outputs go under `build/`, laid out like the kit's `libs.ref`
 (`gds`, `mag`, `lef`, `lib`, `spice`, `cdl`, `verilog`); reports under
 `build/signoff/`.
+
+## The QA kit
+
+`qa/gcgqa` checks any standard-cell library (ours, the kit's
+sky130_fd_sc_hd, the flow's sky130hs cells):
+
+    qa/gcgqa -tech_lef F -lef F -gds {F ...} -liberty F \
+             (-platform DIR | -site S -tracks F -tap_cell C -tap_distance UM) \
+             -report F.json ?-cells {C ...}? ?-first N? ?-well_pins area|port? ?-threads N?
+
+The arguments are declared and checked in tclsh (`qa/qaargs.tcl`, tcllib
+cmdline); the checks run in OpenROAD (`qa/gcgqa.tcl`), which reads the LEF
+with odb and the Liberty file with OpenSTA; the GDS goes through the kit's
+own stream reader (odb's Tcl interface has no GDS reader). A platform
+folder of OpenROAD-flow-scripts gives the site (`PLACE_SITE`), the tap cell
+(`TAP_CELL_NAME`), the tracks (`make_tracks.tcl`) and the tap distance
+(`tapcell.tcl`). The report is JSON (every finding: id, check, code, cell,
+rule, where, measured, limit) with a summary beside it (`.txt`, ending in
+`result pass|fail`). Exit 0 pass, 1 findings, 2 could not check: a
+numbered `GCG-QA-0NN` error and no report (bad arguments, a missing file,
+a LEF or GDS it cannot read, an unknown site, a cell of the LEF not in the
+GDS, ...).
+
+| check | findings | what |
+| --- | --- | --- |
+| (a) site | GCG-QA-101/102 | width a whole number of sites, height of rows |
+| (b) tracks | GCG-QA-111/113, 112/114 | each signal pin holds a layer-width square on a track crossing of its layer, in every placement and orientation (`qa/grid.tcl`); OpenROAD's `pin_access` on a placed database of every cell in every orientation finds an access point for each pin (`qa/pinaccess.tcl`) |
+| (c) abutment | GCG-QA-121/122/123 | nwell (nwell.1, nwell.2a) and nsdm/psdm (nsd/psd .1, .2) width, gap, notch and corner across abutting cells, unflipped and flipped, and across two rows sharing a rail, on the GDS; cells reduced to edge profiles (the covering set is stated in `qa/abut.tcl`) |
+| (d) tapreach | GCG-QA-131/132/133 | with taps placed as OpenROAD's tapcell does at the tap distance, the farthest diffusion of each cell from a tap of its well against LU.2/LU.3 (`latchup_reach`, 15 µm) |
+| (e) lef | GCG-LEF-1NN | `qa/lefcheck.tcl`'s check on the macros odb read (`-well_pins port` for a library whose VPB/VNB are port shapes only) |
+
+`make qa` runs it on our library (`build/lef`, `build/gds`, the committed
+tt Liberty, the platform files written by `qa/qaplatform.tcl`) and fails
+the build on a finding (`build/signoff/qa.txt`; part of `make all`).
+`make qa_full` runs it on the whole of sky130_fd_sc_hd and sky130hs and
+times hd on 50, 100, 200 and all cells (`qa/qafull.tcl`);
+`reports/qa_hd_hs.md` gives the counts, what the findings mean and the
+cost. `tests/qa.test` plants one fault per check (`tests/cases/qa/`),
+each with its case just inside, and compares 20 hd cells with
+`tests/golden/qa/hd_sample.tsv`.
 
 ## Gates
 
@@ -115,6 +158,7 @@ has tests just inside and just past its limit on each side.
 | Verilog specify, simulated | one time unit (1 ps) | the models' timescale | specify-2.1a (the simulated times just inside, late and early); specify-4.2 (a D change 1 ps outside each window not flagged) | specify-2.1a (just past), 2.1 (halved), 2.2 (rise/fall swapped), 4.4 (register); specify-4.2 (1 ps inside: Q x) |
 | XOR against the kit | diff/tap and poly both under 5 % = a copy | rules/sky130_gcg.tcl `xor` | xor-2.4 (poly at 1.1 × the fraction is clear) | xor-2.4 (0.9 ×), xor-2.1/2.2 (extra met1 square, front-end copy) |
 | Tap reach | < 15 µm (LU.2/LU.3) | rules/sky130_gcg.tcl `latchup_reach` | block-2.1a (14.9 µm) | block-2.1a (15.1 µm), block-2.1, block-2.2 |
+| QA kit (make qa) | 0 findings | the five checks of qa/gcgqa; nwell.1/2a, nsd/psd.1/2, LU.2/3 from the rule file | qa-1.1; qa-2.1 (on the grid), 2.2 (notch 1.275 µm), 2.3/2.4 (the library), 2.5 (14.9 µm), 2.6 (pin on a track); qa-5.x (0.845 µm wide, 1.275 µm gap, 1.273 µm corner) | qa-2.1 (width 0.005 off the grid), 2.2 (notch 1.265 µm), 2.3 (pin square over no li1, pin 0.005 off its li1), 2.4 (OBS removed), 2.5 (15.1 µm), 2.6 (pin between tracks), 2.7 (off-grid pin stops pin access); qa-5.x (0.835, 1.265, 1.259 µm); qa-3.x bad input |
 | Block limits | no max_transition / max_capacitance violation | the Liberty files and the spec's limits | block-2.1b (0.99 × each) | block-2.1b (1.01 × each) |
 | Block timing (block/sta.tcl) | setup and hold slack ≥ 0 and no max transition, capacitance or fanout violation at every corner, each with its Liberty file and RC | block/spec.tcl | spec-3.1/3.2 (0.01 ns of slack), spec-3.4 (the spec's limits) | spec-3.1/3.2 (−0.01 ns), spec-3.3 (no timed path), spec-3.4 (fanout 1, 1 ps, 1 fF) |
 | What the flow used = the spec (block/speccheck.tcl) | equal within the written digits | block/spec.tcl | spec-2.1 | spec-2.2 (period), 2.3 (derate dropped), 2.4 (ss with min RC), 2.5 (platform with max RC) |
