@@ -119,30 +119,13 @@ namespace eval gcg::char {
                 foreach v [vectors [dict get $spec inputs]] {
                     foreach p [dict get $spec pg] {
                         if {[conf pg $p rail] ne "vdd"} continue
-                        # W -> nW.  A pin with no path to ground (the tie
-                        # cell's) shows the solver's noise, a few 1e-8 nW of
-                        # either sign: below leak_floor it is 0, and a more
-                        # negative figure is an error
+                        # W -> nW
                         set w [expr {[figure $res m_leak_${k}_$p $dir] * 1e9}]
-                        if {$w < -[conf sim leak_floor]} {
-                            return -code error "GCG-CHAR-074 $dir: $p delivers power ($w nW) in input state $k"
-                        }
-                        if {abs($w) < [conf sim leak_floor]} { set w 0.0 }
-                        dict set data $cell leak $k $p $w
+                        dict set data $cell leak $k $p [leak_nw $w $p $k $dir]
                     }
                     incr k
                 }
-                foreach i [dict get $spec inputs] {
-                    set qr [figure $res m_qr_$i $dir]
-                    set qf [figure $res m_qf_$i $dir]
-                    # charge drawn on the rise, returned on the fall: C -> pF
-                    set cr [expr {-$qr / $vdd * 1e12}]
-                    set cf [expr {$qf / $vdd * 1e12}]
-                    if {$cr <= 0 || $cf <= 0} {
-                        return -code error "GCG-CHAR-072 $dir: input $i shows no capacitance ($qr C, $qf C)"
-                    }
-                    dict set data $cell cap $i [dict create rise $cr fall $cf]
-                }
+                dict set data $cell cap [input_caps $res $dir $spec $vdd]
             }
         }
         return $data

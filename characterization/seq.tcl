@@ -569,24 +569,11 @@ namespace eval gcg::char {
                 if {abs($w - $wa) > [conf seq leak_settled] * abs($w) && abs($w - $wa) > [conf tolerance leakage]} {
                     return -code error "GCG-CHAR-096 $dir: the leakage of state $k ($p) has not settled: [format %.6g $wa] nW at half the time, [format %.6g $w] nW at the end; raise seq leak_time in characterization/config.tcl"
                 }
-                if {$w < -[conf sim leak_floor]} {
-                    return -code error "GCG-CHAR-074 $dir: $p delivers power ($w nW) in state $k"
-                }
-                if {abs($w) < [conf sim leak_floor]} { set w 0.0 }
-                dict set data $cell leak $k $p $w
+                dict set data $cell leak $k $p [leak_nw $w $p $k $dir]
             }
             incr k
         }
-        foreach i [dict get $spec inputs] {
-            set qr [figure $res m_qr_$i $dir]
-            set qf [figure $res m_qf_$i $dir]
-            set cr [expr {-$qr / $vdd * 1e12}]
-            set cf [expr {$qf / $vdd * 1e12}]
-            if {$cr <= 0 || $cf <= 0} {
-                return -code error "GCG-CHAR-072 $dir: input $i shows no capacitance ($qr C, $qf C)"
-            }
-            dict set data $cell cap $i [dict create rise $cr fall $cf]
-        }
+        dict set data $cell cap [input_caps $res $dir $spec $vdd]
     }
 
     # ---- Liberty -----------------------------------------------------------

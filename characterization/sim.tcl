@@ -265,6 +265,36 @@ namespace eval gcg::char {
         return $r
     }
 
+    # input_caps RES DIR SPEC VDD -- input -> {rise C fall C}, pF: the
+    # charge each input draws on its rise and returns on its fall (the
+    # measures m_qr_<pin>, m_qf_<pin> of a static deck); GCG-CHAR-072 for
+    # an input that shows none
+    proc input_caps {res dir spec vdd} {
+        set out [dict create]
+        foreach i [dict get $spec inputs] {
+            set qr [figure $res m_qr_$i $dir]
+            set qf [figure $res m_qf_$i $dir]
+            set cr [expr {-$qr / $vdd * 1e12}]
+            set cf [expr {$qf / $vdd * 1e12}]
+            if {$cr <= 0 || $cf <= 0} {
+                return -code error "GCG-CHAR-072 $dir: input $i shows no capacitance ($qr C, $qf C)"
+            }
+            dict set out $i [dict create rise $cr fall $cf]
+        }
+        return $out
+    }
+
+    # leak_nw W PIN STATE DIR -- a power pin's leakage W (nW) as the
+    # Liberty writes it: below leak_floor it is the solver's noise (a pin
+    # with no path to ground shows a few 1e-8 nW of either sign) and 0; a
+    # more negative figure is GCG-CHAR-074
+    proc leak_nw {w p k dir} {
+        if {$w < -[conf sim leak_floor]} {
+            return -code error "GCG-CHAR-074 $dir: $p delivers power ($w nW) in state $k"
+        }
+        return [expr {abs($w) < [conf sim leak_floor] ? 0.0 : $w}]
+    }
+
     # figure RESULTS NAME DIR -- one figure; GCG-CHAR-062 if ngspice did not
     # measure it (e.g. the output never crossed a threshold)
     proc figure {res name dir} {

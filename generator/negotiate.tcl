@@ -74,6 +74,16 @@ proc gcg::route::nc::bins {rects} {
 }
 
 # ---- the resources and the graph -------------------------------------------------
+# Step ID LAYER RECT COST A B -- a grid step between nodes A and B: its
+# shape, its base cost, and the way both ways
+proc gcg::route::nc::Step {id layer rect cost a b} {
+    variable res; variable base; variable adj
+    set res($id) [list [list $layer {*}$rect]]
+    set base($id) $cost
+    lappend adj($a) [list $b $id]
+    lappend adj($b) [list $a $id]
+}
+
 proc gcg::route::nc::build {rspec} {
     variable res; variable conf; variable block; variable hist; variable base
     variable tot; variable pn; variable adj; variable cands
@@ -89,20 +99,15 @@ proc gcg::route::nc::build {rspec} {
             set res(n,$i,$j) [list [list li1 {*}[gcg::route::sq $i $j]]]
             set base(n,$i,$j) 0
             lappend adj($i,$j,l)
-            if {$i + 1 < $nx} {
-                set id lh,$i,$j
-                set res($id) [list [list li1 {*}[gcg::route::bbox [gcg::route::sq $i $j] [gcg::route::sq [expr {$i + 1}] $j]]]]
-                set base($id) [dict get $w cost_li1_h]
-                lappend adj($i,$j,l) [list [expr {$i + 1}],$j,l $id]
-                lappend adj([expr {$i + 1}],$j,l) [list $i,$j,l $id]
+            set i2 [expr {$i + 1}]
+            if {$i2 < $nx} {
+                Step lh,$i,$j li1 [gcg::route::bbox [gcg::route::sq $i $j] [gcg::route::sq $i2 $j]] \
+                    [dict get $w cost_li1_h] $i,$j,l $i2,$j,l
             }
             set j2 [expr {$j + 1}]
             if {$j2 in $rows} {
-                set id lv,$i,$j
-                set res($id) [list [list li1 {*}[gcg::route::bbox [gcg::route::sq $i $j] [gcg::route::sq $i $j2]]]]
-                set base($id) [dict get $w cost_li1_v]
-                lappend adj($i,$j,l) [list $i,$j2,l $id]
-                lappend adj($i,$j2,l) [list $i,$j,l $id]
+                Step lv,$i,$j li1 [gcg::route::bbox [gcg::route::sq $i $j] [gcg::route::sq $i $j2]] \
+                    [dict get $w cost_li1_v] $i,$j,l $i,$j2,l
             }
             if {$j ni $mrows} continue
             lassign [gcg::route::xy $i $j] x y
@@ -112,19 +117,13 @@ proc gcg::route::nc::build {rspec} {
             set base($id) [dict get $w cost_mcon]
             lappend adj($i,$j,l) [list $i,$j,m $id]
             lappend adj($i,$j,m) [list $i,$j,l $id]
-            if {$i + 1 < $nx} {
-                set id mh,$i,$j
-                set res($id) [list [list met1 {*}[gcg::route::bbox [gcg::route::pad $i $j] [gcg::route::pad [expr {$i + 1}] $j]]]]
-                set base($id) [dict get $w cost_met1_h]
-                lappend adj($i,$j,m) [list [expr {$i + 1}],$j,m $id]
-                lappend adj([expr {$i + 1}],$j,m) [list $i,$j,m $id]
+            if {$i2 < $nx} {
+                Step mh,$i,$j met1 [gcg::route::bbox [gcg::route::pad $i $j] [gcg::route::pad $i2 $j]] \
+                    [dict get $w cost_met1_h] $i,$j,m $i2,$j,m
             }
             if {$j2 in $mrows} {
-                set id mv,$i,$j
-                set res($id) [list [list met1 {*}[gcg::route::bbox [gcg::route::pad $i $j] [gcg::route::pad $i $j2]]]]
-                set base($id) [dict get $w cost_met1_v]
-                lappend adj($i,$j,m) [list $i,$j2,m $id]
-                lappend adj($i,$j2,m) [list $i,$j,m $id]
+                Step mv,$i,$j met1 [gcg::route::bbox [gcg::route::pad $i $j] [gcg::route::pad $i $j2]] \
+                    [dict get $w cost_met1_v] $i,$j,m $i,$j2,m
             }
         }
     }

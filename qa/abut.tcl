@@ -296,21 +296,10 @@ proc gcg::abut::side {rects w side W} {
 
 # rail profile: shapes in the frame u (into the cell negative) and v = x
 #   rail T: u = y - h     rail B: u = -y
+# (the side profile of the cell turned over its diagonal)
 proc gcg::abut::rail {rects h rail W} {
-    set out {}
-    foreach r $rects {
-        lassign $r x1 y1 x2 y2
-        if {$rail eq "T"} {
-            set u1 [expr {$y1 - $h}]
-            set u2 [expr {$y2 - $h}]
-        } else {
-            set u1 [expr {-$y2}]
-            set u2 [expr {-$y1}]
-        }
-        if {$u2 <= -$W || $u1 >= $W} continue
-        lappend out [list [expr {max($u1, -$W)}] $x1 [expr {min($u2, $W)}] $x2]
-    }
-    return $out
+    set turned [lmap r $rects {lassign $r x1 y1 x2 y2; list $y1 $x1 $y2 $x2}]
+    return [side $turned $h [expr {$rail eq "T" ? "R" : "L"}] $W]
 }
 
 # bands of a rail profile across the cell width [0, w]: {u1 u2} of the
