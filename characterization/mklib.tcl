@@ -247,24 +247,10 @@ namespace eval gcg::char {
             append s "    \}\n"
             return $s
         }
+        # the mean over the input states of the sum over the power pins,
+        # and each state's groups
         set ins [dict get $spec inputs]
-        set total 0.0
-        set k 0
-        set lp ""
-        foreach v [vectors $ins] {
-            dict for {p w} [dict get $data $cell leak $k] {
-                set total [expr {$total + $w}]
-                append lp "        leakage_power () {\n"
-                append lp "            related_pg_pin : \"$p\";\n"
-                append lp "            value : [format %.6g $w];\n"
-                if {$ins ne {}} { append lp "            when : \"[when $v]\";\n" }
-                append lp "        }\n"
-            }
-            incr k
-        }
-        # the mean over the input states of the sum over the power pins
-        append s "        cell_leakage_power : [format %.6g [expr {$total / $k}]];\n"
-        append s $lp
+        append s [leakage_groups [dict get $data $cell leak] [vectors $ins]]
         append s [pg_pins $spec]
         foreach i $ins {
             set cr [dict get $data $cell cap $i rise]

@@ -641,6 +641,29 @@ namespace eval gcg::char {
         return $s
     }
 
+    # leakage_groups LEAK STATES -- the Liberty text of a cell's leakage:
+    # cell_leakage_power (the mean over the states of the sum over the
+    # power pins), then a leakage_power group per state and power pin;
+    # LEAK: state index -> {pin nW}; STATES: the states as dicts pin -> 0/1
+    # (an empty dict, a cell without inputs: no when)
+    proc leakage_groups {leak states} {
+        set total 0.0
+        set k 0
+        set lp ""
+        foreach v $states {
+            dict for {p w} [dict get $leak $k] {
+                set total [expr {$total + $w}]
+                append lp "        leakage_power () {\n"
+                append lp "            related_pg_pin : \"$p\";\n"
+                append lp "            value : [format %.6g $w];\n"
+                if {[dict size $v] > 0} { append lp "            when : \"[when $v]\";\n" }
+                append lp "        }\n"
+            }
+            incr k
+        }
+        return "        cell_leakage_power : [format %.6g [expr {$total / $k}]];\n$lp"
+    }
+
     # liberty_seq CELL SPEC DATA CORNER SEARCH -- the cell group of a
     # register; SEARCH the seqsearch result of this corner and cell
     proc liberty_seq {cell spec data search} {
@@ -655,22 +678,7 @@ namespace eval gcg::char {
         set s "\n    cell (\"$cell\") {\n"
         append s "        area : [format %.4f [dict get $spec area]];\n"
         append s "        cell_footprint : \"[dict get $spec footprint]\";\n"
-        set total 0.0
-        set k 0
-        set lp ""
-        foreach v [seqstates $pins] {
-            dict for {p w} [dict get $data $cell leak $k] {
-                set total [expr {$total + $w}]
-                append lp "        leakage_power () {\n"
-                append lp "            related_pg_pin : \"$p\";\n"
-                append lp "            value : [format %.6g $w];\n"
-                append lp "            when : \"[when $v]\";\n"
-                append lp "        }\n"
-            }
-            incr k
-        }
-        append s "        cell_leakage_power : [format %.6g [expr {$total / $k}]];\n"
-        append s $lp
+        append s [leakage_groups [dict get $data $cell leak] [seqstates $pins]]
         append s "        ff (\"[lindex [dict get $ff state] 0]\",\"[lindex [dict get $ff state] 1]\") {\n"
         append s "            clocked_on : \"[dict get $ff clocked_on]\";\n"
         append s "            next_state : \"[dict get $ff next_state]\";\n"
