@@ -629,6 +629,23 @@ namespace eval gcg::resim {
         return $n
     }
 
+    # Head TITLE CORNER CELL DRIVER -- a deck's first lines: the models at
+    # the corner, the extracted netlists of the cell, its driver and the
+    # bench's loads, the supply and the tie nodes
+    proc Head {title c cell drv} {
+        set d "$title\n"
+        append d ".lib \"[gcg::kitfile models]\" [dict get $c process]\n"
+        append d ".temp [dict get $c temp]\n"
+        set subs [list $cell $drv]
+        foreach l [bench loads] { lappend subs [lindex $l 0] }
+        foreach x [lsort -unique $subs] {
+            append d ".include \"[gcg::build spice $x.pex.spice]\"\n"
+        }
+        set vdd [dict get $c vdd]
+        append d "Vvdd vdd 0 $vdd\nVhi hi 0 $vdd\nVlo lo 0 0\n"
+        return $d
+    }
+
     # deck CELL INFO CORNER THRESH -- the ngspice deck of one cell at one
     # corner (see the header); THRESH {delay lower upper} in %
     proc deck {cell info corner thresh} {
@@ -643,15 +660,7 @@ namespace eval gcg::resim {
         set t3 [expr {$t2 + [bench window]}]
         set r [bench ramp]
         set drv [bench driver]
-        set d "* resim $cell $corner\n"
-        append d ".lib \"[gcg::kitfile models]\" [dict get $c process]\n"
-        append d ".temp [dict get $c temp]\n"
-        set subs [list $cell $drv]
-        foreach l [bench loads] { lappend subs [lindex $l 0] }
-        foreach s [lsort -unique $subs] {
-            append d ".include \"[gcg::build spice $s.pex.spice]\"\n"
-        }
-        append d "Vvdd vdd 0 $vdd\nVhi hi 0 $vdd\nVlo lo 0 0\n"
+        set d [Head "* resim $cell $corner" $c $cell $drv]
         set ctl "op\n"
         set meas ""
         # leakage and output levels per input state
@@ -1385,15 +1394,7 @@ namespace eval gcg::resim {
         lassign $thresh pd pl pu
         set drv [bench driver]
         set r [bench ramp]
-        set d "* resim register $cell $corner\n"
-        append d ".lib \"[gcg::kitfile models]\" [dict get $c process]\n"
-        append d ".temp [dict get $c temp]\n"
-        set subs [list $cell $drv]
-        foreach l [bench loads] { lappend subs [lindex $l 0] }
-        foreach x [lsort -unique $subs] {
-            append d ".include \"[gcg::build spice $x.pex.spice]\"\n"
-        }
-        append d "Vvdd vdd 0 $vdd\nVhi hi 0 $vdd\nVlo lo 0 0\n"
+        set d [Head "* resim register $cell $corner" $c $cell $drv]
         set meas ""
         set tdc [ns [expr {([seqbench t_fall] + [seqbench t_edge]) / 2.0}]]
         foreach tr $trials {
