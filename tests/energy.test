@@ -143,4 +143,56 @@ test energy-2.4 {a register whose stage stops following D (stuck after 40 cycles
     expr {[gcg::energy::toggles [dict create Q $stuck]] eq $want}
 } -result 0
 
+test energy-2.5 {an independent bench (its own deck, LFSR and waveforms, one instance) gives dfxtp_1 the energy per cycle of the run: cycles 2 to 11 at tt with 8.4 fF, within 2 % or 0.5 fJ} -constraints energyrun -body {
+    set corner [lindex [gcg::rule library corners] 0]
+    set cell sky130_gcg_sc__dfxtp_1
+    set net [gcg::build spice $cell.pex.spice]
+    # the subckt's ports, from its .subckt line
+    regexp -line -nocase {^\.subckt\s+sky130_gcg_sc__dfxtp_1\s+(.*)$} [gcg::readfile $net] -> ports
+    set vdd 1.8
+    set per 10.0
+    set full [expr {0.0586 / 0.6}]
+    # D: the LFSR x^8+x^6+x^5+x^4+1 from 0xB5, the low bit out, the XOR of
+    # bits 0, 2, 3 and 4 shifted in at the top
+    set st 0xB5
+    set bits {}
+    for {set k 0} {$k < 12} {incr k} {
+        lappend bits [expr {$st & 1}]
+        set fb [expr {($st ^ ($st >> 2) ^ ($st >> 3) ^ ($st >> 4)) & 1}]
+        set st [expr {($st >> 1) | ($fb << 7)}]
+    }
+    set clk "0 0"
+    set d "0 [expr {[lindex $bits 0] * $vdd}]"
+    for {set k 0} {$k < 12} {incr k} {
+        set t [expr {$k * $per + 3.0}]
+        append clk [format " %.6fn 0 %.6fn %g %.6fn %g %.6fn 0" $t [expr {$t + $full}] $vdd [expr {$t + 5.0}] $vdd [expr {$t + 5.0 + $full}]]
+        if {$k > 0 && [lindex $bits $k] != [lindex $bits [expr {$k - 1}]]} {
+            set t [expr {$k * $per + 0.2}]
+            append d [format " %.6fn %g %.6fn %g" $t [expr {[lindex $bits [expr {$k - 1}]] * $vdd}] [expr {$t + $full}] [expr {[lindex $bits $k] * $vdd}]]
+        }
+    }
+    set x "Xd"
+    foreach p $ports { append x " " [dict get {CLK clk D d Q q VPWR p VPB p VGND 0 VNB 0} $p] }
+    set deck "* independent energy check\n.lib \"[gcg::kitfile models]\" tt\n.temp 25\n.include \"$net\"\n"
+    append deck "Vp p 0 $vdd\nVclk clk 0 PWL($clk)\nVd d 0 PWL($d)\n$x $cell\nCq q 0 8.4f\n"
+    append deck ".control\nset num_threads=1\ntran 1p 120n 0 5p\n"
+    for {set k 2} {$k < 12} {incr k} {
+        append deck "meas tran e$k integ i(Vp) from=[expr {$k * 10}]n to=[expr {($k + 1) * 10}]n\n"
+    }
+    append deck ".endc\n.end\n"
+    set dir [gcg::test::out energy indep]
+    file mkdir $dir
+    gcg::writefile [file join $dir deck.sp] $deck
+    set out [exec ngspice -b [file join $dir deck.sp] 2>@1]
+    set ref [dict get [gcg::readfile $EDATA] $corner "$cell 8.4" e]
+    set bad {}
+    for {set k 2} {$k < 12} {incr k} {
+        if {![regexp -line "^e$k\\s*=\\s*(\\S+)" $out -> q]} { lappend bad "e$k not measured"; continue }
+        set e [expr {-$vdd * $q}]
+        set r [lindex $ref $k]
+        if {abs($e - $r) > max(0.02 * abs($r), 0.5e-15)} { lappend bad [format "cycle %d: %.2f fJ here, %.2f fJ in the run" $k [expr {$e * 1e15}] [expr {$r * 1e15}]] }
+    }
+    set bad
+} -result {}
+
 cleanupTests
