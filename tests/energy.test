@@ -143,6 +143,20 @@ test energy-2.4 {a register whose stage stops following D (stuck after 40 cycles
     expr {[gcg::energy::toggles [dict create Q $stuck]] eq $want}
 } -result 0
 
+# within E REF -- the independent bench's limit: 2 % of REF or 0.5 fJ
+proc within {e r} {
+    return [expr {abs($e - $r) <= max(0.02 * abs($r), 0.5e-15)}]
+}
+
+test energy-2.6 {the independent bench's limit: 1.9 % and 0.49 fJ inside, 2.1 % and 0.51 fJ past, above and below} -body {
+    set r 100e-15
+    set small 10e-15
+    list [within [expr {$r * 1.019}] $r] [within [expr {$r * 0.981}] $r] \
+         [within [expr {$r * 1.021}] $r] [within [expr {$r * 0.979}] $r] \
+         [within [expr {$small + 0.49e-15}] $small] [within [expr {$small - 0.49e-15}] $small] \
+         [within [expr {$small + 0.51e-15}] $small] [within [expr {$small - 0.51e-15}] $small]
+} -result {1 1 0 0 1 1 0 0}
+
 test energy-2.5 {an independent bench (its own deck, LFSR and waveforms, one instance) gives dfxtp_1 the energy per cycle of the run: cycles 2 to 11 at tt with 8.4 fF, within 2 % or 0.5 fJ} -constraints energyrun -body {
     set corner [lindex [gcg::rule library corners] 0]
     set cell sky130_gcg_sc__dfxtp_1
@@ -190,7 +204,7 @@ test energy-2.5 {an independent bench (its own deck, LFSR and waveforms, one ins
         if {![regexp -line "^e$k\\s*=\\s*(\\S+)" $out -> q]} { lappend bad "e$k not measured"; continue }
         set e [expr {-$vdd * $q}]
         set r [lindex $ref $k]
-        if {abs($e - $r) > max(0.02 * abs($r), 0.5e-15)} { lappend bad [format "cycle %d: %.2f fJ here, %.2f fJ in the run" $k [expr {$e * 1e15}] [expr {$r * 1e15}]] }
+        if {![within $e $r]} { lappend bad [format "cycle %d: %.2f fJ here, %.2f fJ in the run" $k [expr {$e * 1e15}] [expr {$r * 1e15}]] }
     }
     set bad
 } -result {}
