@@ -165,7 +165,7 @@ has tests just inside and just past its limit on each side.
 | Spec limits within the Liberty (block/sdc.tcl) | ≤ every corner's smallest max_transition / max_capacitance | the Liberty files | spec-1.3 (equal) | spec-1.3 (1.01 ×) |
 | Routed netlist = RTL | proved (SAT and equiv_status; a register by temporal induction) | — | equiv-1.1, 1.2, 4.1 | equiv-2.x (inputs swapped, wrong gate, wrong tie), 4.2/4.3 (feedback moved, gate bypassed) |
 | Flow result | every netlist instance placed, the logic cells the spec asks of the block used, every net routed, every placed cell in the GDS | block/spec.tcl `uses` | block-1.3 | block-2.4 |
-| Energy bench (make energy) | a plain register's stage changes exactly when D did, on every edge of every run; an independent bench agrees per cycle within 2 % or 0.5 fJ | the LFSR sequence; tests/energy.test | energy-2.3, energy-2.5 | energy-2.4 (a stage stuck after 40 cycles) |
+| Energy bench (make energy) | a plain register's stage changes exactly when D did, on every edge of every run; an independent bench agrees per cycle within 2 % or 0.5 fJ | the LFSR sequence; tests/energy.test | energy-2.3, energy-2.5; energy-2.6 (1.9 %, 0.49 fJ) | energy-2.4 (a stage stuck after 40 cycles); energy-2.6 (2.1 %, 0.51 fJ) |
 | Against sky130_fd_sc_hs | area ≤ 1.0 ×, delay ≤ 1.2 × | config.tcl `hs` | hscmp tests (1.19 ×, exactly 1.2 ×) | hscmp tests (1.21 ×); misses are rows of tests/unmet.txt |
 
 ## Blocks and the block spec
