@@ -574,6 +574,7 @@ namespace eval gcg::char {
             incr k
         }
         dict set data $cell cap [input_caps $res $dir $spec $vdd]
+        return
     }
 
     # ---- Liberty -----------------------------------------------------------
