@@ -370,6 +370,23 @@ proc gcg::route::nc::search {net sources targets met1 pres} {
 }
 
 # ---- one net: a tree over its terminals ------------------------------------------
+# Places KEY NET PRES -- a terminal's places NET may take, the cheapest
+# per grid node: node -> {cost resource cand}
+proc gcg::route::nc::Places {key net pres} {
+    variable cands
+    set out [dict create]
+    foreach c $cands($key) {
+        lassign $c node id cand
+        if {![open n,[string range $node 0 end-2] $net]} continue
+        set cc [cost $id $net $pres]
+        if {$cc >= 1e300} continue
+        if {![dict exists $out $node] || [lindex [dict get $out $node] 0] > $cc} {
+            dict set out $node [list $cc $id $cand]
+        }
+    }
+    return $out
+}
+
 # returns {ids paths picks}: the resources used, the paths (node lists) and
 # the chosen places {resource cand} of its gates and access point
 proc gcg::route::nc::net {net terms ispin met1 pres} {
@@ -394,25 +411,15 @@ proc gcg::route::nc::net {net terms ispin met1 pres} {
     set ids {}
     set paths {}
     set picks {}
-    # seed: the first contact, else the cheapest place of the first terminal
+    # seed: the first contact, else every place of the first terminal (a
+    # routed net has two terminals at least: cell.tcl drops a lone gate
+    # that is no pin, and a pin has its access place besides)
     set k [lsearch -index 0 -exact $todo contact]
     set k [expr {$k < 0 ? 0 : $k}]
     set first [lindex $todo $k]
     set todo [lreplace $todo $k $k]
     if {[lindex $first 0] eq "contact"} {
         foreach n [lindex $first 1] { dict set tree $n 0.0 }
-    } elseif {[llength $todo] == 0} {
-        # a lone place (a one-gate pin net has its access too, so this is
-        # never a pin): the cheapest
-        set b {}
-        foreach c $cands([lindex $first 1]) {
-            lassign $c node id cand
-            set cc [cost $id $net $pres]
-            if {$cc >= 1e300} continue
-            if {$b eq {} || $cc < [lindex $b 0]} { set b [list $cc $node $id $cand] }
-        }
-        lassign $b - node id cand
-        return [list [list $id n,[string range $node 0 end-2]] [list [list $node]] [list [list $id $cand]]]
     }
     while {[llength $todo] > 0} {
         set targets [dict create]
@@ -421,11 +428,8 @@ proc gcg::route::nc::net {net terms ispin met1 pres} {
             if {$kind eq "contact"} {
                 foreach n $what { dict set targets $n [list 0.0 [list $q {} {}]] }
             } else {
-                foreach c $cands($what) {
-                    lassign $c node id cand
-                    if {![open n,[string range $node 0 end-2] $net]} continue
-                    set cc [cost $id $net $pres]
-                    if {$cc >= 1e300} continue
+                dict for {node p} [Places $what $net $pres] {
+                    lassign $p cc id cand
                     if {![dict exists $targets $node] || [lindex [dict get $targets $node] 0] > $cc} {
                         dict set targets $node [list $cc [list $q $id $cand]]
                     }
@@ -436,15 +440,10 @@ proc gcg::route::nc::net {net terms ispin met1 pres} {
             # the first terminal is a place: start from each of its places
             set src [dict create]
             set pick [dict create]
-            foreach c $cands([lindex $first 1]) {
-                lassign $c node id cand
-                if {![open n,[string range $node 0 end-2] $net]} continue
-                set cc [cost $id $net $pres]
-                if {$cc >= 1e300} continue
-                if {![dict exists $src $node] || [dict get $src $node] > $cc} {
-                    dict set src $node $cc
-                    dict set pick $node [list $id $cand]
-                }
+            dict for {node p} [Places [lindex $first 1] $net $pres] {
+                lassign $p cc id cand
+                dict set src $node $cc
+                dict set pick $node [list $id $cand]
             }
         } else {
             set src $tree
