@@ -9,6 +9,8 @@ export PLATFORM        = sky130gcg
 
 export VERILOG_FILES   = $(GCG_BLOCK_DIR)/gcg_reg8.v
 export SDC_FILE        = $(GCG_SDC)
+# the plain register: dfflibmap keeps off the secure one
+export DONT_USE_CELLS += sky130_gcg_sc__sdfxtp_1
 
 # eight flip-flops and their gates, port buffers and the clock tree in a
 # core with three taps a row (tap distance 14 um)

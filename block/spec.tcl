@@ -108,6 +108,8 @@ dict set gcg::spec::spec blocks {
     gcg_logic {clock_port {} needs {} uses rest}
     gcg_reg8  {clock_port clk needs {sky130_gcg_sc__dfxtp_1}
                uses {sky130_gcg_sc__dfxtp_1 sky130_gcg_sc__buf_2}}
+    gcg_sreg8 {clock_port clk needs {sky130_gcg_sc__sdfxtp_1}
+               uses {sky130_gcg_sc__sdfxtp_1 sky130_gcg_sc__buf_2}}
 }
 
 # ---------------------------------------------------------------------------

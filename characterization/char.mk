@@ -57,13 +57,18 @@ hscompare: $(CHAR_LIB) characterization/hscompare.tcl characterization/config.tc
 	tclsh characterization/hscompare.tcl -lib $(CHAR_LIB) -out $(BUILD)/reports/hs_compare.md -unmet $(BUILD)/reports/unmet.txt
 
 # make energy  the registers' energy per clock cycle on the LFSR bench
-#              (characterization/energy.tcl; issue 8, item 2): every cell of
-#              conf energy cells (dfxtp_1 and the hs register so far) at
-#              every corner -> build/reports/energy.md (make accept copies
-#              it to reports/) and the measured data build/reports/energy.data
+#              (characterization/energy.tcl; issue 8, items 2 to 5): every
+#              cell of conf energy cells (sdfxtp_1, dfxtp_1 and the hs
+#              register) at every corner, and the secure register's damaged
+#              netlists -> build/reports/energy.md (make accept copies it to
+#              reports/), the measured data build/reports/energy.data and
+#              energy.damage, and the target rows (NSD, E_mean) of
+#              build/reports/unmet.txt redone (after hscompare, which
+#              starts that file from tests/unmet.txt)
 .PHONY: energy
 ENERGY_MD := $(BUILD)/reports/energy.md
 energy: $(ENERGY_MD)
-$(ENERGY_MD): $(BUILD)/views.stamp characterization/energy.tcl characterization/hsextract.tcl characterization/config.tcl characterization/sim.tcl
+$(ENERGY_MD): $(BUILD)/views.stamp characterization/energy.tcl characterization/hsextract.tcl characterization/config.tcl characterization/sim.tcl | hscompare
 	@mkdir -p $(BUILD)/reports
-	tclsh characterization/energy.tcl -out $@ -data $(BUILD)/reports/energy.data -jobs $(NPROC)
+	tclsh characterization/energy.tcl -out $@ -data $(BUILD)/reports/energy.data -damage $(BUILD)/reports/energy.damage \
+	  -unmet $(BUILD)/reports/unmet.txt -jobs $(NPROC)

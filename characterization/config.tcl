@@ -121,6 +121,10 @@ namespace eval gcg::char {
     # next state (a pin: a D flip-flop); outputs name the state they show.
     dict set cfg cells sky130_gcg_sc__dfxtp_1 {kind seq footprint dfxtp outputs {Q "IQ"}
         ff {state {IQ IQ_N} clocked_on CLK next_state D}}
+    # The secure register (issue 8): the same function, two master-slave
+    # stages inside (cells/sky130_gcg_sc__sdfxtp_1.tcl)
+    dict set cfg cells sky130_gcg_sc__sdfxtp_1 {kind seq footprint sdfxtp outputs {Q "IQ"}
+        ff {state {IQ IQ_N} clocked_on CLK next_state D}}
     dict set cfg cells sky130_gcg_sc__tapvpwrvgnd_1 {kind tap footprint tapvpwrvgnd}
     dict set cfg cells sky130_gcg_sc__fill_1  {kind fill footprint fill}
     dict set cfg cells sky130_gcg_sc__fill_2  {kind fill footprint fill}
@@ -146,6 +150,7 @@ namespace eval gcg::char {
     dict set cfg hs seq_point {slew 0.0586 load 0.0084}
     dict set cfg hs seq {
         sky130_gcg_sc__dfxtp_1 {hs sky130_fd_sc_hs__dfxtp_1 clock CLK data D out Q area_max 1.0 clkq_max 1.2 issue 7}
+        sky130_gcg_sc__sdfxtp_1 {hs sky130_fd_sc_hs__dfxtp_1 clock CLK data D out Q area_max 2.5 clkq_max 1.8 issue 8}
     }
     dict set cfg hs area_max  1.0
     dict set cfg hs delay_max 1.2
@@ -249,6 +254,19 @@ namespace eval gcg::char {
 #             netlist comes from (build/spice, or Magic's extraction of the
 #             flow's hs GDS into build/energy/hs) and the nets holding the
 #             value of each master-slave stage (a port or a labelled net)
+#   targets   cell -> {ref CELL nsd {CORNER PERCENT ..} emean_max X issue N}
+#             (issue 8 item 5): NSD at most PERCENT at each corner and
+#             E_mean at most X times the ref cell's, at the first load (and
+#             E_mean at the first corner); a miss is a row of
+#             tests/unmet.txt (energy.tcl -unmet)
+#   damage    cell -> {NAME {NET TO ..} ..}: the toggle check's damaged
+#             netlists (issue 8 item 3): every transistor gate on each net
+#             NET (a labelled net of the cell) moved to net TO, run at the
+#             first corner and load for `damage_cycles` cycles; each must
+#             break the one-toggle-per-edge count.  sdfxtp_1: DFF2's
+#             input cut from the detector's output x2 and tied to its own
+#             output q2 (DFF2 never fires) or to its inverted slave sb2
+#             (DFF2 fires on every edge)
 dict set gcg::char::cfg energy {
     period    10.0
     clk_rise  3.0
@@ -260,7 +278,19 @@ dict set gcg::char::cfg energy {
     cycles    128
     tmax      0.005
     sample    7.0
+    targets {
+        sky130_gcg_sc__sdfxtp_1 {ref sky130_fd_sc_hs__dfxtp_1
+            nsd {tt_025C_1v80 1.0 ss_100C_1v60 2.0 ff_n40C_1v95 2.0} emean_max 2.5 issue 8}
+    }
+    damage {
+        sky130_gcg_sc__sdfxtp_1 {
+            never  {x2 q2}
+            always {x2 sb2}
+        }
+    }
+    damage_cycles 24
     cells {
+        sky130_gcg_sc__sdfxtp_1  {source ours stages {s1 s2}}
         sky130_gcg_sc__dfxtp_1   {source ours stages {Q}}
         sky130_fd_sc_hs__dfxtp_1 {source hs stages {Q}}
     }

@@ -3,10 +3,13 @@
 # capacitance, on one ngspice deck per corner, driven by one CLK and one D
 # (an 8-bit LFSR sequence), each instance on a supply of its own.
 #
-#   tclsh characterization/energy.tcl -out REPORT ?-data FILE? ?-corners {..}? ?-jobs N?
+#   tclsh characterization/energy.tcl -out REPORT ?-data FILE? ?-damage FILE?
+#                                     ?-unmet FILE? ?-corners {..}? ?-jobs N?
 #       runs the decks (build/run/energy/<corner>/), writes the markdown
 #       REPORT (and the measured data, a Tcl dict {corner {"cell load"
-#       {cell load e stages}}}, to FILE); exit 1 on an error
+#       {cell load e stages}}}, to FILE; the damaged netlists' runs, a
+#       dict {cell {kind {corner load stages toggles}}}, to the -damage
+#       FILE; the target rows of the unmet FILE redone); exit 1 on an error
 #
 # Per instance (cell and Q load) and measured cycle k:
 #   E_k   = VDD * integral of the supply current over [kT, (k+1)T), J
@@ -74,11 +77,12 @@ namespace eval gcg::energy {
         return $f
     }
 
-    # Instances LOAD -- {name cell load} of every cell of the bench
-    proc Instances {load} {
+    # Instances LOAD ?CELLS? -- {name cell load} of every cell of the bench
+    # (or of CELLS)
+    proc Instances {load {cells {}}} {
         set out {}
         set i 0
-        foreach cell [dict keys [conf cells]] {
+        foreach cell [expr {$cells eq {} ? [dict keys [conf cells]] : $cells}] {
             lappend out [list i$i $cell $load]
             incr i
         }
@@ -111,20 +115,27 @@ namespace eval gcg::energy {
         return $pwl
     }
 
-    # deck CORNER LOAD -- the ngspice deck of one corner and Q load: every
-    # cell of the bench
-    proc deck {corner load} {
+    # deck CORNER LOAD ?NETLISTS? ?CYCLES? -- the ngspice deck of one corner
+    # and Q load: every cell of the bench, or the cells of NETLISTS (cell ->
+    # netlist file: a damaged copy) over CYCLES cycles (warm-up included)
+    proc deck {corner load {netlists {}} {n {}}} {
         set c [gcg::char::corner $corner]
         set vdd [dict get $c vdd]
         set per [conf period]
-        set n [expr {[conf warmup] + [conf cycles]}]
+        if {$n eq {}} { set n [expr {[conf warmup] + [conf cycles]}] }
+        set files [dict create]
+        foreach cell [dict keys [conf cells]] {
+            if {$netlists eq {} || [dict exists $netlists $cell]} {
+                dict set files $cell [expr {[dict exists $netlists $cell] ? [dict get $netlists $cell] : [netlist $cell]}]
+            }
+        }
         # 20-80 % slew -> the full ramp
         set full [expr {[conf slew] / 0.6}]
         set d "* energy bench, $corner\n"
         append d ".lib \"[gcg::kitfile models]\" [dict get $c process]\n"
         append d ".temp [dict get $c temp]\n"
-        foreach cell [dict keys [conf cells]] {
-            append d ".include \"[netlist $cell]\"\n"
+        dict for {cell f} $files {
+            append d ".include \"$f\"\n"
         }
         # CLK: low at 0, rises clk_rise ns into each cycle, falls half a
         # period later
@@ -139,9 +150,9 @@ namespace eval gcg::energy {
         set bits [lfsr $n]
         append d "Vd d 0 PWL([Wave [lmap b $bits {expr {$b ? $vdd : 0}}] [conf d_change] $full])\n"
         set meas ""
-        foreach inst [Instances $load] {
+        foreach inst [Instances $load [dict keys $files]] {
             lassign $inst name cell load
-            set ports [dict get [gcg::char::subckt [netlist $cell] $cell] ports]
+            set ports [dict get [gcg::char::subckt [dict get $files $cell] $cell] ports]
             set line "X$name"
             foreach p $ports {
                 switch -- $p {
@@ -172,14 +183,15 @@ namespace eval gcg::energy {
         return $d
     }
 
-    # measure DIR CORNER -- per instance {e {E_k J ..} stages {NET {0/1 ..}}}
-    # over every simulated cycle
-    proc measure {dir corner load} {
+    # measure DIR CORNER LOAD ?CELLS? ?CYCLES? -- per instance {e {E_k J ..}
+    # stages {NET {0/1 ..}}} over every simulated cycle (of the deck of
+    # CELLS over CYCLES cycles)
+    proc measure {dir corner load {cells {}} {n {}}} {
         set vdd [dict get [gcg::char::corner $corner] vdd]
         set res [gcg::char::results $dir]
-        set n [expr {[conf warmup] + [conf cycles]}]
+        if {$n eq {}} { set n [expr {[conf warmup] + [conf cycles]}] }
         set out [dict create]
-        foreach inst [Instances $load] {
+        foreach inst [Instances $load $cells] {
             lassign $inst name cell load
             set e {}
             set st [dict create]
@@ -265,6 +277,23 @@ namespace eval gcg::energy {
                 lappend runs [list $corner $load $dir]
             }
         }
+        # the damaged netlists of the toggle check, at the first corner and load
+        set corner [lindex $corners 0]
+        set load [lindex [loads $corner] 0]
+        set n [conf damage_cycles]
+        set broken {}
+        dict for {cell kinds} [conf damage] {
+            dict for {kind how} $kinds {
+                set dir [gcg::build run energy damage $cell.$kind]
+                file delete -force $dir
+                file mkdir $dir
+                set f [file join $dir $cell.pex.spice]
+                damage [netlist $cell] $cell $how $f
+                gcg::writefile [file join $dir deck.sp] [deck $corner $load [dict create $cell $f] $n]
+                lappend dirs $dir
+                lappend broken [list $cell $kind $dir]
+            }
+        }
         gcg::char::runjobs $dirs $jobs
         set out [dict create]
         foreach r $runs {
@@ -273,7 +302,47 @@ namespace eval gcg::energy {
                 dict set out $corner "$cell [format %.1f [expr {$load * 1000}]]" $v
             }
         }
-        return $out
+        set dmg [dict create]
+        foreach b $broken {
+            lassign $b cell kind dir
+            set v [dict get [measure $dir $corner $load [list $cell] $n] $cell]
+            dict set dmg $cell $kind [dict create corner $corner load $load stages [dict get $v stages] \
+                toggles [toggles [dict get $v stages]]]
+        }
+        return [list $out $dmg]
+    }
+
+    # damage NETLIST CELL MOVES FILE -- a copy of the netlist in which every
+    # transistor of subcircuit CELL whose gate is on net NET has it on net
+    # TO instead, for each NET TO of MOVES (the detector's outputs stuck);
+    # returns how many gates moved
+    proc damage {netlist cell moves file} {
+        set out {}
+        set in 0
+        set moved [dict map {net to} $moves {expr 0}]
+        foreach l [split [gcg::readfile $netlist] \n] {
+            set w [string tolower [lindex $l 0]]
+            if {$w eq ".subckt"} { set in [string equal -nocase [lindex $l 1] $cell] }
+            if {$w eq ".ends"} { set in 0 }
+            if {$in && [string index $w 0] eq "x" && [llength $l] > 5
+                && [regexp {^sky130_fd_pr__[np]fet_01v8$} [lindex $l 5]]} {
+                dict for {net to} $moves {
+                    if {[string equal -nocase [lindex $l 2] $net]} {
+                        set l [lreplace $l 2 2 $to]
+                        dict incr moved $net
+                        break
+                    }
+                }
+            }
+            lappend out $l
+        }
+        dict for {net n} $moved {
+            if {$n == 0} {
+                return -code error "GCG-ENERGY-015 $netlist: no transistor of $cell has its gate on net $net"
+            }
+        }
+        gcg::writefile $file [join $out \n]
+        return [tcl::mathop::+ {*}[dict values $moved]]
     }
 
     # Hsextract CELLS -- Magic extracts the hs cells from the flow's GDS
@@ -293,8 +362,84 @@ namespace eval gcg::energy {
 
     proc Fj {j} { return [format %.2f [expr {$j * 1e15}]] }
 
-    # report DATA -- the markdown report of a run
-    proc report {data} {
+    # Stat DATA CORNER CELL LOAD -- stats of one run of the bench
+    proc Stat {data corner cell load} {
+        set k "$cell [format %.1f [expr {$load * 1000}]]"
+        if {![dict exists $data $corner $k]} {
+            return -code error "GCG-ENERGY-022 no run of $k at $corner"
+        }
+        set bits [lfsr [expr {[conf warmup] + [conf cycles]}]]
+        return [stats [dict get $data $corner $k e] $bits]
+    }
+
+    # figures DATA -- the targets of conf energy targets, measured: a list
+    # of {figure target measured issue met} (figure and target as the rows
+    # of tests/unmet.txt write them)
+    proc figures {data} {
+        set out {}
+        set corners [dict keys $data]
+        set load [lindex [conf loads] 0]
+        set lf [format %.1f [expr {$load * 1000}]]
+        dict for {cell t} [conf targets] {
+            set issue [dict get $t issue]
+            dict for {corner max} [dict get $t nsd] {
+                if {$corner ni $corners} continue
+                set nsd [dict get [Stat $data $corner $cell $load] nsd]
+                lappend out [list "$cell NSD at $corner ($lf fF on Q, reports/energy.md)" "<= $max %" \
+                    [format "%.2f %%" $nsd] $issue [expr {$nsd <= $max}]]
+            }
+            set corner [lindex $corners 0]
+            set ref [dict get $t ref]
+            set e [dict get [Stat $data $corner $cell $load] mean]
+            set r [dict get [Stat $data $corner $ref $load] mean]
+            set max [dict get $t emean_max]
+            set x [expr {$e / $r}]
+            lappend out [list "$cell E_mean vs $ref ($corner, $lf fF on Q)" "<= ${max}x $ref" \
+                [format "%.2fx (%s fJ vs %s fJ)" $x [Fj $e] [Fj $r]] $issue [expr {$x <= $max}]]
+        }
+        return $out
+    }
+
+    # energyunmet TEXT FIGURES -- TEXT (an unmet file) with the rows of the
+    # target cells' NSD and E_mean (of their issue) replaced by the misses
+    # among FIGURES, where the first of them stood (at the end when none
+    # did); every other line is kept
+    proc energyunmet {text figs} {
+        set nl [expr {[string index $text end] eq "\n"}]
+        set lines [split [expr {$nl ? [string range $text 0 end-1] : $text}] \n]
+        if {$text eq ""} { set lines {} }
+        set out {}
+        set at -1
+        foreach l $lines {
+            set f [split $l \t]
+            set mine 0
+            if {![string match "#*" $l] && [llength $f] == 4} {
+                dict for {cell t} [conf targets] {
+                    foreach what {NSD E_mean} {
+                        if {[string match "$cell $what *" [lindex $f 0]]
+                            && [string trim [lindex $f 3]] eq [dict get $t issue]} { set mine 1 }
+                    }
+                }
+            }
+            if {$mine} {
+                if {$at < 0} { set at [llength $out] }
+                continue
+            }
+            lappend out $l
+        }
+        if {$at < 0} { set at [llength $out] }
+        set rows {}
+        foreach f $figs {
+            lassign $f fig target measured issue met
+            if {!$met} { lappend rows [join [list $fig $target $measured $issue] \t] }
+        }
+        set out [linsert $out $at {*}$rows]
+        return "[join $out \n][expr {$nl || [llength $rows] ? "\n" : ""}]"
+    }
+
+    # report DATA ?DAMAGE? -- the markdown report of a run (and of the
+    # toggle check's damaged netlists)
+    proc report {data {dmg {}}} {
         set bits [lfsr [expr {[conf warmup] + [conf cycles]}]]
         set t "# Energy per clock cycle of the registers\n\n"
         append t "Generated by `make energy` (characterization/energy.tcl); do not edit.\n"
@@ -326,23 +471,55 @@ namespace eval gcg::energy {
                 append t " [join $cls { | }] | [tcl::mathfunc::min {*}$tg]-[tcl::mathfunc::max {*}$tg] |\n"
             }
         }
+        if {[dict size [conf targets]] > 0} {
+            append t "\n## Targets\n\n"
+            append t "| figure | target | measured | met |\n| --- | --- | --- | --- |\n"
+            foreach f [figures $data] {
+                lassign $f fig target measured issue met
+                append t "| $fig | $target | $measured | [expr {$met ? "yes" : "no (tests/unmet.txt)"}] |\n"
+            }
+        }
+        if {[dict size $dmg] > 0} {
+            append t "\n## Toggle check on damaged netlists\n\n"
+            append t "The cell's extracted netlist with every gate on a net moved to\n"
+            append t "another (conf energy damage), [conf damage_cycles] cycles at the first corner and load:\n"
+            append t "the one-toggle-per-edge count must break.\n\n"
+            append t "| cell | damage | gates moved | toggles per edge |\n| --- | --- | --- | --- |\n"
+            dict for {cell kinds} $dmg {
+                dict for {kind v} $kinds {
+                    set how [dict get [conf damage] $cell $kind]
+                    set tg [dict get $v toggles]
+                    append t "| $cell | $kind | [join [lmap {a b} $how {string cat $a " -> " $b}] {, }] |"
+                    append t " [tcl::mathfunc::min {*}$tg]-[tcl::mathfunc::max {*}$tg] |\n"
+                }
+            }
+        }
         return $t
     }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "energy.tcl"} {
-    set usage "GCG-ENERGY-001 usage: tclsh characterization/energy.tcl -out REPORT ?-data FILE? ?-corners {..}? ?-jobs N?"
-    set opts [dict create -out "" -data "" -corners [gcg::rule library corners] -jobs 1]
+    set usage "GCG-ENERGY-001 usage: tclsh characterization/energy.tcl -out REPORT ?-data FILE? ?-damage FILE? ?-unmet FILE? ?-corners {..}? ?-jobs N?"
+    set opts [dict create -out "" -data "" -damage "" -unmet "" -corners [gcg::rule library corners] -jobs 1]
     if {[llength $argv] % 2} { puts stderr $usage; exit 2 }
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { puts stderr $usage; exit 2 }
         dict set opts $k $v
     }
     if {[dict get $opts -out] eq ""} { puts stderr $usage; exit 2 }
+    if {[dict get $opts -unmet] ne "" && ![file isfile [dict get $opts -unmet]]} {
+        puts stderr "GCG-ENERGY-002 no unmet file '[dict get $opts -unmet]'"
+        exit 2
+    }
     if {[catch {
-        set data [gcg::energy::run [dict get $opts -corners] [dict get $opts -jobs]]
-        gcg::writefile [dict get $opts -out] [gcg::energy::report $data]
+        lassign [gcg::energy::run [dict get $opts -corners] [dict get $opts -jobs]] data dmg
+        gcg::writefile [dict get $opts -out] [gcg::energy::report $data $dmg]
         if {[dict get $opts -data] ne ""} { gcg::writefile [dict get $opts -data] $data }
+        if {[dict get $opts -damage] ne ""} { gcg::writefile [dict get $opts -damage] $dmg }
+        if {[dict get $opts -unmet] ne ""} {
+            set u [dict get $opts -unmet]
+            gcg::writefile $u [gcg::energy::energyunmet [gcg::readfile $u] [gcg::energy::figures $data]]
+        }
     } msg]} {
         puts stderr $msg
         exit 1

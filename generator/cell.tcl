@@ -14,6 +14,15 @@
 #   route  orders (default): route.tcl, one net after another in the net
 #          orders it tries; negotiate: generator/negotiate.tcl, negotiated
 #          congestion, for a cell too dense for any order (a flip-flop)
+#   parts  instead of n, p and route: {NAME {n .. p .. ?route ..?} ...},
+#          a cell of several circuits side by side (a register of two
+#          master-slave stages and the logic between them).  Each part's
+#          strips start two columns after the previous part ends; each
+#          part is wired alone on its own stretch of the grid (its own
+#          router), a net that leaves the part or is a pin getting an
+#          access point there; then the nets between parts join those
+#          access points over the whole cell (route.tcl, li1 or met1).
+#          Nets of one name are one net, whatever part they are in.
 # A STRIP is a dict {w W chain CHAIN ?col C?}: a diffusion strip of
 # transistors of width W in series, CHAIN = {d0 g1 d1 g2 d2 ...} the net
 # of each source/drain and each gate from left to right.  Neighbours share
@@ -39,17 +48,12 @@ source [file join [file dirname [file normalize [info script]]] negotiate.tcl]
 
 proc gcg::gen::cell_check {name spec} {
     foreach k [dict keys $spec] {
-        if {$k ni {pins n p class sites route probes}} {
-            return -code error "GCG-GEN-070 cell $name: unknown key '$k' (pins n p class sites route probes)"
+        if {$k ni {pins n p class sites route probes parts}} {
+            return -code error "GCG-GEN-070 cell $name: unknown key '$k' (pins n p class sites route probes parts)"
         }
     }
-    if {[dict exists $spec route] && [dict get $spec route] ni {orders negotiate}} {
-        return -code error "GCG-GEN-070 cell $name: route must be orders or negotiate, got '[dict get $spec route]'"
-    }
-    foreach k {pins n p} {
-        if {![dict exists $spec $k]} {
-            return -code error "GCG-GEN-070 cell $name: '$k' is required"
-        }
+    if {![dict exists $spec pins]} {
+        return -code error "GCG-GEN-070 cell $name: 'pins' is required"
     }
     if {[llength [dict get $spec pins]] % 2 != 0} {
         return -code error "GCG-GEN-070 cell $name: pins is a list of PIN DIRECTION pairs"
@@ -57,6 +61,45 @@ proc gcg::gen::cell_check {name spec} {
     dict for {pin dir} [dict get $spec pins] {
         if {$dir ni {input output}} {
             return -code error "GCG-GEN-070 cell $name: pin $pin must be input or output, got '$dir'"
+        }
+    }
+    if {[dict exists $spec parts]} {
+        foreach k {n p route} {
+            if {[dict exists $spec $k]} {
+                return -code error "GCG-GEN-070 cell $name: '$k' goes in each part of a cell of parts"
+            }
+        }
+        set parts [dict get $spec parts]
+        if {[llength $parts] % 2 != 0 || [dict size $parts] < 2} {
+            return -code error "GCG-GEN-070 cell $name: parts is a list of NAME PART pairs, two parts at least"
+        }
+        dict for {pname part} $parts {
+            if {[llength $part] % 2 != 0} {
+                return -code error "GCG-GEN-070 cell $name: part $pname is not a dict"
+            }
+            foreach k [dict keys $part] {
+                if {$k ni {n p route gap}} {
+                    return -code error "GCG-GEN-070 cell $name: part $pname: unknown key '$k' (n p route gap)"
+                }
+            }
+            if {[dict exists $part gap] && (![string is integer -strict [dict get $part gap]] || [dict get $part gap] < 2)} {
+                return -code error "GCG-GEN-070 cell $name: part $pname: gap must be a column count of 2 or more"
+            }
+            cell_check_body "$name part $pname" $part
+        }
+    } else {
+        cell_check_body $name $spec
+    }
+}
+
+# the devices of a cell or of one part: n and p strips, the router
+proc gcg::gen::cell_check_body {name spec} {
+    if {[dict exists $spec route] && [dict get $spec route] ni {orders negotiate}} {
+        return -code error "GCG-GEN-070 cell $name: route must be orders or negotiate, got '[dict get $spec route]'"
+    }
+    foreach k {n p} {
+        if {![dict exists $spec $k]} {
+            return -code error "GCG-GEN-070 cell $name: '$k' is required"
         }
     }
     foreach row {n p} {
@@ -80,10 +123,11 @@ proc gcg::gen::cell_check {name spec} {
     }
 }
 
-# strips of one row with their columns: list of {w chain col}
-proc gcg::gen::cell_place_row {strips} {
+# strips of one row with their columns: list of {w chain col}; the first
+# strip without a col starts at column START
+proc gcg::gen::cell_place_row {strips {start 0} {gap 2}} {
     set out {}
-    set next 0
+    set next $start
     foreach s $strips {
         set ngates [expr {([llength [dict get $s chain]] - 1) / 2}]
         set col [expr {[dict exists $s col] ? [dict get $s col] : $next}]
@@ -91,7 +135,7 @@ proc gcg::gen::cell_place_row {strips} {
             return -code error "GCG-GEN-070 strip at column $col overlaps the strip before it (first free column $next)"
         }
         lappend out [dict create w [dict get $s w] chain [dict get $s chain] col $col]
-        set next [expr {$col + $ngates + 2}]
+        set next [expr {$col + $ngates + $gap}]
     }
     return $out
 }
@@ -104,7 +148,32 @@ proc gcg::gen::cell {name spec} {
     set keep  [gcg::rule template diff_keepout]
     set h     [gcg::rule site height]
     set lienc [gcg::drc li_licon_enc1]
-    set rows [dict create n [cell_place_row [dict get $spec n]] p [cell_place_row [dict get $spec p]]]
+    # the strips of each row on their columns; a cell of parts: each part
+    # from two columns after the previous one ends, and its gate columns
+    # {first last}
+    set spans {}
+    if {[dict exists $spec parts]} {
+        set rows [dict create n {} p {}]
+        set next 0
+        dict for {pname part} [dict get $spec parts] {
+            set lo {}
+            set hi {}
+            foreach row {n p} {
+                set gap [expr {[dict exists $part gap] ? [dict get $part gap] : 2}]
+                foreach s [cell_place_row [dict get $part $row] $next $gap] {
+                    dict lappend rows $row $s
+                    set c1 [dict get $s col]
+                    set c2 [expr {$c1 + ([llength [dict get $s chain]] - 1) / 2 - 1}]
+                    if {$lo eq {} || $c1 < $lo} { set lo $c1 }
+                    if {$hi eq {} || $c2 > $hi} { set hi $c2 }
+                }
+            }
+            dict set spans $pname [list $lo $hi]
+            set next [expr {$hi + 3}]
+        }
+    } else {
+        set rows [dict create n [cell_place_row [dict get $spec n]] p [cell_place_row [dict get $spec p]]]
+    }
 
     # width: the rightmost diffusion edge plus the keep-out, in sites; the
     # extent of a contact's diffusion past its centre is read off the
@@ -236,8 +305,8 @@ proc gcg::gen::cell {name spec} {
     # gates: a shared poly column, or split halves, each with its poly
     # contact candidates on the rows of the grid (for the negotiating
     # router also a little above and below a row: pad_dy)
-    set dys [expr {[dict exists $spec route] && [dict get $spec route] eq "negotiate" ? [gcg::rule wiring pad_dy] : {0}}]
     dict for {c g} $gates {
+        set dys [expr {[cell_router $spec $spans $c] eq "negotiate" ? [gcg::rule wiring pad_dy] : {0}}]
         set x [expr {$x0 + $c * $pitch}]
         set i [lsearch -exact $xs [snap $x]]
         set gn [expr {[dict exists $g n] ? [lindex [dict get $g n] 0] : ""}]
@@ -289,7 +358,9 @@ proc gcg::gen::cell {name spec} {
     dict for {n terms} $nets {
         if {[llength $terms] > 1 || $n in $pins} { dict set route nets $n $terms }
     }
-    if {[dict exists $spec route] && [dict get $spec route] eq "negotiate"} {
+    if {[dict exists $spec parts]} {
+        set r [route_parts $route [dict get $spec parts] $spans]
+    } elseif {[dict exists $spec route] && [dict get $spec route] eq "negotiate"} {
         set r [gcg::route::negotiate $route]
     } else {
         set r [gcg::route::run $route]
@@ -326,6 +397,152 @@ proc gcg::gen::cell {name spec} {
         place pin [list name $p dir $dir rect [list [expr {$x - $hc}] [expr {$y - $hc}] [expr {$x + $hc}] [expr {$y + $hc}]]]
     }
     return [finish]
+}
+
+# cell_router SPEC SPANS COL -- the router that wires gate column COL
+proc gcg::gen::cell_router {spec spans col} {
+    set part $spec
+    dict for {pname span} $spans {
+        lassign $span lo hi
+        if {$col >= $lo && $col <= $hi} { set part [dict get $spec parts $pname] }
+    }
+    return [expr {[dict exists $part route] ? [dict get $part route] : "orders"}]
+}
+
+# route_parts RSPEC PARTS SPANS -- wire a cell of parts (see the key
+# parts above), each part on its stretch of the grid with its own router.
+# SPANS: part -> {first last} gate column.  Two neighbouring parts are
+# three columns apart: the contact column half way between them, the
+# cut, ends the stretch of the one and starts the other's.  A net that
+# crosses a cut gets a row of its own there (wiring cut_rows), and the
+# node of the cut on that row becomes a terminal of the net in both parts
+# (a net passing over a part has two there); so each part wires its own
+# stretch alone, and the net is whole once every part is.  A pin gets its
+# access point in the last part that holds a terminal of it.  Returns what
+# gcg::route::run returns.
+proc gcg::gen::route_parts {rspec parts spans} {
+    set pitch [snap [gcg::rule wiring column_pitch]]
+    set x0 [gcg::rule wiring gate_x0]
+    set xs [dict get $rspec xs]
+    set pins [dict get $rspec pins]
+    set names [dict keys $parts]
+    set np [llength $names]
+    # the cuts: the contact column between the last gate of a part and the
+    # first of the next, and its grid column
+    set cut {}
+    for {set k 0} {$k < $np - 1} {incr k} {
+        set a [lindex [dict get $spans [lindex $names $k]] 1]
+        set b [lindex [dict get $spans [lindex $names $k+1]] 0]
+        if {$b - $a != 3} {
+            return -code error "GCG-GEN-070 parts [lindex $names $k] and [lindex $names $k+1] are not three columns apart"
+        }
+        set i [lsearch -exact $xs [snap [expr {$x0 + ($a + 1.5) * $pitch}]]]
+        lappend cut $i
+    }
+    # the parts holding terminals of each net: net -> part index -> terms
+    set byp [dict create]
+    dict for {net terms} [dict get $rspec nets] {
+        foreach t $terms {
+            set i [lindex $t 1 0 0]
+            set k 0
+            while {$k < $np - 1 && $i > [lindex $cut $k]} { incr k }
+            set have [expr {[dict exists $byp $net $k] ? [dict get $byp $net $k] : {}}]
+            dict set byp $net $k [linsert $have end $t]
+        }
+    }
+    # the nets crossing each cut, each on its row
+    set rows [gcg::rule wiring cut_rows]
+    set at [dict create]
+    for {set k 0} {$k < $np - 1} {incr k} {
+        set cross {}
+        dict for {net bp} $byp {
+            set ks [dict keys $bp]
+            if {[tcl::mathfunc::min {*}$ks] <= $k && [tcl::mathfunc::max {*}$ks] > $k} { lappend cross $net }
+        }
+        if {[llength $cross] > [llength $rows]} {
+            return -code error "GCG-GEN-083 cell of parts: [llength $cross] nets cross from [lindex $names $k] to [lindex $names $k+1], more than the [llength $rows] cut rows"
+        }
+        # a net that passes over a part takes the rows from the end of
+        # the list (next to a rail: over the part's own wiring), the same
+        # at every cut; the others from the front
+        set long {}
+        set short {}
+        foreach net [lsort $cross] {
+            set ks [dict keys [dict get $byp $net]]
+            if {[tcl::mathfunc::max {*}$ks] - [tcl::mathfunc::min {*}$ks] > 1} { lappend long $net } else { lappend short $net }
+        }
+        foreach net $long j [lreverse [lrange $rows end-[expr {[llength $long] - 1}] end]] {
+            if {$net ne ""} { dict set at $k $net [list [lindex $cut $k] $j] }
+        }
+        foreach net $short j [lrange $rows 0 end-[llength $long]] {
+            if {$net ne ""} { dict set at $k $net [list [lindex $cut $k] $j] }
+        }
+    }
+    set fixed [dict get $rspec fixed]
+    # each net's node on a cut is drawn first, so that neither part's
+    # other nets come near it: an li1 bar along the row, li.6 large on its
+    # own (both parts may reach it by an mcon)
+    set shapes {}
+    set hw [expr {[gcg::drc li_width] / 2.0}]
+    set hl [snap [expr {[gcg::drc li_min_area] / [gcg::drc li_width] / 2.0 + [gcg::drc grid]}]]
+    dict for {k nodes} $at {
+        dict for {net node} $nodes {
+            lassign $node i j
+            set x [lindex $xs $i]
+            set y [track_y $j]
+            lappend shapes [list li1 [expr {$x - $hl}] [expr {$y - $hw}] [expr {$x + $hl}] [expr {$y + $hw}] $net]
+        }
+    }
+    set access [dict create]
+    set used 0
+    set margin 1.0
+    for {set k 0} {$k < $np} {incr k} {
+        set pname [lindex $names $k]
+        set ilo [expr {$k == 0 ? 0 : [lindex $cut $k-1]}]
+        set ihi [expr {$k == $np - 1 ? [llength $xs] - 1 : [lindex $cut $k]}]
+        set sub [lrange $xs $ilo $ihi]
+        set nets [dict create]
+        set ppins {}
+        dict for {net bp} $byp {
+            # its terminals here, and its nodes on the cuts at each end
+            set terms [expr {[dict exists $bp $k] ? [dict get $bp $k] : {}}]
+            foreach c [list [expr {$k - 1}] $k] {
+                if {[dict exists $at $c $net]} {
+                    lappend terms [list contact [list [dict get $at $c $net]]]
+                }
+            }
+            if {$terms eq {}} continue
+            dict set nets $net [lmap t $terms {
+                lassign $t kind places
+                list $kind [lmap c $places { lreplace $c 0 0 [expr {[lindex $c 0] - $ilo}] }]
+            }]
+            if {$net in $pins && [tcl::mathfunc::max {*}[dict keys $bp]] == $k} { lappend ppins $net }
+        }
+        set xlo [lindex $sub 0]
+        set xhi [lindex $sub end]
+        set near [lmap s [concat $fixed $shapes] {
+            lassign $s - x1 - x2
+            expr {$x2 < $xlo - $margin || $x1 > $xhi + $margin ? [continue] : $s}
+        }]
+        # a pin that also runs to another part may take met1 to get there
+        set mpins [lmap n $ppins { expr {[dict size [dict get $byp $n]] > 1 ? $n : [continue]} }]
+        set sspec [dict create xs $sub rows [dict get $rspec rows] fixed $near nets $nets pins $ppins met1_pins $mpins]
+        # GCG_PARTS_DUMP (a folder) in the environment: each part's router
+        # input is written there, to be routed again in tclsh
+        if {[info exists ::env(GCG_PARTS_DUMP)]} {
+            gcg::writefile [file join $::env(GCG_PARTS_DUMP) $pname.rspec] $sspec
+        }
+        set part [dict get $parts $pname]
+        if {[dict exists $part route] && [dict get $part route] eq "negotiate"} {
+            set r [gcg::route::negotiate $sspec]
+        } else {
+            set r [gcg::route::run $sspec]
+        }
+        lappend shapes {*}[dict get $r shapes]
+        set used [expr {$used || [dict get $r met1]}]
+        set access [dict merge $access [dict get $r access]]
+    }
+    return [dict create shapes $shapes access $access met1 $used]
 }
 
 # gate_cands I X HALF ?DYS? -- poly contact candidates on column I (x X)

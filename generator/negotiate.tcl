@@ -512,10 +512,14 @@ proc gcg::route::nc::draw {rspec routes} {
             return [list $net "notch of net $net cannot be bridged" [lindex $gcg::route::failed_at 1]]
         }
     }
-    # every drawn shape keeps its spacing to every other net's
+    # every drawn shape keeps its spacing to every other net's, and every
+    # mcon ct.2 to every other mcon
     set nfixed [llength [dict get $rspec fixed]]
     foreach s [lrange $gcg::route::shapes $nfixed end] {
         lassign $s layer x1 y1 x2 y2 net
+        if {$layer eq "mcon" && ![gcg::route::cut_ok [list $x1 $y1 $x2 $y2]]} {
+            return [list $net "mcon of net $net too near another mcon" [list $x1 $y1 $x2 $y2]]
+        }
         if {$layer ni {li1 met1 poly}} continue
         if {![gcg::route::fits $layer [list $x1 $y1 $x2 $y2] $net]} {
             return [list $net "$layer of net $net too near another net" [list $x1 $y1 $x2 $y2]]
@@ -534,7 +538,9 @@ proc gcg::route::nc::draw {rspec routes} {
 }
 
 # ---- the whole cell --------------------------------------------------------------
-# met1 is open from the first round to every net but the pins: its steps
+# met1 is open from the first round to every net but the pins (and the
+# pins of rspec met1_pins, if given: in a cell of parts, the pins that
+# also run to another part): its steps
 # and vias cost more than li1's, so a net takes it only where li1 is
 # taken.  A pin stays on li1, as the kit's pins do, so that the block
 # router finds it under free met1 (a pin's met1 would wall the cell's
@@ -560,7 +566,8 @@ proc gcg::route::negotiate {rspec} {
         set k [expr {$round % [llength $order]}]
         foreach n [concat [lrange $order $k end] [lrange $order 0 [expr {$k - 1}]]] {
             if {[dict exists $routes $n]} { nc::use $n [lindex [dict get $routes $n] 0] -1 }
-            if {[catch {nc::net $n [dict get $nets $n] [expr {$n in $pins}] [expr {$n ni $pins}] $pres} r opt]} {
+            set met1 [expr {$n ni $pins || ([dict exists $rspec met1_pins] && $n in [dict get $rspec met1_pins])}]
+            if {[catch {nc::net $n [dict get $nets $n] [expr {$n in $pins}] $met1 $pres} r opt]} {
                 if {[dict get $opt -errorcode] ne {GCG NOROUTE}} { return -options $opt $r }
                 # walled in by fixed shapes: no round can change that
                 return -code error "GCG-GEN-082 negotiating router: $r"

@@ -19,6 +19,9 @@
 #                                to add with it, column piece and pad)
 #   pins      the nets that need an access point (an li1 node on an odd
 #             column: an li1 track crossing a met1 track)
+#   met1_pins (optional, the negotiating router) the pins that may run on
+#             met1 too (a cell of parts: a pin that also runs to another
+#             part); the others stay on li1
 #
 # Spacing is checked on rectangles (Euclidean, as Magic's drc euclidean):
 # shapes of two nets keep the layer's spacing; a narrower gap between two
@@ -60,7 +63,7 @@ proc gcg::route::space {layer} {
         li1  { return [gcg::drc li_space] }
         met1 { return [gcg::drc m1_space] }
         poly { return [gcg::drc poly_space] }
-        mcon { return [gcg::drc mcon_size] }
+        mcon { return [gcg::drc mcon_space] }
     }
     return -code error "GCG-GEN-081 router: no spacing rule for layer '$layer'"
 }
@@ -83,6 +86,30 @@ proc gcg::route::fits {layer rect net} {
         return 0
     }
     return 1
+}
+
+# cut_ok RECT -- an mcon at RECT keeps ct.2 from every other mcon, of
+# whatever net (two cuts of one net may only coincide)
+proc gcg::route::cut_ok {rect} {
+    variable shapes
+    variable eps
+    set sp [space mcon]
+    foreach s $shapes {
+        if {[lindex $s 0] ne "mcon"} continue
+        set r [lrange $s 1 4]
+        if {[gap $rect $r] >= $sp - $eps} continue
+        set same 1
+        foreach a $rect b $r { if {abs($a - $b) > $eps} { set same 0 } }
+        if {!$same} { return 0 }
+    }
+    return 1
+}
+
+# the mcon of a node
+proc gcg::route::cut {i j} {
+    lassign [xy $i $j] x y
+    set c [expr {[gcg::drc mcon_size] / 2.0}]
+    return [list [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]]
 }
 
 proc gcg::route::add {layer rect net} {
@@ -185,6 +212,7 @@ proc gcg::route::search {net sources targets met1 {avoid {}}} {
             if {[dict exists $avoid $nk]} { incr nd [dict get $avoid $nk] }
             if {[dict exists $dist $nk] && [dict get $dist $nk] <= $nd} continue
             if {![fits $layer $rect $net]} continue
+            if {[lindex $nk 2] ne $L && ![cut_ok [cut $i $j]]} continue
             dict set dist $nk $nd
             dict set prev $nk $k
             lappend open [list $nd $nk]

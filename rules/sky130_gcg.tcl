@@ -37,6 +37,7 @@ dict set gcg::rules drc {
     li_licon_enc1     0.080   li.5, li1 enclosure of licon on one side pair
     li_min_area       0.0561  li.6, li1 minimum area (um2)
     mcon_size         0.170   ct.1
+    mcon_space        0.190   ct.2
     m1_width          0.140   m1.1
     m1_space          0.140   m1.2
     m1_mcon_enc       0.030   m1.4
@@ -142,6 +143,13 @@ dict set gcg::rules template {
 #             pad, licon.8/8a around the contact, still covers the
 #             column's poly): neighbours a column pitch apart need offsets
 #             apart to keep poly.2 between their pads
+#   cut_rows  a cell of parts (generator/cell.tcl, parts): a net that
+#             crosses from one part to the next crosses on the column
+#             half way between them (clear of both parts' contacts: the
+#             parts are three columns apart), each such net on its own
+#             row, given in this order (a net that passes over a whole
+#             part takes them from the end: a row next to a rail, above
+#             the part's poly contacts)
 #   pad_dy    for the negotiating router, a gate's poly contact may also
 #             sit this far above or below its row (its li1 pad along the
 #             column, li.5, still covers the row's node: at most li.5
@@ -167,6 +175,7 @@ dict set gcg::rules wiring {
     nc_repair        8
     pad_offsets      {0 -0.02 0.02 -0.04 0.04 -0.06 0.06}
     pad_dy           {0 -0.04 0.04 -0.08 0.08}
+    cut_rows         {4 3 5 2 6 1 7}
 }
 
 # ---------------------------------------------------------------------------

@@ -86,10 +86,78 @@ test energy-1.6 {bad input: a zero seed, an unknown cell, a missing netlist are 
     set r
 } -result {GCG-ENERGY-010 GCG-ENERGY-011 GCG-ENERGY-013}
 
+test energy-1.7 {damage: every transistor gate on one net of the cell moves to another; a net no gate is on is a numbered error} -body {
+    set dir [gcg::test::out energy damage]
+    file mkdir $dir
+    set f [file join $dir in.spice]
+    gcg::writefile $f [join {
+        ".subckt other A Y VPWR VGND"
+        "X0 Y x2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+        ".ends"
+        ".subckt cell CLK D Q VPWR VGND"
+        "X0 xb x2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+        "X1 xb X2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15"
+        "X2 x2 t yp VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+        "C0 x2 VGND 1f"
+        ".ends"} \n]
+    set n [gcg::energy::damage $f cell {x2 q2 t VPWR} [file join $dir out.spice]]
+    set t [gcg::readfile [file join $dir out.spice]]
+    set r [list $n [regexp -all -line {^X[01] xb q2 } $t] [regexp -line {^X2 x2 VPWR yp } $t] \
+        [regexp -line {^X0 Y x2 VGND} $t] [regexp -line {^C0 x2 VGND} $t]]
+    lappend r [catch {gcg::energy::damage $f cell {x2 q2 nokit q2} [file join $dir out2.spice]} msg] [lindex $msg 0]
+} -result {3 2 1 1 1 1 GCG-ENERGY-015}
+
+# a fake run of the bench: per corner, every cell at its loads, energies E
+# (the secure cell's scaled by its factor) and the secure cell's NSD set
+# by a two-level energy
+proc fake_data {nsd emean_x} {
+    set w [gcg::energy::conf warmup]
+    set n [expr {$w + [gcg::energy::conf cycles]}]
+    set data [dict create]
+    foreach corner [gcg::rule library corners] {
+        foreach load [gcg::energy::loads $corner] {
+            set lf [format %.1f [expr {$load * 1000}]]
+            dict for {cell v} [gcg::energy::conf cells] {
+                # alternating mean +- sigma over the measured cycles: NSD exact
+                set m [expr {$cell eq "sky130_gcg_sc__sdfxtp_1" ? 80e-15 * $emean_x : 80e-15}]
+                set sg [expr {$m * [dict get $nsd $corner] / 100.0}]
+                set e [lrepeat $w 1e-9]
+                for {set k $w} {$k < $n} {incr k} { lappend e [expr {($k - $w) % 2 ? $m - $sg : $m + $sg}] }
+                dict set data $corner "$cell $lf" [dict create cell $cell load $load e $e stages {}]
+            }
+        }
+    }
+    return $data
+}
+test energy-1.8 {targets: NSD and E_mean just inside pass, just past fail (tt 1 %, ss and ff 2 %, E_mean 2.5x the hs register)} -body {
+    set t [gcg::energy::conf targets sky130_gcg_sc__sdfxtp_1]
+    set r {}
+    foreach f {0.99 1.01} {
+        set nsd [dict map {c v} [dict get $t nsd] {expr {$v * $f}}]
+        set figs [gcg::energy::figures [fake_data $nsd [expr {[dict get $t emean_max] * $f}]]]
+        lappend r [lmap x $figs {lindex $x 4}]
+    }
+    set r
+} -result {{1 1 1 1} {0 0 0 0}}
+
+test energy-1.9 {unmet rows: the target rows of the issue replaced by the misses where the first stood, every other line kept, idempotent} -body {
+    set t [gcg::energy::conf targets sky130_gcg_sc__sdfxtp_1]
+    set nsd [dict map {c v} [dict get $t nsd] {expr {$v * 1.5}}]
+    set figs [gcg::energy::figures [fake_data $nsd 1.0]]
+    set text "# head\nother row\tx\ty\t5\nsky130_gcg_sc__sdfxtp_1 NSD at tt (old)\t<= 1 %\tnot measured\t8\nsky130_gcg_sc__sdfxtp_1 E_mean vs x\t<= 2.5x\tnot measured\t8\nlast\ta\tb\t9\n"
+    set once [gcg::energy::energyunmet $text $figs]
+    set twice [gcg::energy::energyunmet $once $figs]
+    set lines [split [string trimright $once \n] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines end] \
+        [llength [lsearch -all $lines "sky130_gcg_sc__sdfxtp_1 NSD at *"]] \
+        [llength [lsearch -all $lines "sky130_gcg_sc__sdfxtp_1 E_mean *"]] [expr {$once eq $twice}]
+} -result [list 6 {# head} "other row\tx\ty\t5" "last\ta\tb\t9" 3 0 1]
+
 # ---- the bench run (make energy) ------------------------------------------
 set EMD   [gcg::build reports energy.md]
 set EDATA [gcg::build reports energy.data]
-testConstraint energyrun [expr {[file exists $EMD] && [file exists $EDATA]}]
+set EDMG  [gcg::build reports energy.damage]
+testConstraint energyrun [expr {[file exists $EMD] && [file exists $EDATA] && [file exists $EDMG]}]
 
 test energy-2.1 {the committed reports/energy.md is the report of the run} -constraints energyrun -body {
     expr {[gcg::readfile [gcg::path reports energy.md]] eq [gcg::readfile $EMD]}
@@ -143,6 +211,36 @@ test energy-2.4 {a register whose stage stops following D (stuck after 40 cycles
     expr {[gcg::energy::toggles [dict create Q $stuck]] eq $want}
 } -result 0
 
+test energy-2.7 {the secure register: exactly one stage toggles on every measured edge, at every corner and load} -constraints energyrun -body {
+    set data [gcg::readfile $EDATA]
+    set bad {}
+    set runs 0
+    dict for {corner rs} $data {
+        dict for {k v} $rs {
+            if {[dict get $v cell] ne "sky130_gcg_sc__sdfxtp_1"} continue
+            incr runs
+            set tg [gcg::energy::toggles [dict get $v stages]]
+            if {[lsort -unique $tg] ne {1}} { lappend bad "$corner $k: [lsort -unique $tg]" }
+            if {[llength $tg] != [gcg::energy::conf cycles]} { lappend bad "$corner $k: [llength $tg] edges" }
+        }
+    }
+    list $runs $bad
+} -result {5 {}}
+
+test energy-2.8 {the toggle check on damaged netlists of the secure register: the detector stuck so that DFF2 never fires fails it (edges with no toggle, DFF2's stage never changes); stuck so that DFF2 fires every cycle fails it (edges with two)} -constraints energyrun -body {
+    set dmg [gcg::readfile $EDMG]
+    set c sky130_gcg_sc__sdfxtp_1
+    set w [gcg::energy::conf warmup]
+    set never [dict get $dmg $c never toggles]
+    set always [dict get $dmg $c always toggles]
+    set s2n [lrange [dict get $dmg $c never stages s2] $w end]
+    set s2a [lrange [dict get $dmg $c always stages s2] $w end]
+    set flips 0
+    for {set k 1} {$k < [llength $s2a]} {incr k} { incr flips [expr {[lindex $s2a $k] != [lindex $s2a $k-1]}] }
+    list [lsort -unique $never] [llength [lsort -unique $s2n]] \
+         [lsort -unique $always] [expr {$flips == [llength $s2a] - 1}]
+} -result {{0 1} 1 {1 2} 1}
+
 # within E REF -- the independent bench's limit: 2 % of REF or 0.5 fJ
 proc within {e r} {
     return [expr {abs($e - $r) <= max(0.02 * abs($r), 0.5e-15)}]
@@ -157,12 +255,15 @@ test energy-2.6 {the independent bench's limit: 1.9 % and 0.49 fJ inside, 2.1 % 
          [within [expr {$small + 0.51e-15}] $small] [within [expr {$small - 0.51e-15}] $small]
 } -result {1 1 0 0 1 1 0 0}
 
-test energy-2.5 {an independent bench (its own deck, LFSR and waveforms, one instance) gives dfxtp_1 the energy per cycle of the run: cycles 2 to 11 at tt with 8.4 fF, within 2 % or 0.5 fJ} -constraints energyrun -body {
+# indep CELL -- an independent bench (its own deck, LFSR and waveforms, one
+# instance) against the run's energy per cycle of CELL, cycles 2 to 11 at
+# tt with 8.4 fF; the cycles outside the limit
+proc indep {cell} {
+    global EDATA
     set corner [lindex [gcg::rule library corners] 0]
-    set cell sky130_gcg_sc__dfxtp_1
     set net [gcg::build spice $cell.pex.spice]
     # the subckt's ports, from its .subckt line
-    regexp -line -nocase {^\.subckt\s+sky130_gcg_sc__dfxtp_1\s+(.*)$} [gcg::readfile $net] -> ports
+    regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" [gcg::readfile $net] -> ports
     set vdd 1.8
     set per 10.0
     set full [expr {0.0586 / 0.6}]
@@ -194,7 +295,7 @@ test energy-2.5 {an independent bench (its own deck, LFSR and waveforms, one ins
         append deck "meas tran e$k integ i(Vp) from=[expr {$k * 10}]n to=[expr {($k + 1) * 10}]n\n"
     }
     append deck ".endc\n.end\n"
-    set dir [gcg::test::out energy indep]
+    set dir [gcg::test::out energy indep $cell]
     file mkdir $dir
     gcg::writefile [file join $dir deck.sp] $deck
     set out [exec ngspice -b [file join $dir deck.sp] 2>@1]
@@ -206,7 +307,10 @@ test energy-2.5 {an independent bench (its own deck, LFSR and waveforms, one ins
         set r [lindex $ref $k]
         if {![within $e $r]} { lappend bad [format "cycle %d: %.2f fJ here, %.2f fJ in the run" $k [expr {$e * 1e15}] [expr {$r * 1e15}]] }
     }
-    set bad
-} -result {}
+    return $bad
+}
+test energy-2.5 {an independent bench (its own deck, LFSR and waveforms, one instance) gives dfxtp_1 and sdfxtp_1 the energy per cycle of the run: cycles 2 to 11 at tt with 8.4 fF, within 2 % or 0.5 fJ} -constraints energyrun -body {
+    list [indep sky130_gcg_sc__dfxtp_1] [indep sky130_gcg_sc__sdfxtp_1]
+} -result {{} {}}
 
 cleanupTests

@@ -165,12 +165,15 @@ proc dff_cut {name re pos net} {
     return [list [gcg::writefile [gcg::test::out extsim $name] [join $out \n]] $n]
 }
 
-test extsim-2.1 {dfxtp_1 matches its Verilog model at tt and ss: every D pair at a CLK rise, each D edge just outside the setup window and just outside the hold window} -body {
+# seq_extsim CELL PEX -- the register against its Verilog model at tt and
+# ss: per corner, the mismatches, the D pairs at a CLK rise and the window
+# sides the D edges stood just outside of
+proc seq_extsim {cell pex} {
     set r {}
     foreach c [gcg::rule library corners] {
         if {[dict get [gcg::char::corner $c] process] ni {tt ss}} continue
-        set bad [extsim $DFF $DPEX $c]
-        set w [gcg::char::seqwave $DFF $c]
+        set bad [extsim $cell $pex $c]
+        set w [gcg::char::seqwave $cell $c]
         set bits [dict get $w bits]
         set pairs [lsort -unique [lmap a [lrange $bits 0 end-1] b [lrange $bits 1 end] {string cat $a $b}]]
         # each change's distance to its window: the margin, on its side
@@ -189,8 +192,34 @@ test extsim-2.1 {dfxtp_1 matches its Verilog model at tt and ss: every D pair at
         }
         lappend r $c [llength $bad] $pairs [lsort $sides]
     }
-    set r
+    return $r
+}
+
+test extsim-2.1 {dfxtp_1 matches its Verilog model at tt and ss: every D pair at a CLK rise, each D edge just outside the setup window and just outside the hold window} -body {
+    seq_extsim $DFF $DPEX
 } -result {tt_025C_1v80 0 {00 01 10 11} {hold,fall hold,rise setup,fall setup,rise} ss_100C_1v60 0 {00 01 10 11} {hold,fall hold,rise setup,fall setup,rise}}
+
+# The secure register sdfxtp_1 (issue 8, item 1)
+set SDFF ${L}__sdfxtp_1
+set SPEX [gcg::build spice $SDFF.pex.spice]
+test extsim-2.6 {sdfxtp_1 matches its Verilog model at tt and ss: every D pair at a CLK rise, each D edge just outside the setup window and just outside the hold window} -body {
+    seq_extsim $SDFF $SPEX
+} -result {tt_025C_1v80 0 {00 01 10 11} {hold,fall hold,rise setup,fall setup,rise} ss_100C_1v60 0 {00 01 10 11} {hold,fall hold,rise setup,fall setup,rise}}
+
+test extsim-2.7 {sdfxtp_1 with Q cut from its pull-up fails} -body {
+    set out {}
+    set n 0
+    foreach line [split [gcg::readfile $SPEX] \n] {
+        if {[regexp {pfet} $line] && [lindex $line 1] eq "Q"} {
+            set line [join [lreplace $line 1 1 Q_cut] " "]
+            incr n
+        }
+        lappend out $line
+    }
+    set f [gcg::writefile [gcg::test::out extsim sdff_qcut.pex.spice] [join $out \n]]
+    set bad [extsim $SDFF $f $TT]
+    list [expr {$n > 0}] [expr {[llength $bad] > 0}]
+} -result {1 1}
 
 test extsim-2.2 {dfxtp_1 with Q cut from its pull-up (Q never rises) fails} -body {
     lassign [dff_cut dff_qcut.pex.spice {pfet} 1 Q] f n

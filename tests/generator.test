@@ -91,6 +91,19 @@ test gen-3.8 {cell: a probe on a pin is refused (a probe labels an internal net)
     gen_case cell_bad_probe
 } -match glob -result {GCG-GEN-070 *probe Y*}
 
+# ---- cells of parts (generator/cell.tcl, parts) ------------------------
+test gen-3.9 {cell of parts: a buffer of two inverter parts, the net between them across the cut, each part with its own router} -body {
+    gen_case cell_parts
+} -result {ok 5 {VGND VPWR VNB VPB A Y}}
+
+test gen-3.10 {cell of parts: more nets across a cut than cut rows is refused} -body {
+    gen_case cell_parts_rows
+} -match glob -result {GCG-GEN-083 *2 nets cross from first to second*}
+
+test gen-3.11 {cell of parts: devices outside the parts, a single part, strips closer than two columns are refused} -body {
+    list [gen_case cell_parts_bad] [gen_case cell_parts_one] [gen_case cell_parts_gap]
+} -match glob -result {{GCG-GEN-070 *'n' goes in each part*} {GCG-GEN-070 *two parts at least} {GCG-GEN-070 *gap must be*}}
+
 # ---- the router alone (generator/route.tcl, plain Tcl) ------------------
 source [gcg::path generator route.tcl]
 # two contacts of net a on a 7-column grid, li1 only, nothing in the way
