@@ -122,9 +122,13 @@ namespace eval gcg::char {
     dict set cfg cells sky130_gcg_sc__dfxtp_1 {kind seq footprint dfxtp outputs {Q "IQ"}
         ff {state {IQ IQ_N} clocked_on CLK next_state D}}
     # The secure register (issue 8): the same function, two master-slave
-    # stages inside (cells/sky130_gcg_sc__sdfxtp_1.tcl)
+    # stages inside (cells/sky130_gcg_sc__sdfxtp_1.tcl).  ff holds: nets
+    # that must keep their value on the edge of every constraint and
+    # pulse-width trial (each trial's edge moves Q, so DFF1 toggles and
+    # DFF2's stage s2 must not): its setup and hold then cover the
+    # detector and DFF2 too, so that one stage toggles per edge
     dict set cfg cells sky130_gcg_sc__sdfxtp_1 {kind seq footprint sdfxtp outputs {Q "IQ"}
-        ff {state {IQ IQ_N} clocked_on CLK next_state D}}
+        ff {state {IQ IQ_N} clocked_on CLK next_state D holds {s2}}}
     dict set cfg cells sky130_gcg_sc__tapvpwrvgnd_1 {kind tap footprint tapvpwrvgnd}
     dict set cfg cells sky130_gcg_sc__fill_1  {kind fill footprint fill}
     dict set cfg cells sky130_gcg_sc__fill_2  {kind fill footprint fill}

@@ -342,19 +342,42 @@ namespace eval gcg::char {
             append d "CT$n q_$n 0 [pf [conf seq cload]]\n"
             append meas "meas tran m_c_$n trig v(ck_$n) val=$vm td=$td rise=1 targ v(q_$n) val=$vm td=$td [dict get $w qedge]=1\n"
             append meas "meas tran m_f_$n find v(q_$n) at=[ns [dict get $b stop]]\n"
+            # the stages that must keep their value on the edge (ff holds):
+            # before it (once the first edge's slave has closed) and at stop
+            set k 0
+            foreach h [Holds $spec] {
+                append meas "meas tran m_ha_${n}_$k find v(xt$n.[string tolower $h]) at=$td\n"
+                append meas "meas tran m_hb_${n}_$k find v(xt$n.[string tolower $h]) at=[ns [dict get $b stop]]\n"
+                incr k
+            }
         }
         append d [control "[tran [dict get $b stop]]$meas"]
         return $d
     }
 
-    # Judge RES NAME WANT REF VDD -- 1 when the trial passes: Q reached WANT
-    # (0/1) by stop and its clock-to-Q is at most (1 + pushout) x REF
-    proc Judge {res n want ref vdd} {
+    # Holds SPEC -- the internal nets of a register that must keep their
+    # value on a trial's edge (ff holds; none for a plain register)
+    proc Holds {spec} {
+        set ff [dict get $spec ff]
+        return [expr {[dict exists $ff holds] ? [dict get $ff holds] : {}}]
+    }
+
+    # Judge RES NAME WANT REF VDD ?HOLDS? -- 1 when the trial passes: Q
+    # reached WANT (0/1) by stop, its clock-to-Q is at most (1 + pushout) x
+    # REF, and each of the HOLDS nets (a count) is at the logic level at
+    # stop it had before the edge
+    proc Judge {res n want ref vdd {holds 0}} {
         set f [string tolower m_f_$n]
         set c [string tolower m_c_$n]
         if {![dict exists $res $f]} { return 0 }
         if {abs([dict get $res $f] - $want * $vdd) > [conf sim settled] * $vdd} { return 0 }
         if {![dict exists $res $c]} { return 0 }
+        for {set k 0} {$k < $holds} {incr k} {
+            set a [string tolower m_ha_${n}_$k]
+            set b [string tolower m_hb_${n}_$k]
+            if {![dict exists $res $a] || ![dict exists $res $b]} { return 0 }
+            if {([dict get $res $a] > $vdd / 2.0) != ([dict get $res $b] > $vdd / 2.0)} { return 0 }
+        }
         return [expr {[dict get $res $c] <= (1.0 + [conf seq pushout]) * $ref}]
     }
 
@@ -450,7 +473,7 @@ namespace eval gcg::char {
                         }
                         set ref [dict get $out $corner $cell ref "[dict get $s ci],$qedge"]
                         set id [dict get $tr id]
-                        if {[Judge $rr $n $want $ref $vdd]} {
+                        if {[Judge $rr $n $want $ref $vdd [llength [Holds [spec $cell]]]]} {
                             dict set st $corner $cell $id hi [dict get $tr x]
                             dict set st $corner $cell $id passed 1
                         } else {
@@ -634,7 +657,9 @@ namespace eval gcg::char {
         append s "   CLK by bisection on this failure criterion: a trial fails when Q does\n"
         append s "   not reach the captured value or its clock-to-Q exceeds\n"
         append s "   [format %g [expr {1.0 + [conf seq pushout]}]] x the clock-to-Q with D settled [format %g [expr {[dict get $b r2] - [dict get $b dpre]}]] ns before the\n"
-        append s "   edge (a [format %g [expr {100.0 * [conf seq pushout]}]] % push-out), Q loaded by [format %g [conf seq cload]] pF; resolution\n"
+        append s "   edge (a [format %g [expr {100.0 * [conf seq pushout]}]] % push-out), or (a register with internal\n"
+        append s "   stages that must hold on that edge: the secure register's DFF2, s2)\n"
+        append s "   such a stage changes; Q loaded by [format %g [conf seq cload]] pF; resolution\n"
         append s "   [format %g [conf seq resolution]] ns.  Internal energy of a register: the CLK rise that moves\n"
         append s "   Q is in Q's rise_power/fall_power (related_pin CLK); the CLK edges\n"
         append s "   that leave Q as it is are CLK's own (when D&Q, !D&!Q); D's edges with\n"

@@ -459,8 +459,12 @@ set DFF ${L}__dfxtp_1
 set SEQ [gcg::char::conf seq]
 proc f6list {l} { lmap x $l {format %.6f $x} }
 
-test char-5.1 {dfxtp_1 at every corner: ff group, clock pin, Q function, the rising_edge arc's four tables over CLK transition x Q load} -body {
+# the registers of the library: the plain and the secure one (issue 8)
+set REGS [list $DFF ${L}__sdfxtp_1]
+
+test char-5.1 {dfxtp_1 and sdfxtp_1 at every corner: ff group, clock pin, Q function, the rising_edge arc's four tables over CLK transition x Q load} -body {
     set bad {}
+    foreach DFF $REGS {
     dict for {corner t} $TREES {
         set cn [gcg::lib::cell $t $DFF]
         set ff [lindex [gcg::lib::kids $cn ff] 0]
@@ -474,15 +478,17 @@ test char-5.1 {dfxtp_1 at every corner: ff group, clock pin, Q function, the ris
         foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
             set tab [gcg::lib::table $cn Q CLK $k]
             if {[dict get $tab index_1] != [f6list [dict get $SEQ slews]] || [dict get $tab index_2] != [f6list [dict get $SEQ loads]]
-                || [llength [dict get $tab values]] != [llength [dict get $SEQ slews]]} { lappend bad "$corner $k" }
+                || [llength [dict get $tab values]] != [llength [dict get $SEQ slews]]} { lappend bad "$DFF $corner $k" }
         }
+    }
     }
     set bad
 } -result {}
 
-test char-5.2 {dfxtp_1 setup_rising and hold_rising: rise and fall constraint over D x CLK transition, their own template; min pulse widths} -body {
+test char-5.2 {dfxtp_1 and sdfxtp_1 setup_rising and hold_rising: rise and fall constraint over D x CLK transition, their own template; min pulse widths} -body {
     set bad {}
     set cs [f6list [dict get $SEQ cslews]]
+    foreach DFF $REGS {
     dict for {corner t} $TREES {
         set cn [gcg::lib::cell $t $DFF]
         set types {}
@@ -503,11 +509,24 @@ test char-5.2 {dfxtp_1 setup_rising and hold_rising: rise and fall constraint ov
         set clk [gcg::lib::pin $cn CLK]
         foreach p {high low} {
             set w [gcg::lib::attr $clk min_pulse_width_$p]
-            if {$w <= 0 || $w >= [lindex [dict get $SEQ range width] 1]} { lappend bad "$corner width $p $w" }
+            if {$w <= 0 || $w >= [lindex [dict get $SEQ range width] 1]} { lappend bad "$DFF $corner width $p $w" }
         }
+    }
     }
     set bad
 } -result {}
+
+test char-5.10 {a trial of a register with holds (the secure register's s2) passes only when each held stage keeps its logic level across the edge, besides Q's value and push-out} -body {
+    set vdd 1.8
+    # Q reached 1.8 V with a clock-to-Q of 0.30 ns against a 0.30 ns reference
+    set res [dict create m_f_t1 1.8 m_c_t1 0.30e-9]
+    set r {}
+    foreach {a b} {0.0 0.01 1.79 1.8 0.0 1.8 1.8 0.2} {
+        lappend r [gcg::char::Judge [dict merge $res [dict create m_ha_t1_0 $a m_hb_t1_0 $b]] t1 1 0.30e-9 $vdd 1]
+    }
+    # no holds: the stage is not looked at; a missing measurement fails
+    lappend r [gcg::char::Judge $res t1 1 0.30e-9 $vdd 0] [gcg::char::Judge $res t1 1 0.30e-9 $vdd 1]
+} -result {1 1 0 0 1 0}
 
 test char-5.3 {dfxtp_1 power: CLK internal energy when Q stays (when !D&!Q and D&Q), D's with CLK low and high, leakage of every (CLK, D, Q) state per power pin} -body {
     set t [dict get $TREES tt_025C_1v80]

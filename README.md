@@ -3,10 +3,12 @@
 A SKY130 standard-cell library generated in Magic from Tcl, and the Tcl
 checks that sign it off. The cells: `inv_1`, `buf_2`, `nand2_1`, `nor2_1`,
 `xor2_1`, `xnor2_1`, `conb_1` (tie high and low), `dfxtp_1` (positive-edge
-D flip-flop), `tapvpwrvgnd_1` and
+D flip-flop), `sdfxtp_1` (the secure flip-flop: two master-slave stages and
+a detector-generator, exactly one stage toggles on every clock edge),
+`tapvpwrvgnd_1` and
 `fill_1/2/4/8` (all `sky130_gcg_sc__...`), each taken through every
-sign-off step and used in routed OpenROAD blocks (`gcg_logic`, and
-`gcg_reg8` once the flip-flop is in the library; synthesized by yosys and
+sign-off step and used in routed OpenROAD blocks (`gcg_logic`, `gcg_reg8`
+of dfxtp_1 and `gcg_sreg8` of sdfxtp_1; synthesized by yosys and
 timed against one block spec, `block/spec.tcl`). Each step fails the build when it finds a problem.
 
 ## On a fresh machine
@@ -30,7 +32,7 @@ passed/failed line.
 | `rules/sky130_gcg.tcl` | the one rule file: site, tracks, rails, wells, implant keep-out, tap distance, kit rules with their numbers, kit GDS layers |
 | `common/gcg.tcl` | paths, the kit and flow lookup (`nokit`), file helpers |
 | `generator/gen.tcl` | the cell generator (Magic): primitives `mos` (the kit's `sky130_fd_pr__nfet_01v8`/`pfet_01v8` gencells), `polycon`, `wire`, `pin`, `tap`, each with `_defaults`, `_check`, `_draw` |
-| `generator/cell.tcl` | `gcg::gen::cell NAME SPEC`: a cell from its devices and nets; places the strips on gate columns, draws the poly, calls the router |
+| `generator/cell.tcl` | `gcg::gen::cell NAME SPEC`: a cell from its devices and nets; places the strips on gate columns, draws the poly, calls the router; a cell of `parts` (sdfxtp_1) wires each part alone, the nets between parts crossing each cut on a row of their own |
 | `generator/route.tcl` | the in-cell router (plain Tcl): li1 first, met1 only where li1 cannot reach |
 | `generator/negotiate.tcl` | the negotiating router for cells too dense for one net after another (`route negotiate`, the flip-flop): negotiated congestion, every net rerouted each round until no two nets' shapes break a spacing |
 | `cells/` | one short Tcl source per cell, and its hand-written CDL |
@@ -79,13 +81,21 @@ passed/failed line.
   capacitance, leakage at tt); a missed target is a row of
   `tests/unmet.txt`.
 - `reports/energy.md`, the registers' energy per clock cycle on one bench
-  (`make energy`, `characterization/energy.tcl`): dfxtp_1 and
+  (`make energy`, `characterization/energy.tcl`): sdfxtp_1, dfxtp_1 and
   sky130_fd_sc_hs__dfxtp_1 (extracted by Magic from the flow's hs GDS) on
-  their extracted netlists, each on a supply of its own, CLK 10 ns, D from
+  their extracted netlists in one ngspice session a corner and load, each
+  on a supply of its own, CLK 10 ns, D from
   the 8-bit LFSR (x^8+x^6+x^5+x^4+1, seed 0xB5), 128 measured cycles:
   E_mean, sigma, NSD, the class means (previous, new stored bit) and the
-  stage toggles per edge, at three corners and at 2, 8.4 and 20 fF on Q at
-  tt. A plain register toggles with the data (tests energy-2.3/2.4).
+  stage toggles per edge (sdfxtp_1's stages read on its labelled slave
+  nodes s1 and s2), at three corners and at 2, 8.4 and 20 fF on Q at
+  tt; the targets of config.tcl `energy targets` (NSD, E_mean against the
+  hs register) with their misses rewritten in `tests/unmet.txt`; and the
+  toggle check on two damaged netlists of sdfxtp_1 (DFF2's input tied to
+  q2: it never fires; tied to sb2: it fires every cycle). A plain
+  register toggles with the data (tests energy-2.3/2.4); sdfxtp_1 toggles
+  exactly one stage on every edge (energy-2.7), and both damaged netlists
+  break that count (energy-2.8).
 
 `make` rebuilds all of them under `build/` and the tests compare each with
 the committed copy; after a change that moves a figure, `make accept`
@@ -165,7 +175,8 @@ has tests just inside and just past its limit on each side.
 | Spec limits within the Liberty (block/sdc.tcl) | ≤ every corner's smallest max_transition / max_capacitance | the Liberty files | spec-1.3 (equal) | spec-1.3 (1.01 ×) |
 | Routed netlist = RTL | proved (SAT and equiv_status; a register by temporal induction) | — | equiv-1.1, 1.2, 4.1 | equiv-2.x (inputs swapped, wrong gate, wrong tie), 4.2/4.3 (feedback moved, gate bypassed) |
 | Flow result | every netlist instance placed, the logic cells the spec asks of the block used, every net routed, every placed cell in the GDS | block/spec.tcl `uses` | block-1.3 | block-2.4 |
-| Energy bench (make energy) | a plain register's stage changes exactly when D did, on every edge of every run; an independent bench agrees per cycle within 2 % or 0.5 fJ | the LFSR sequence; tests/energy.test | energy-2.3, energy-2.5; energy-2.6 (1.9 %, 0.49 fJ) | energy-2.4 (a stage stuck after 40 cycles); energy-2.6 (2.1 %, 0.51 fJ) |
+| Energy bench (make energy) | a plain register's stage changes exactly when D did, on every edge of every run; sdfxtp_1: exactly one stage toggles on every edge of every run; an independent bench agrees per cycle within 2 % or 0.5 fJ (dfxtp_1 and sdfxtp_1) | the LFSR sequence; tests/energy.test | energy-2.3, energy-2.7, energy-2.5; energy-2.6 (1.9 %, 0.49 fJ) | energy-2.4 (a stage stuck after 40 cycles), energy-2.8 (DFF2 never fires, DFF2 fires every cycle: simulated damaged netlists); energy-2.6 (2.1 %, 0.51 fJ) |
+| Energy targets (issue 8) | NSD ≤ 1 % at tt, ≤ 2 % at ss and ff; E_mean ≤ 2.5 × the hs register's | config.tcl `energy targets` | energy-1.8 (0.99 × each) | energy-1.8 (1.01 × each); misses are rows of tests/unmet.txt |
 | Against sky130_fd_sc_hs | area ≤ 1.0 ×, delay ≤ 1.2 × | config.tcl `hs` | hscmp tests (1.19 ×, exactly 1.2 ×) | hscmp tests (1.21 ×); misses are rows of tests/unmet.txt |
 
 ## Blocks and the block spec
@@ -201,9 +212,11 @@ every number carries its file and line, printed in the platform's
 
 `make block_signoff` builds and signs off every block of the spec whose
 cells are all in the library (`tclsh block/spec.tcl blocks`): `gcg_logic`
-(combinational, every logic cell), and `gcg_reg8` (eight
+(combinational, every logic cell), `gcg_reg8` (eight
 `sky130_gcg_sc__dfxtp_1` with `q <= d ^ (q & en)`, its clock tree built
-of buf_2 by CTS) as soon as the flip-flop is in `cells/`.  For each block
+of buf_2 by CTS) and `gcg_sreg8` (the same register of eight
+`sky130_gcg_sc__sdfxtp_1`: its config keeps yosys' dfflibmap off dfxtp_1,
+as gcg_reg8's keeps it off sdfxtp_1).  For each block
 `block/sdc.tcl` writes `build/block/sdc/<block>.sdc` from the spec, ORFS
 runs with it, and `build/signoff/<block>/` gets `block_flow`,
 `block_drc_magic`, `block_drc_klayout`, `block_lvs`, `block_tapreach`,
@@ -266,6 +279,15 @@ coordinate. For example `cells/sky130_gcg_sc__nand2_1.tcl`:
   row (`pad_dy`), and its pins stay on li1 so that a block router reaches
   them under free met1. `probes {NET ..}` puts a plain label on internal
   nets that a bench reads (a stage's stored value).
+- A cell too large for one router run (sdfxtp_1: two flip-flops and a
+  detector) is a cell of `parts {NAME {n .. p .. ?route ..? ?gap N?} ..}`:
+  each part's strips start three columns after the previous part (`gap`:
+  the columns from one strip to the next inside the part, 2 by default),
+  each part is wired alone on its stretch of the grid with its own router,
+  and a net that crosses from one part to the next crosses on the column
+  between them, on a row of its own (`cut_rows` of the wiring table,
+  drawn first as an li1 bar); a pin gets its access point in the last
+  part that holds it.
 - The width in sites follows from the strips (`sites` asks for more).
 - Write the hand-written CDL beside it (`cells/<name>.cdl`), the cell's
   function in `characterization/config.tcl`, and `make` signs it off.
