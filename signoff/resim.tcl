@@ -170,7 +170,11 @@ namespace eval gcg::resim {
     # t_stop.  A first deck measures the references (the CLK and D pin
     # transitions, the drivers' delays, clock-to-Q); the second places
     # each trial's D edge at its pin from the Liberty limit at those
-    # transitions.
+    # transitions.  stages: cell -> the internal nets (labelled in its
+    # extracted netlist) that must keep their value on the edge under
+    # test, which always moves Q: the secure register's DFF2 stage s2 (one
+    # stage toggles per edge), read between t_fall and t_edge and at
+    # t_stop; a trial that moves one fails.
     variable seqbench {
         margin_rel 0.15
         margin_abs 0.015
@@ -180,6 +184,7 @@ namespace eval gcg::resim {
         t_edge     5.0
         settle_d   1.5
         t_stop     8.0
+        stages     {sky130_gcg_sc__sdfxtp_1 {s2}}
     }
     proc seqbench {key} {
         variable seqbench
@@ -1436,9 +1441,23 @@ namespace eval gcg::resim {
             }
             append meas "meas tran qe_$n find v(q_$n) at=[ns [seqbench t_stop]]\n"
             append meas "echo \"RESIM qe_$n \$&qe_$n\"\n"
+            set k 0
+            foreach st [Stages $cell] {
+                foreach {v at} [list sa $tdc sb [ns [seqbench t_stop]]] {
+                    append meas "meas tran ${v}${k}_$n find v(xu_$n.[string tolower $st]) at=$at\n"
+                    append meas "echo \"RESIM ${v}${k}_$n \$&${v}${k}_$n\"\n"
+                }
+                incr k
+            }
         }
         append d ".control\nset num_threads=1\ntran [ns [bench tstep]] [ns [seqbench t_stop]] 0 [ns [bench tmax]]\n${meas}echo \"RESIM done 1\"\n.endc\n.end\n"
         return $d
+    }
+
+    # Stages CELL -- the internal nets that must hold on the edge under test
+    proc Stages {cell} {
+        set st [seqbench stages]
+        return [expr {[dict exists $st $cell] ? [dict get $st $cell] : {}}]
     }
 
     # Reftrials REG -- the two references: D settled settle_d before the edge
@@ -1559,13 +1578,22 @@ namespace eval gcg::resim {
                 if {$push > 1.0 + [seqbench pushout]} { set ok 0 }
                 set push [format %.3f $push]
             }
+            # a stage that must hold moved (its level before and after)
+            set moved {}
+            for {set k 0} {$k < [llength [Stages $cell]]} {incr k} {
+                set a [expr {[fig $res sa${k}_$n $log] > $vdd / 2.0}]
+                set b [expr {[fig $res sb${k}_$n $log] > $vdd / 2.0}]
+                if {$a != $b} { set ok 0; lappend moved [lindex [Stages $cell] $k] }
+            }
             # the offset reached at the pins (D before the CLK rise for
             # setup, after it for hold), ns
             set off [expr {([fig $res ckm_$n $log] - [fig $res dm_$n $log]) * 1e9}]
             if {[dict get $tr type] eq "hold_rising"} { set off [expr {-$off}] }
+            set extra {}
+            if {[llength [Stages $cell]] > 0} { lappend extra moved [expr {$moved eq {} ? "-" : [join $moved ,]}] }
             lappend lines [Line $corner $cell [dict get $tr type] $what [expr {$ok ? "holds" : "fails"}] $want \
                 limit [Num [dict get $tr limit]] at [Num $off] pushout $push \
-                dslew [Num [dict get $refs [dict get $tr edge] dslew]] ckslew [Num [dict get $refs rise ckslew]]]
+                dslew [Num [dict get $refs [dict get $tr edge] dslew]] ckslew [Num [dict get $refs rise ckslew]] {*}$extra]
         }
         return $lines
     }
