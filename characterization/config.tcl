@@ -190,11 +190,13 @@ namespace eval gcg::char {
     # wide (at most `rounds_max` rounds); the figure is the bracket's
     # passing end.  A search that never saw a failing (passing) trial has
     # its limit outside the range: an error.  Each range is a power of two
-    # times the resolution: 7 rounds for setup and hold, 6 for the widths.
+    # times the resolution: 8 rounds for setup (the secure register's, D
+    # through its detector into DFF2, passes 0.44 ns at a 0.6 ns D
+    # transition), 7 for hold, 6 for the widths.
     dict set cfg seq cslews {0.01 0.0586 0.6}
     dict set cfg seq cload 0.0084
     dict set cfg seq pushout 0.10
-    dict set cfg seq range {setup {-0.2 0.44} hold {-0.3 0.34} width {0.02 0.34}}
+    dict set cfg seq range {setup {-0.2 1.08} hold {-0.3 0.34} width {0.02 0.34}}
     dict set cfg seq resolution 0.005
     dict set cfg seq rounds_max 8
     dict set cfg seq deck_trials 20

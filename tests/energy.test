@@ -241,6 +241,12 @@ test energy-2.8 {the toggle check on damaged netlists of the secure register: th
          [lsort -unique $always] [expr {$flips == [llength $s2a] - 1}]
 } -result {{0 1} 1 {1 2} 1}
 
+test energy-2.9 {the rows of tests/unmet.txt for the energy targets are exactly the misses of the run} -constraints energyrun -body {
+    set u [gcg::readfile [gcg::path tests unmet.txt]]
+    set figs [gcg::energy::figures [gcg::readfile $EDATA]]
+    expr {[gcg::energy::energyunmet $u $figs] eq $u}
+} -result 1
+
 # within E REF -- the independent bench's limit: 2 % of REF or 0.5 fJ
 proc within {e r} {
     return [expr {abs($e - $r) <= max(0.02 * abs($r), 0.5e-15)}]
