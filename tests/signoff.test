@@ -153,6 +153,32 @@ test signoff-3.1 {LEF: the built LEF equals the committed one} -body {
     expr {[gcg::readfile [gcg::build lef $L.lef]] eq [gcg::readfile [gcg::path views lef $L.lef]]}
 } -result 1
 
+# fits_taps W MACROS -- 1 when a cell W um wide fits in a row between two
+# taps as OpenROAD's tapcell places them at the rule file's tap distance
+# (a row's taps twice the distance apart, the distance rounded down to
+# whole sites; the tap cell's width from MACROS)
+proc fits_taps {w macros} {
+    set site [gcg::rule site width]
+    set tap [dict get $macros [gcg::rule library name]__tapvpwrvgnd_1 size]
+    set pitch [expr {2 * floor([gcg::rule tap distance] / $site + 1e-9) * $site}]
+    return [expr {$w <= $pitch - [lindex $tap 0] + 1e-6}]
+}
+test signoff-3.8 {LEF: every cell fits in a row between two taps of a block (the widest, sdfxtp_1, too); a cell one site wider than the gap would not} -body {
+    set macros [gcg::lef::read [gcg::build lef $L.lef]]
+    set widest 0.0
+    set bad {}
+    dict for {m v} $macros {
+        set w [lindex [dict get $v size] 0]
+        if {![fits_taps $w $macros]} { lappend bad $m }
+        set widest [expr {max($widest, $w)}]
+    }
+    set site [gcg::rule site width]
+    set tap [lindex [dict get $macros ${L}__tapvpwrvgnd_1 size] 0]
+    set gap [expr {2 * floor([gcg::rule tap distance] / $site + 1e-9) * $site - $tap}]
+    list $bad [expr {$widest == [lindex [dict get $macros ${L}__sdfxtp_1 size] 0]}] \
+        [fits_taps $gap $macros] [fits_taps [expr {$gap + $site}] $macros]
+} -result {{} 1 1 0}
+
 test signoff-3.2 {LEF: every pin lies on its drawn, labelled shape; sizes match} -body {
     gcg::qa::lef_vs_layout [gcg::path views lef $L.lef] \
         [lmap c [gcg::cells] {gcg::build gds $c.gds}]

@@ -56,17 +56,19 @@ passed/failed line.
   rise, fall and mean capacitance; leakage is given per input state and
   power pin (`when`, `related_pg_pin`); max_transition and max_capacitance
   are the characterized range.
-  A register (`dfxtp_1`, `characterization/seq.tcl`, numbers in
+  A register (`dfxtp_1`, `sdfxtp_1`, `characterization/seq.tcl`, numbers in
   `seq` of config.tcl): `ff (IQ,IQ_N)`, CLK a clock pin; the
   `rising_edge` CLK->Q tables (4x5, CLK transition x Q load) and their
   internal energy from one deck per corner; `setup_rising`/`hold_rising`
   rise/fall_constraint (3x3, D x CLK transition, their own template) and
   min_pulse_width_high/low of CLK by a parallel bisection (every search
   of a corner one trial a round, the trials in decks of 20) on a stated
-  criterion: a 10 % clock-to-Q push-out or a missed value, to 5 ps; CLK
+  criterion: a 10 % clock-to-Q push-out or a missed value, to 5 ps, and
+  for the secure register also its DFF2 stage (`ff holds {s2}`) changing
+  on the edge, so that its setup and hold keep one toggle per edge; CLK
   internal energy when Q stays (`when` D&Q, !D&!Q), D's with CLK low and
   high; leakage per (CLK, D, Q) state from a settled long transient.
-  About 3 CPU-minutes a corner.
+  About 3 CPU-minutes a corner for dfxtp_1, 12 for sdfxtp_1.
 - `views/verilog/sky130_gcg_sc.v`, the models with a specify block from
   the tt Liberty file (state-dependent paths for the `when` arcs; the
   register's edge-sensitive CLK->Q path and `$setuphold`, with the same
