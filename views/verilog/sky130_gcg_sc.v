@@ -328,6 +328,71 @@ endmodule
 `endcelldefine
 
 `celldefine
+module sky130_gcg_sc__sdfxtp_1 (
+    Q,
+    CLK,
+    D
+`ifdef USE_POWER_PINS
+  , VGND
+  , VNB
+  , VPB
+  , VPWR
+`endif
+);
+    output Q;
+    input  CLK;
+    input  D;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    // a positive-edge D flip-flop: IQ takes D at the rising edge of
+    // CLK; a setup or hold violation (the notifier) makes it x
+    reg IQ;
+    reg notifier;
+    initial notifier = 1'b0;
+`ifdef __ICARUS__
+    // Icarus does not evaluate $setuphold: the same windows are checked
+    // here, with the limits of the specify block.  A D edge at td and
+    // a CLK rise at tc violate when tc - setup < td < tc + hold (the
+    // setup and hold of that D edge), checked at the later of the two.
+    realtime tc, td;
+    initial begin tc = -1.0e9; td = -1.0e9; end
+    function inwin(input d); // the last D edge against the last CLK rise
+        inwin = d ? (td > tc - 0.340000 && td < tc + -0.045000) : (td > tc - 0.365000 && td < tc + -0.005000);
+    endfunction
+    always @(posedge CLK) begin
+        tc = $realtime;
+        if (inwin(D)) notifier = ~notifier;
+        IQ <= D;
+    end
+    always @(D) begin
+        td = $realtime;
+        if (inwin(D)) notifier = ~notifier;
+    end
+`else
+    always @(posedge CLK) IQ <= D;
+`endif
+`ifndef FUNCTIONAL
+    always @(notifier) IQ <= 1'bx;
+`endif
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: D)) = (0.482189, 0.445132);  // cell_rise, cell_fall at 0.058600 ns, 0.025000 pF, rising_edge
+        $setuphold(posedge CLK, posedge D, 0.340000, -0.045000, notifier);  // setup_rising, hold_rising rise_constraint at D 0.058600 ns, CLK 0.058600 ns
+        $setuphold(posedge CLK, negedge D, 0.365000, -0.005000, notifier);  // setup_rising, hold_rising fall_constraint at D 0.058600 ns, CLK 0.058600 ns
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module sky130_gcg_sc__tapvpwrvgnd_1 (
 `ifdef USE_POWER_PINS
     VGND

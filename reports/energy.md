@@ -17,10 +17,13 @@ rising edge (min and max over the measured edges).
 
 | cell | Q load fF | E_mean fJ | sigma fJ | NSD % | 00 | 01 | 10 | 11 | toggles |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
+| sky130_gcg_sc__sdfxtp_1 | 8.4 | 238.44 | 52.43 | 21.99 | 182.45 | 292.09 | 280.56 | 182.27 | 1-1 |
 | sky130_gcg_sc__dfxtp_1 | 8.4 | 84.76 | 31.86 | 37.59 | 51.54 | 124.16 | 102.01 | 51.38 | 0-1 |
 | sky130_fd_sc_hs__dfxtp_1 | 8.4 | 80.29 | 27.30 | 34.01 | 51.75 | 114.90 | 93.79 | 52.10 | 0-1 |
+| sky130_gcg_sc__sdfxtp_1 | 2.0 | 232.75 | 47.17 | 20.27 | 182.45 | 271.29 | 280.58 | 182.26 | 1-1 |
 | sky130_gcg_sc__dfxtp_1 | 2.0 | 78.93 | 25.43 | 32.21 | 51.54 | 103.22 | 101.64 | 51.38 | 0-1 |
 | sky130_fd_sc_hs__dfxtp_1 | 2.0 | 74.43 | 20.77 | 27.91 | 51.75 | 93.83 | 93.44 | 52.10 | 0-1 |
+| sky130_gcg_sc__sdfxtp_1 | 20.0 | 248.71 | 64.28 | 25.85 | 182.45 | 329.69 | 280.52 | 182.27 | 1-1 |
 | sky130_gcg_sc__dfxtp_1 | 20.0 | 95.16 | 45.99 | 48.33 | 51.54 | 161.98 | 102.23 | 51.38 | 0-1 |
 | sky130_fd_sc_hs__dfxtp_1 | 20.0 | 90.70 | 41.81 | 46.10 | 51.75 | 152.77 | 93.99 | 52.10 | 0-1 |
 
@@ -28,6 +31,7 @@ rising edge (min and max over the measured edges).
 
 | cell | Q load fF | E_mean fJ | sigma fJ | NSD % | 00 | 01 | 10 | 11 | toggles |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
+| sky130_gcg_sc__sdfxtp_1 | 8.4 | 190.68 | 42.19 | 22.13 | 145.62 | 233.81 | 224.63 | 145.46 | 1-1 |
 | sky130_gcg_sc__dfxtp_1 | 8.4 | 67.76 | 25.54 | 37.69 | 41.12 | 99.24 | 81.73 | 40.97 | 0-1 |
 | sky130_fd_sc_hs__dfxtp_1 | 8.4 | 64.56 | 21.94 | 33.98 | 41.62 | 92.32 | 75.49 | 41.90 | 0-1 |
 
@@ -35,5 +39,26 @@ rising edge (min and max over the measured edges).
 
 | cell | Q load fF | E_mean fJ | sigma fJ | NSD % | 00 | 01 | 10 | 11 | toggles |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
+| sky130_gcg_sc__sdfxtp_1 | 8.4 | 277.01 | 60.45 | 21.82 | 212.44 | 338.66 | 325.78 | 212.26 | 1-1 |
 | sky130_gcg_sc__dfxtp_1 | 8.4 | 98.65 | 36.96 | 37.46 | 60.10 | 144.37 | 118.65 | 59.96 | 0-1 |
 | sky130_fd_sc_hs__dfxtp_1 | 8.4 | 93.20 | 31.55 | 33.86 | 60.26 | 133.15 | 108.87 | 60.59 | 0-1 |
+
+## Targets
+
+| figure | target | measured | met |
+| --- | --- | --- | --- |
+| sky130_gcg_sc__sdfxtp_1 NSD at tt_025C_1v80 (8.4 fF on Q, reports/energy.md) | <= 1.0 % | 21.99 % | no (tests/unmet.txt) |
+| sky130_gcg_sc__sdfxtp_1 NSD at ss_100C_1v60 (8.4 fF on Q, reports/energy.md) | <= 2.0 % | 22.13 % | no (tests/unmet.txt) |
+| sky130_gcg_sc__sdfxtp_1 NSD at ff_n40C_1v95 (8.4 fF on Q, reports/energy.md) | <= 2.0 % | 21.82 % | no (tests/unmet.txt) |
+| sky130_gcg_sc__sdfxtp_1 E_mean vs sky130_fd_sc_hs__dfxtp_1 (tt_025C_1v80, 8.4 fF on Q) | <= 2.5x sky130_fd_sc_hs__dfxtp_1 | 2.97x (238.44 fJ vs 80.29 fJ) | no (tests/unmet.txt) |
+
+## Toggle check on damaged netlists
+
+The cell's extracted netlist with every gate on a net moved to
+another (conf energy damage), 24 cycles at the first corner and load:
+the one-toggle-per-edge count must break.
+
+| cell | damage | gates moved | toggles per edge |
+| --- | --- | --- | --- |
+| sky130_gcg_sc__sdfxtp_1 | never | x2 -> q2 | 0-1 |
+| sky130_gcg_sc__sdfxtp_1 | always | x2 -> sb2 | 1-2 |

@@ -58,6 +58,8 @@ and clk-to-Q ratios (conf hs seq).
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
 | sky130_gcg_sc__dfxtp_1 | 28.77 | 0.357 | 0.358 | 0.100 | -0.015 | 1.95 | 25.83 | 1.06 (<= 1.0) | 1.69 (<= 1.2) | area missed, clk-to-Q missed |
 | sky130_fd_sc_hs__dfxtp_1 | 27.17 | 0.211 | 0.224 | 0.114 | 0.007 | 3.00 | 21.96 |  |  |  |
+| sky130_gcg_sc__sdfxtp_1 | 89.51 | 0.390 | 0.388 | 0.365 | -0.005 | 6.73 | 91.31 | 3.29 (<= 2.5) | 1.85 (<= 1.8) | area missed, clk-to-Q missed |
+| sky130_fd_sc_hs__dfxtp_1 | 27.17 | 0.211 | 0.224 | 0.114 | 0.007 | 3.00 | 21.96 |  |  |  |
 
 ## Unmet
 
@@ -70,3 +72,5 @@ Each is a row of tests/unmet.txt:
 - sky130_gcg_sc__xnor2_1 area vs sky130_fd_sc_hs__xnor2_1: 1.14x (12.79 um^2 vs 11.19 um^2), target <= 1.0x hs
 - sky130_gcg_sc__dfxtp_1 area vs sky130_fd_sc_hs__dfxtp_1: 1.06x (28.77 um^2 vs 27.17 um^2), target <= 1.0x hs
 - sky130_gcg_sc__dfxtp_1 clk-to-Q vs sky130_fd_sc_hs__dfxtp_1: 1.69x (clkq_rise 0.357 ns vs 0.211 ns), target <= 1.2x hs at 0.0586 ns, 8.4 fF
+- sky130_gcg_sc__sdfxtp_1 area vs sky130_fd_sc_hs__dfxtp_1: 3.29x (89.51 um^2 vs 27.17 um^2), target <= 2.5x hs
+- sky130_gcg_sc__sdfxtp_1 clk-to-Q vs sky130_fd_sc_hs__dfxtp_1: 1.85x (clkq_rise 0.390 ns vs 0.211 ns), target <= 1.8x hs at 0.0586 ns, 8.4 fF
