@@ -126,9 +126,11 @@ namespace eval gcg::char {
     # that must keep their value on the edge of every constraint and
     # pulse-width trial (each trial's edge moves Q, so DFF1 toggles and
     # DFF2's stage s2 must not): its setup and hold then cover the
-    # detector and DFF2 too, so that one stage toggles per edge
+    # detector and DFF2 too, so that one stage toggles per edge; every
+    # trial is run with s2 started at each level, DFF1's stage (ff stage)
+    # started opposite to D (seq.tcl Copies)
     dict set cfg cells sky130_gcg_sc__sdfxtp_1 {kind seq footprint sdfxtp outputs {Q "IQ"}
-        ff {state {IQ IQ_N} clocked_on CLK next_state D holds {s2}}}
+        ff {state {IQ IQ_N} clocked_on CLK next_state D holds {s2} stage s1}}
     dict set cfg cells sky130_gcg_sc__tapvpwrvgnd_1 {kind tap footprint tapvpwrvgnd}
     dict set cfg cells sky130_gcg_sc__fill_1  {kind fill footprint fill}
     dict set cfg cells sky130_gcg_sc__fill_2  {kind fill footprint fill}

@@ -337,18 +337,25 @@ namespace eval gcg::char {
                 lassign [dict get $w $src] v0 ev slew
                 append d "V${src}_$n ${src}_$n 0 [wave $v0 $vdd [full $slew] $ev]\n"
             }
-            set nodes [dict create [dict get $pins clock] ck_$n [dict get $pins data] d_$n [dict get $pins out] q_$n]
-            append d [instance T$n $cell $spec $nodes]
-            append d "CT$n q_$n 0 [pf [conf seq cload]]\n"
-            append meas "meas tran m_c_$n trig v(ck_$n) val=$vm td=$td rise=1 targ v(q_$n) val=$vm td=$td [dict get $w qedge]=1\n"
-            append meas "meas tran m_f_$n find v(q_$n) at=[ns [dict get $b stop]]\n"
-            # the stages that must keep their value on the edge (ff holds):
-            # before it (once the first edge's slave has closed) and at stop
-            set k 0
-            foreach h [Holds $spec] {
-                append meas "meas tran m_ha_${n}_$k find v(xt$n.[string tolower $h]) at=$td\n"
-                append meas "meas tran m_hb_${n}_$k find v(xt$n.[string tolower $h]) at=[ns [dict get $b stop]]\n"
-                incr k
+            foreach copy [Copies $spec $n [lindex [dict get $w d] 0]] {
+                lassign $copy c ics
+                set nodes [dict create [dict get $pins clock] ck_$n [dict get $pins data] d_$n [dict get $pins out] q_$c]
+                append d [instance T$c $cell $spec $nodes]
+                append d "CT$c q_$c 0 [pf [conf seq cload]]\n"
+                foreach {net lvl} $ics {
+                    append d ".ic v(xt$c.[string tolower $net])=[expr {$lvl * $vdd}]\n"
+                }
+                append meas "meas tran m_c_$c trig v(ck_$n) val=$vm td=$td rise=1 targ v(q_$c) val=$vm td=$td [dict get $w qedge]=1\n"
+                append meas "meas tran m_f_$c find v(q_$c) at=[ns [dict get $b stop]]\n"
+                # the stages that must keep their value on the edge (ff
+                # holds): before it (once the first edge's slave has
+                # closed) and at stop
+                set k 0
+                foreach h [Holds $spec] {
+                    append meas "meas tran m_ha_${c}_$k find v(xt$c.[string tolower $h]) at=$td\n"
+                    append meas "meas tran m_hb_${c}_$k find v(xt$c.[string tolower $h]) at=[ns [dict get $b stop]]\n"
+                    incr k
+                }
             }
         }
         append d [control "[tran [dict get $b stop]]$meas"]
@@ -360,6 +367,32 @@ namespace eval gcg::char {
     proc Holds {spec} {
         set ff [dict get $spec ff]
         return [expr {[dict exists $ff holds] ? [dict get $ff holds] : {}}]
+    }
+
+    # Copies SPEC N D0 -- the instances of trial N, each {name ics}: a
+    # plain register one, N, as the circuit starts; a register with ff
+    # holds one for each combination of levels of the held stages (the
+    # first named N), forced at the start (ics: net level ..), with its
+    # own stage (ff stage) forced opposite to D's first level D0, so that
+    # the first edge moves it and leaves the held stages as forced (the
+    # secure register: DFF1 toggles, DFF2 holds).  A held stage's timing
+    # depends on its level (the secure register's DFF2 setup by some
+    # 25 %), so each trial is judged at every level.
+    proc Copies {spec n d0} {
+        set holds [Holds $spec]
+        if {$holds eq {}} { return [list [list $n {}]] }
+        set combos {{}}
+        foreach h $holds {
+            set combos [concat {*}[lmap c $combos {list [concat $c [list $h 0]] [concat $c [list $h 1]]}]]
+        }
+        set own [dict get $spec ff stage]
+        set out {}
+        set k 0
+        foreach c $combos {
+            lappend out [list [expr {$k == 0 ? $n : "${n}_$k"}] [concat [list $own [expr {1 - $d0}]] $c]]
+            incr k
+        }
+        return $out
     }
 
     # Judge RES NAME WANT REF VDD ?HOLDS? -- 1 when the trial passes: Q
@@ -473,7 +506,12 @@ namespace eval gcg::char {
                         }
                         set ref [dict get $out $corner $cell ref "[dict get $s ci],$qedge"]
                         set id [dict get $tr id]
-                        if {[Judge $rr $n $want $ref $vdd [llength [Holds [spec $cell]]]]} {
+                        set ok 1
+                        set sp [spec $cell]
+                        foreach copy [Copies $sp $n [lindex [dict get [Trial $s [dict get $tr x]] d] 0]] {
+                            if {![Judge $rr [lindex $copy 0] $want $ref $vdd [llength [Holds $sp]]]} { set ok 0 }
+                        }
+                        if {$ok} {
                             dict set st $corner $cell $id hi [dict get $tr x]
                             dict set st $corner $cell $id passed 1
                         } else {

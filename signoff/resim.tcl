@@ -170,11 +170,13 @@ namespace eval gcg::resim {
     # t_stop.  A first deck measures the references (the CLK and D pin
     # transitions, the drivers' delays, clock-to-Q); the second places
     # each trial's D edge at its pin from the Liberty limit at those
-    # transitions.  stages: cell -> the internal nets (labelled in its
-    # extracted netlist) that must keep their value on the edge under
-    # test, which always moves Q: the secure register's DFF2 stage s2 (one
-    # stage toggles per edge), read between t_fall and t_edge and at
-    # t_stop; a trial that moves one fails.
+    # transitions.  stages: cell -> {hold NETS own NET}: the internal nets
+    # (labelled in its extracted netlist) that must keep their value on
+    # the edge under test, which always moves Q: the secure register's
+    # DFF2 stage s2 (one stage toggles per edge), read between t_fall and
+    # t_edge and at t_stop, a trial that moves one failing; and the
+    # register's own stage (DFF1's s1).  Each trial then runs once per
+    # level of the held stages (Copies), every one of which must pass.
     variable seqbench {
         margin_rel 0.15
         margin_abs 0.015
@@ -184,7 +186,7 @@ namespace eval gcg::resim {
         t_edge     5.0
         settle_d   1.5
         t_stop     8.0
-        stages     {sky130_gcg_sc__sdfxtp_1 {s2}}
+        stages     {sky130_gcg_sc__sdfxtp_1 {hold {s2} own s1}}
     }
     proc seqbench {key} {
         variable seqbench
@@ -1418,46 +1420,82 @@ namespace eval gcg::resim {
                 append d "V${src}s_$n ${src}s_$n 0 PWL($pts)\n"
                 append d [xline D${src}_$n $drv [dict create [bench din] ${src}s_$n [bench dout] ${src}p_$n] vdd]
             }
-            append d [xline U_$n $cell [dict create [dict get $reg clock] ckp_$n [dict get $reg data] dp_$n [dict get $reg out] q_$n] vdd]
-            set m 0
-            foreach l [bench loads] {
-                lassign $l lc lp lties
-                set ln [dict create $lp q_$n]
-                dict for {p v} $lties { dict set ln $p [expr {$v ? "hi" : "lo"}] }
-                foreach pp [ports $lc] {
-                    if {![dict exists $ln $pp] && ![dict exists [bench pg] $pp]} { dict set ln $pp "m${n}_${m}_$pp" }
-                }
-                append d [xline M${n}_$m $lc $ln vdd]
-                incr m
-            }
-            append d "Cl_$n q_$n 0 [bench cap]p\n"
             lassign [dict get $tr dmeas] dt de
             set tdd [ns [expr {$dt - 0.5}]]
-            foreach {v node td e} [list ck ckp_$n $tdc rise d dp_$n $tdd $de q q_$n $tdc [dict get $tr qedge]] {
+            foreach {v node td e} [list ck ckp_$n $tdc rise d dp_$n $tdd $de] {
                 foreach {k pct} [list m $pd l $pl u $pu] {
                     append meas "meas tran ${v}${k}_$n when v($node)=[expr {$vdd * $pct / 100.0}] td=$td $e=1\n"
                     append meas "echo \"RESIM ${v}${k}_$n \$&${v}${k}_$n\"\n"
                 }
             }
-            append meas "meas tran qe_$n find v(q_$n) at=[ns [seqbench t_stop]]\n"
-            append meas "echo \"RESIM qe_$n \$&qe_$n\"\n"
-            set k 0
-            foreach st [Stages $cell] {
-                foreach {v at} [list sa $tdc sb [ns [seqbench t_stop]]] {
-                    append meas "meas tran ${v}${k}_$n find v(xu_$n.[string tolower $st]) at=$at\n"
-                    append meas "echo \"RESIM ${v}${k}_$n \$&${v}${k}_$n\"\n"
+            foreach {c ics} [Copies $cell $n [dict get $tr d0]] {
+                append d [xline U_$c $cell [dict create [dict get $reg clock] ckp_$n [dict get $reg data] dp_$n [dict get $reg out] q_$c] vdd]
+                foreach {net lvl} $ics {
+                    append d ".ic v(xu_$c.[string tolower $net])=[expr {$lvl * $vdd}]\n"
                 }
-                incr k
+                set m 0
+                foreach l [bench loads] {
+                    lassign $l lc lp lties
+                    set ln [dict create $lp q_$c]
+                    dict for {p v} $lties { dict set ln $p [expr {$v ? "hi" : "lo"}] }
+                    foreach pp [ports $lc] {
+                        if {![dict exists $ln $pp] && ![dict exists [bench pg] $pp]} { dict set ln $pp "m${c}_${m}_$pp" }
+                    }
+                    append d [xline M${c}_$m $lc $ln vdd]
+                    incr m
+                }
+                append d "Cl_$c q_$c 0 [bench cap]p\n"
+                foreach {k pct} [list m $pd l $pl u $pu] {
+                    append meas "meas tran q${k}_$c when v(q_$c)=[expr {$vdd * $pct / 100.0}] td=$tdc [dict get $tr qedge]=1\n"
+                    append meas "echo \"RESIM q${k}_$c \$&q${k}_$c\"\n"
+                }
+                append meas "meas tran qe_$c find v(q_$c) at=[ns [seqbench t_stop]]\n"
+                append meas "echo \"RESIM qe_$c \$&qe_$c\"\n"
+                set k 0
+                foreach st [dict get [Stages $cell] hold] {
+                    foreach {v at} [list sa $tdc sb [ns [seqbench t_stop]]] {
+                        append meas "meas tran ${v}${k}_$c find v(xu_$c.[string tolower $st]) at=$at\n"
+                        append meas "echo \"RESIM ${v}${k}_$c \$&${v}${k}_$c\"\n"
+                    }
+                    incr k
+                }
             }
         }
         append d ".control\nset num_threads=1\ntran [ns [bench tstep]] [ns [seqbench t_stop]] 0 [ns [bench tmax]]\n${meas}echo \"RESIM done 1\"\n.endc\n.end\n"
         return $d
     }
 
-    # Stages CELL -- the internal nets that must hold on the edge under test
+    # Stages CELL -- {hold NETS own NET}: the internal nets that must hold
+    # on the edge under test and the register's own stage ({hold {}} for
+    # a plain register)
     proc Stages {cell} {
         set st [seqbench stages]
-        return [expr {[dict exists $st $cell] ? [dict get $st $cell] : {}}]
+        return [expr {[dict exists $st $cell] ? [dict get $st $cell] : {hold {}}}]
+    }
+
+    # Copies CELL N D0 -- name, initial conditions of each instance of
+    # trial N: one (N, none) for a plain register; for one with stages
+    # that must hold, one per level of each (the first N, then N_1 ..),
+    # the register's own stage started opposite to D's first level D0 so
+    # that the edge loading D0 moves it and leaves the held stages where
+    # they started: a held stage's timing may depend on its level
+    proc Copies {cell n d0} {
+        set st [Stages $cell]
+        set hold [dict get $st hold]
+        if {$hold eq {}} { return [list $n {}] }
+        set sets {{}}
+        foreach h $hold {
+            set next {}
+            foreach x $sets { lappend next [concat $x [list $h 0]] [concat $x [list $h 1]] }
+            set sets $next
+        }
+        set out {}
+        set i 0
+        foreach x $sets {
+            lappend out [expr {$i ? "${n}_$i" : $n}] [concat [list [dict get $st own] [expr {1 - $d0}]] $x]
+            incr i
+        }
+        return $out
     }
 
     # Reftrials REG -- the two references: D settled settle_d before the edge
@@ -1569,28 +1607,33 @@ namespace eval gcg::resim {
             set ref [dict get $refs $qedge delay]
             set qv [expr {$qedge eq "rise" ? 1 : 0}]
             set ok 1
-            set push -
-            set qe [fig $res qe_$n $log]
-            if {abs($qe - $qv * $vdd) > [bench settled] * $vdd || ![dict exists $res qm_$n] || ![dict exists $res ckm_$n]} {
-                set ok 0
-            } else {
-                set push [expr {([dict get $res qm_$n] - [dict get $res ckm_$n]) * 1e9 / $ref}]
-                if {$push > 1.0 + [seqbench pushout]} { set ok 0 }
-                set push [format %.3f $push]
-            }
-            # a stage that must hold moved (its level before and after)
+            set pushes {}
             set moved {}
-            for {set k 0} {$k < [llength [Stages $cell]]} {incr k} {
-                set a [expr {[fig $res sa${k}_$n $log] > $vdd / 2.0}]
-                set b [expr {[fig $res sb${k}_$n $log] > $vdd / 2.0}]
-                if {$a != $b} { set ok 0; lappend moved [lindex [Stages $cell] $k] }
+            set hold [dict get [Stages $cell] hold]
+            foreach {c ics} [Copies $cell $n [dict get $tr d0]] {
+                set qe [fig $res qe_$c $log]
+                if {abs($qe - $qv * $vdd) > [bench settled] * $vdd || ![dict exists $res qm_$c] || ![dict exists $res ckm_$n]} {
+                    set ok 0
+                    lappend pushes -
+                } else {
+                    set push [expr {([dict get $res qm_$c] - [dict get $res ckm_$n]) * 1e9 / $ref}]
+                    if {$push > 1.0 + [seqbench pushout]} { set ok 0 }
+                    lappend pushes [format %.3f $push]
+                }
+                # a stage that must hold moved (its level before and after)
+                for {set k 0} {$k < [llength $hold]} {incr k} {
+                    set a [expr {[fig $res sa${k}_$c $log] > $vdd / 2.0}]
+                    set b [expr {[fig $res sb${k}_$c $log] > $vdd / 2.0}]
+                    if {$a != $b} { set ok 0; lappend moved "[lindex $hold $k]:[lindex $ics [expr {2 * $k + 3}]]" }
+                }
             }
+            set push [join $pushes /]
             # the offset reached at the pins (D before the CLK rise for
             # setup, after it for hold), ns
             set off [expr {([fig $res ckm_$n $log] - [fig $res dm_$n $log]) * 1e9}]
             if {[dict get $tr type] eq "hold_rising"} { set off [expr {-$off}] }
             set extra {}
-            if {[llength [Stages $cell]] > 0} { lappend extra moved [expr {$moved eq {} ? "-" : [join $moved ,]}] }
+            if {[llength $hold] > 0} { lappend extra moved [expr {$moved eq {} ? "-" : [join $moved ,]}] }
             lappend lines [Line $corner $cell [dict get $tr type] $what [expr {$ok ? "holds" : "fails"}] $want \
                 limit [Num [dict get $tr limit]] at [Num $off] pushout $push \
                 dslew [Num [dict get $refs [dict get $tr edge] dslew]] ckslew [Num [dict get $refs rise ckslew]] {*}$extra]
