@@ -398,6 +398,31 @@ test resim-2.18 {dfxtp_1: the undamaged file through the same path (its trials r
     list $code [llength $lines] [fails $lines]
 } -result {0 12 {}}
 
+# The secure register sdfxtp_1 (issue 8): its setup and hold keep DFF2's
+# stage s2 where it was, at both levels of s2
+set SDFF ${L}__sdfxtp_1
+
+test resim-2.19 {sdfxtp_1 at tt and ss: clock-to-Q, and each D edge just outside the setup and hold windows holds at both levels of DFF2's stage (it stays), just inside fails} -body {
+    set r {}
+    foreach corner [gcg::resim::default_corners] {
+        set e [lmap x [entries $RPT] {expr {[lrange $x 0 1] eq [list $corner $SDFF] ? $x : [continue]}}]
+        set l [lmap x $e {lrange $x 2 5}]
+        lappend r [llength $l] [llength [fails $e]] \
+            [lsort -unique [lmap x $l {expr {[lindex $x 0] in {setup_rising hold_rising} ? [join $x " "] : [continue]}}]]
+    }
+    set r
+} -result [lrepeat 2 12 0 {{hold_rising D-fall-fail fails fails} {hold_rising D-fall-pass holds holds} {hold_rising D-rise-fail fails fails} {hold_rising D-rise-pass holds holds} {setup_rising D-fall-fail fails fails} {setup_rising D-fall-pass holds holds} {setup_rising D-rise-fail fails fails} {setup_rising D-rise-pass holds holds}}]
+
+test resim-2.20 {sdfxtp_1 with a setup of DFF1 alone (x0.75: what a characterization blind to DFF2, or at one level of its stage, gives) fails the setup's passing side: DFF2's stage moves} -body {
+    set t [table_edit [libtext $TT] $SDFF {{pin ("D")} {timing_type : setup_rising} {rise_constraint (}} [list all_scale 0.75]]
+    set t [table_edit $t $SDFF {{pin ("D")} {timing_type : setup_rising} {fall_constraint (}} [list all_scale 0.75]]
+    lassign [resim [damaged sdff_setup $TT $t] $TT $SDFF sdff_setup] code lines
+    set f [lmap x $lines {expr {[lindex $x 8] eq "FAIL" ? $x : [continue]}}]
+    set what [lsort -unique [lmap x $f {lindex $x 3}]]
+    list $code [expr {"D-rise-pass" in $what}] [lsort -unique [lmap w $what {string match *-pass $w}]] \
+        [lsort -unique [lmap x $f {expr {[lsearch $x moved] >= 0 && [lindex $x [lsearch $x moved]+1] ne "-"}}]]
+} -result {1 1 1 1}
+
 test resim-3.6 {the register bench's stated margin and push-out: 15 % of the limit or 15 ps; 10 %} -body {
     list [gcg::resim::margin 0.2] [gcg::resim::margin -0.2] [gcg::resim::margin 0.05] [gcg::resim::seqbench pushout]
 } -result {0.03 0.03 0.015 0.10}

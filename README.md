@@ -166,7 +166,7 @@ has tests just inside and just past its limit on each side.
 | OpenSTA reads every corner | no warning | — | sta-1.1a | sta-1.1b (undefined template) |
 | STA against the tables | 0.5 ps per stage delay, slew and arrival | config.tcl tolerance time | sta-1.1c (0.49 ps, early and late) | sta-1.1c (0.51 ps) |
 | Extracted simulation | 1 at ≥ 0.8 VDD, 0 at ≤ 0.2 VDD, x between | config.tcl extsim | extsim-1.3 (0.81 and 0.19 VDD); extsim-1.9; extsim-2.1 (the register at tt and ss, D just outside each Liberty window) | extsim-1.3 (0.79 and 0.21 VDD read x); extsim-1.4/1.5/1.6/1.10 cut outputs; extsim-2.2/2.3 (register's Q or D cut) |
-| Re-simulation | see `signoff/resim.tcl` (per entry type; registers: clock-to-Q 5 % or 2 ps, D 15 % or 15 ps outside each setup/hold window holds, inside fails) | stated there | resim tests, resim-2.13 | resim tests (damaged Liberty copies), resim-2.14 to 2.17 (register) |
+| Re-simulation | see `signoff/resim.tcl` (per entry type; registers: clock-to-Q 5 % or 2 ps, D 15 % or 15 ps outside each setup/hold window holds, inside fails; the secure register at both levels of DFF2's stage, which must not move) | stated there | resim tests, resim-2.13, resim-2.19 | resim tests (damaged Liberty copies), resim-2.14 to 2.17 (register), resim-2.20 (secure register's setup x0.75: DFF2 moves) |
 | Verilog specify, simulated | one time unit (1 ps) | the models' timescale | specify-2.1a (the simulated times just inside, late and early); specify-4.2 (a D change 1 ps outside each window not flagged) | specify-2.1a (just past), 2.1 (halved), 2.2 (rise/fall swapped), 4.4 (register); specify-4.2 (1 ps inside: Q x) |
 | XOR against the kit | diff/tap and poly both under 5 % = a copy | rules/sky130_gcg.tcl `xor` | xor-2.4 (poly at 1.1 × the fraction is clear) | xor-2.4 (0.9 ×), xor-2.1/2.2 (extra met1 square, front-end copy) |
 | Tap reach | < 15 µm (LU.2/LU.3) | rules/sky130_gcg.tcl `latchup_reach` | block-2.1a (14.9 µm) | block-2.1a (15.1 µm), block-2.1, block-2.2 |
