@@ -126,11 +126,17 @@ namespace eval gcg::char {
     # that must keep their value on the edge of every constraint and
     # pulse-width trial (each trial's edge moves Q, so DFF1 toggles and
     # DFF2's stage s2 must not): its setup and hold then cover the
-    # detector and DFF2 too, so that one stage toggles per edge; every
-    # trial is run with s2 started at each level, DFF1's stage (ff stage)
-    # started opposite to D (seq.tcl Copies)
+    # detector and DFF2 too, so that one stage toggles per edge.  A trial
+    # starts s2 at the levels of ff levels for its kind of search, DFF1's
+    # stage (ff stage) opposite to D (seq.tcl Copies): DFF2's timing
+    # depends on its level, and each constraint is searched at its worse
+    # one: setup with s2 high (x2 must rise back through the xnor's two
+    # series pfets: tt, D rising, 0.41 ns against 0.34 ns with s2 low),
+    # hold with s2 low (x2 falls, the faster way), the pulse widths at
+    # both; resim (signoff/resim.tcl) checks setup and hold at both levels
     dict set cfg cells sky130_gcg_sc__sdfxtp_1 {kind seq footprint sdfxtp outputs {Q "IQ"}
-        ff {state {IQ IQ_N} clocked_on CLK next_state D holds {s2} stage s1}}
+        ff {state {IQ IQ_N} clocked_on CLK next_state D holds {s2} stage s1
+            levels {setup {{1}} hold {{0}} width {{0} {1}}}}}
     dict set cfg cells sky130_gcg_sc__tapvpwrvgnd_1 {kind tap footprint tapvpwrvgnd}
     dict set cfg cells sky130_gcg_sc__fill_1  {kind fill footprint fill}
     dict set cfg cells sky130_gcg_sc__fill_2  {kind fill footprint fill}

@@ -337,7 +337,7 @@ namespace eval gcg::char {
                 lassign [dict get $w $src] v0 ev slew
                 append d "V${src}_$n ${src}_$n 0 [wave $v0 $vdd [full $slew] $ev]\n"
             }
-            foreach copy [Copies $spec $n [lindex [dict get $w d] 0]] {
+            foreach copy [Copies $spec $n [lindex [dict get $w d] 0] [dict get $tr search type]] {
                 lassign $copy c ics
                 set nodes [dict create [dict get $pins clock] ck_$n [dict get $pins data] d_$n [dict get $pins out] q_$c]
                 append d [instance T$c $cell $spec $nodes]
@@ -369,27 +369,27 @@ namespace eval gcg::char {
         return [expr {[dict exists $ff holds] ? [dict get $ff holds] : {}}]
     }
 
-    # Copies SPEC N D0 -- the instances of trial N, each {name ics}: a
-    # plain register one, N, as the circuit starts; a register with ff
-    # holds one for each combination of levels of the held stages (the
-    # first named N), forced at the start (ics: net level ..), with its
-    # own stage (ff stage) forced opposite to D's first level D0, so that
-    # the first edge moves it and leaves the held stages as forced (the
-    # secure register: DFF1 toggles, DFF2 holds).  A held stage's timing
-    # depends on its level (the secure register's DFF2 setup by some
-    # 25 %), so each trial is judged at every level.
-    proc Copies {spec n d0} {
+    # Copies SPEC N D0 TYPE -- the instances of trial N of a search of
+    # TYPE (setup, hold, width; ref), each {name ics}: a plain register
+    # one, N, as the circuit starts; a register with ff holds one for each
+    # set of levels of the held stages that ff levels gives for TYPE (the
+    # first named N; a ref trial the first set only), forced at the start
+    # (ics: net level ..), with its own stage (ff stage) forced opposite
+    # to D's first level D0, so that the first edge moves it and leaves
+    # the held stages as forced (the secure register: DFF1 toggles, DFF2
+    # holds)
+    proc Copies {spec n d0 type} {
         set holds [Holds $spec]
         if {$holds eq {}} { return [list [list $n {}]] }
-        set combos {{}}
-        foreach h $holds {
-            set combos [concat {*}[lmap c $combos {list [concat $c [list $h 0]] [concat $c [list $h 1]]}]]
-        }
-        set own [dict get $spec ff stage]
+        set ff [dict get $spec ff]
+        set sets [dict get $ff levels [expr {$type eq "ref" ? "setup" : $type}]]
+        if {$type eq "ref"} { set sets [lrange $sets 0 0] }
         set out {}
         set k 0
-        foreach c $combos {
-            lappend out [list [expr {$k == 0 ? $n : "${n}_$k"}] [concat [list $own [expr {1 - $d0}]] $c]]
+        foreach lv $sets {
+            set ics [list [dict get $ff stage] [expr {1 - $d0}]]
+            foreach h $holds l $lv { lappend ics $h $l }
+            lappend out [list [expr {$k == 0 ? $n : "${n}_$k"}] $ics]
             incr k
         }
         return $out
@@ -508,7 +508,7 @@ namespace eval gcg::char {
                         set id [dict get $tr id]
                         set ok 1
                         set sp [spec $cell]
-                        foreach copy [Copies $sp $n [lindex [dict get [Trial $s [dict get $tr x]] d] 0]] {
+                        foreach copy [Copies $sp $n [lindex [dict get [Trial $s [dict get $tr x]] d] 0] [dict get $s type]] {
                             if {![Judge $rr [lindex $copy 0] $want $ref $vdd [llength [Holds $sp]]]} { set ok 0 }
                         }
                         if {$ok} {
