@@ -405,36 +405,26 @@ namespace eval gcg::energy {
     # among FIGURES, where the first of them stood (at the end when none
     # did); every other line is kept
     proc energyunmet {text figs} {
-        set nl [expr {[string index $text end] eq "\n"}]
-        set lines [split [expr {$nl ? [string range $text 0 end-1] : $text}] \n]
-        if {$text eq ""} { set lines {} }
-        set out {}
-        set at -1
-        foreach l $lines {
-            set f [split $l \t]
-            set mine 0
-            if {![string match "#*" $l] && [llength $f] == 4} {
-                dict for {cell t} [conf targets] {
-                    foreach what {NSD E_mean} {
-                        if {[string match "$cell $what *" [lindex $f 0]]
-                            && [string trim [lindex $f 3]] eq [dict get $t issue]} { set mine 1 }
-                    }
-                }
-            }
-            if {$mine} {
-                if {$at < 0} { set at [llength $out] }
-                continue
-            }
-            lappend out $l
-        }
-        if {$at < 0} { set at [llength $out] }
         set rows {}
         foreach f $figs {
             lassign $f fig target measured issue met
             if {!$met} { lappend rows [join [list $fig $target $measured $issue] \t] }
         }
-        set out [linsert $out $at {*}$rows]
-        return "[join $out \n][expr {$nl || [llength $rows] ? "\n" : ""}]"
+        return [gcg::unmet_rows $text [namespace which Target] $rows]
+    }
+
+    # Target LINE -- 1 when LINE is a row of a target cell's NSD or E_mean
+    # (of its issue) in an unmet file
+    proc Target {line} {
+        set f [split $line \t]
+        if {[string match "#*" $line] || [llength $f] != 4} { return 0 }
+        dict for {cell t} [conf targets] {
+            foreach what {NSD E_mean} {
+                if {[string match "$cell $what *" [lindex $f 0]]
+                    && [string trim [lindex $f 3]] eq [dict get $t issue]} { return 1 }
+            }
+        }
+        return 0
     }
 
     # report DATA ?DAMAGE? -- the markdown report of a run (and of the

@@ -611,22 +611,8 @@ namespace eval gcg::char {
             lappend pairs [dict get $row cell] [dict get $row hscell]
             lappend issues [expr {[dict exists $row issue] ? [dict get $row issue] : [conf hs issue]}]
         }
-        set misses [hsmisses $rows]
-        set nl [expr {[string index $text end] eq "\n"}]
-        set lines [split [expr {$nl ? [string range $text 0 end-1] : $text}] \n]
-        if {$text eq ""} { set lines {} }
-        set out {}
-        set at -1
-        foreach l $lines {
-            if {[Ours $l $pairs $issues]} {
-                if {$at < 0} { set at [llength $out] }
-                continue
-            }
-            lappend out $l
-        }
-        if {$at < 0} { set at [llength $out] }
-        set out [linsert $out $at {*}$misses]
-        return "[join $out \n][expr {$nl || [llength $misses] ? "\n" : ""}]"
+        set mine [list apply {{pairs issues l} {Ours $l $pairs $issues} ::gcg::char} $pairs $issues]
+        return [gcg::unmet_rows $text $mine [hsmisses $rows]]
     }
 
     # ---- command line ------------------------------------------------------

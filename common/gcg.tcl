@@ -123,6 +123,28 @@ namespace eval gcg {
     }
 
     # writefile path text -- write a file, making its folder
+    # unmet_rows TEXT MINE ROWS -- TEXT (an unmet file, tests/unmet.txt)
+    # with the lines for which the command prefix MINE (called with the
+    # line) returns 1 replaced by ROWS, where the first of them stood (at
+    # the end when none did); every other line kept as it is
+    proc unmet_rows {text mine rows} {
+        set nl [expr {[string index $text end] eq "\n"}]
+        set lines [split [expr {$nl ? [string range $text 0 end-1] : $text}] \n]
+        if {$text eq ""} { set lines {} }
+        set out {}
+        set at -1
+        foreach l $lines {
+            if {[{*}$mine $l]} {
+                if {$at < 0} { set at [llength $out] }
+                continue
+            }
+            lappend out $l
+        }
+        if {$at < 0} { set at [llength $out] }
+        set out [linsert $out $at {*}$rows]
+        return "[join $out \n][expr {$nl || [llength $rows] ? "\n" : ""}]"
+    }
+
     proc writefile {p text} {
         file mkdir [file dirname $p]
         set fh [open $p w]
