@@ -132,7 +132,7 @@ namespace eval gcg::energy {
         # 20-80 % slew -> the full ramp
         set full [expr {[conf slew] / 0.6}]
         set d "* energy bench, $corner\n"
-        append d ".lib \"[gcg::kitfile models]\" [dict get $c process]\n"
+        append d ".include \"[gcg::fetmodels [dict get $c process]]\"\n"
         append d ".temp [dict get $c temp]\n"
         dict for {cell f} $files {
             append d ".include \"$f\"\n"

@@ -22,7 +22,7 @@ namespace eval gcg::char {
     proc header {corner pex title} {
         set c [corner $corner]
         set d "* $title\n"
-        append d ".lib \"[gcg::kitfile models]\" [dict get $c process]\n"
+        append d ".include \"[gcg::fetmodels [dict get $c process]]\"\n"
         append d ".temp [dict get $c temp]\n"
         append d ".include \"$pex\"\n"
         append d "Vvdd vdd 0 [dict get $c vdd]\n"

@@ -60,6 +60,45 @@ namespace eval gcg {
         return $f
     }
 
+    # fetmodels PROCESS -- the kit's model library entry PROCESS (tt, ss,
+    # ff, ...) for its MOSFETs alone: the entry's parameters and its
+    # continuous global and FET model files, read from the kit's
+    # combined/sky130.lib.spice at run time and written as includes of the
+    # kit's own files to build/models/<process>.spice.  The legacy discrete
+    # models, resistors, capacitors, bipolars and diodes that the entry
+    # also loads cost ngspice some 3.5 s a run, and no cell of the library
+    # has one.  Returns the file; GCG-KIT-004 if the entry is not there.
+    proc fetmodels {process} {
+        set lib [kitfile models]
+        set dir [file dirname $lib]
+        set out {}
+        set in 0
+        set fet 0
+        foreach l [split [readfile $lib] \n] {
+            set w [string trim $l]
+            if {$w eq ".lib $process"} { set in 1; continue }
+            if {!$in} continue
+            if {$w eq ".endl $process"} { set in 2; break }
+            if {[string match ".param *" $w]} { lappend out $w; continue }
+            if {[regexp {^\.include\s+(continuous/(parameters_\w+|models_global|models_fet)\.spice)$} $w -> f base]} {
+                lappend out ".include \"[file join $dir $f]\""
+                if {$base eq "models_fet"} { set fet 1 }
+            }
+        }
+        if {$in != 2 || !$fet} {
+            return -code error "GCG-KIT-004 the kit's model library $lib has no entry '$process' with its FET models"
+        }
+        set f [build models $process.spice]
+        set text "* $process MOSFET models of $lib (written by common/gcg.tcl fetmodels)\n[join $out \n]\n"
+        if {![file exists $f] || [readfile $f] ne $text} {
+            # written whole, then renamed: parallel runs never read half
+            set tmp $f.[pid]
+            writefile $tmp $text
+            file rename -force $tmp $f
+        }
+        return $f
+    }
+
     # flow -- OpenROAD-flow-scripts' flow folder ($FLOW_HOME)
     proc flow {} {
         if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""

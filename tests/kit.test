@@ -35,4 +35,32 @@ test kit-1.5 {the Magic sign-off scripts stop with nokit too} -body {
     list $code [regexp {nokit} $out]
 } -result {1 1}
 
+# the MOSFET models the characterization loads (gcg::fetmodels) against the
+# kit's whole model library entry: one nfet and one pfet at each process
+proc fet_currents {models} {
+    set dir [gcg::test::out kit fet]
+    file mkdir $dir
+    set d "* fet currents\n$models\nVg g 0 1.2\nVd d 0 1.8\nVb b 0 0\nVs s 0 1.8\n"
+    append d "Xn d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nXp 0 g s s sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+    append d ".control\nset num_threads=1\nop\nprint i(Vd) i(Vs)\n.endc\n.end\n"
+    gcg::writefile [file join $dir deck.sp] $d
+    # ngspice's op writes its BSIM4 report to the current folder
+    set old [pwd]
+    cd $dir
+    set code [catch {exec ngspice -b deck.sp 2>@1} out]
+    cd $old
+    if {$code} { return "ngspice failed: $out" }
+    if {![regexp -line {i\(vd\) = (\S+)} $out -> a] || ![regexp -line {i\(vs\) = (\S+)} $out -> b]} { return "no currents: $out" }
+    return [list $a $b]
+}
+test kit-2.1 {gcg::fetmodels: the kit's FET models alone give the currents of its whole model library entry, at tt, ss and ff; an unknown entry is a numbered error} -body {
+    set r {}
+    foreach p {tt ss ff} {
+        set full [fet_currents ".lib \"[gcg::kitfile models]\" $p"]
+        set fet [fet_currents ".include \"[gcg::fetmodels $p]\""]
+        lappend r [expr {$full eq $fet}] [expr {[lindex $full 0] != 0}]
+    }
+    lappend r [catch {gcg::fetmodels nokit} m] [lindex $m 0]
+} -result {1 1 1 1 1 1 1 GCG-KIT-004}
+
 cleanupTests
