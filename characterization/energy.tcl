@@ -97,6 +97,15 @@ namespace eval gcg::energy {
         return [lrange $l 0 0]
     }
 
+    # cells LOAD -- the cells of the bench run at a Q load: every cell at
+    # the target load, the cells with targets (conf energy targets: the
+    # secure register, whose NSD the report gives at each load) at the
+    # others
+    proc cells {load} {
+        if {$load == [lindex [conf loads] 0]} { return [dict keys [conf cells]] }
+        return [lmap c [dict keys [conf cells]] {expr {[dict exists [conf targets] $c] ? $c : [continue]}}]
+    }
+
     # Wave T0 LEVELS -- PWL text of a signal holding LEVELS (volts) one per
     # cycle, changing AT ns into each cycle with ramp FULL ns
     proc Wave {levels at full} {
@@ -272,7 +281,9 @@ namespace eval gcg::energy {
                 set dir [gcg::build run energy $corner [format %.1ffF [expr {$load * 1000}]]]
                 file delete -force $dir
                 file mkdir $dir
-                gcg::writefile [file join $dir deck.sp] [deck $corner $load]
+                set netlists [dict create]
+                foreach c [cells $load] { dict set netlists $c [netlist $c] }
+                gcg::writefile [file join $dir deck.sp] [deck $corner $load $netlists]
                 lappend dirs $dir
                 lappend runs [list $corner $load $dir]
             }
@@ -298,7 +309,7 @@ namespace eval gcg::energy {
         set out [dict create]
         foreach r $runs {
             lassign $r corner load dir
-            dict for {cell v} [measure $dir $corner $load] {
+            dict for {cell v} [measure $dir $corner $load [cells $load]] {
                 dict set out $corner "$cell [format %.1f [expr {$load * 1000}]]" $v
             }
         }

@@ -464,9 +464,9 @@ set REGS [list $DFF ${L}__sdfxtp_1]
 
 test char-5.1 {dfxtp_1 and sdfxtp_1 at every corner: ff group, clock pin, Q function, the rising_edge arc's four tables over CLK transition x Q load} -body {
     set bad {}
-    foreach DFF $REGS {
+    foreach reg $REGS {
     dict for {corner t} $TREES {
-        set cn [gcg::lib::cell $t $DFF]
+        set cn [gcg::lib::cell $t $reg]
         set ff [lindex [gcg::lib::kids $cn ff] 0]
         if {[dict get $ff args] ne {IQ IQ_N} || [gcg::lib::attr $ff clocked_on] ne "CLK"
             || [gcg::lib::attr $ff next_state] ne "D"} { lappend bad "$corner ff" }
@@ -478,7 +478,7 @@ test char-5.1 {dfxtp_1 and sdfxtp_1 at every corner: ff group, clock pin, Q func
         foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
             set tab [gcg::lib::table $cn Q CLK $k]
             if {[dict get $tab index_1] != [f6list [dict get $SEQ slews]] || [dict get $tab index_2] != [f6list [dict get $SEQ loads]]
-                || [llength [dict get $tab values]] != [llength [dict get $SEQ slews]]} { lappend bad "$DFF $corner $k" }
+                || [llength [dict get $tab values]] != [llength [dict get $SEQ slews]]} { lappend bad "$reg $corner $k" }
         }
     }
     }
@@ -488,9 +488,9 @@ test char-5.1 {dfxtp_1 and sdfxtp_1 at every corner: ff group, clock pin, Q func
 test char-5.2 {dfxtp_1 and sdfxtp_1 setup_rising and hold_rising: rise and fall constraint over D x CLK transition, their own template; min pulse widths} -body {
     set bad {}
     set cs [f6list [dict get $SEQ cslews]]
-    foreach DFF $REGS {
+    foreach reg $REGS {
     dict for {corner t} $TREES {
-        set cn [gcg::lib::cell $t $DFF]
+        set cn [gcg::lib::cell $t $reg]
         set types {}
         foreach g [gcg::lib::kids [gcg::lib::pin $cn D] timing] {
             lappend types [gcg::lib::attr $g timing_type]
@@ -509,7 +509,7 @@ test char-5.2 {dfxtp_1 and sdfxtp_1 setup_rising and hold_rising: rise and fall 
         set clk [gcg::lib::pin $cn CLK]
         foreach p {high low} {
             set w [gcg::lib::attr $clk min_pulse_width_$p]
-            if {$w <= 0 || $w >= [lindex [dict get $SEQ range width] 1]} { lappend bad "$DFF $corner width $p $w" }
+            if {$w <= 0 || $w >= [lindex [dict get $SEQ range width] 1]} { lappend bad "$reg $corner width $p $w" }
         }
     }
     }

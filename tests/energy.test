@@ -72,6 +72,10 @@ test energy-1.5 {the deck: one supply per instance, every cycle measured, CLK ri
     set ::env(GCG_BUILD) $old
 } -result [list [dict size [gcg::energy::conf cells]] [expr {([gcg::energy::conf warmup] + [gcg::energy::conf cycles]) * [dict size [gcg::energy::conf cells]]}] 1 1 1]
 
+test energy-1.10 {the cells run at each load: every cell at the target load, the secure register (the cell with targets) at the others} -body {
+    lmap l [gcg::energy::conf loads] {gcg::energy::cells $l}
+} -result [list [dict keys [gcg::energy::conf cells]] sky130_gcg_sc__sdfxtp_1 sky130_gcg_sc__sdfxtp_1]
+
 test energy-1.6 {bad input: a zero seed, an unknown cell, a missing netlist are numbered errors} -body {
     set r {}
     set cfg $gcg::char::cfg
@@ -163,12 +167,12 @@ test energy-2.1 {the committed reports/energy.md is the report of the run} -cons
     expr {[gcg::readfile [gcg::path reports energy.md]] eq [gcg::readfile $EMD]}
 } -result 1
 
-test energy-2.2 {every corner, every cell of the bench, every load of the corner: 128 measured cycles} -constraints energyrun -body {
+test energy-2.2 {every corner, every load of the corner, every cell run at that load (all at the target load, the secure register at the others): 128 measured cycles} -constraints energyrun -body {
     set data [gcg::readfile $EDATA]
     set bad {}
     foreach corner [gcg::rule library corners] {
-        foreach cell [dict keys [gcg::energy::conf cells]] {
-            foreach load [gcg::energy::loads $corner] {
+        foreach load [gcg::energy::loads $corner] {
+            foreach cell [gcg::energy::cells $load] {
                 set k "$cell [format %.1f [expr {$load * 1000}]]"
                 if {![dict exists $data $corner $k]} { lappend bad "$corner $k missing"; continue }
                 set n [llength [dict get $data $corner $k e]]

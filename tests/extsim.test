@@ -210,8 +210,10 @@ test extsim-2.7 {sdfxtp_1 with Q cut from its pull-up fails} -body {
     set out {}
     set n 0
     foreach line [split [gcg::readfile $SPEX] \n] {
-        if {[regexp {pfet} $line] && [lindex $line 1] eq "Q"} {
-            set line [join [lreplace $line 1 1 Q_cut] " "]
+        # the pull-up's drain or source on Q (Magic writes either first)
+        if {[regexp {pfet} $line] && ([lindex $line 1] eq "Q" || [lindex $line 3] eq "Q")} {
+            set k [expr {[lindex $line 1] eq "Q" ? 1 : 3}]
+            set line [join [lreplace $line $k $k Q_cut] " "]
             incr n
         }
         lappend out $line

@@ -90,8 +90,8 @@ passed/failed line.
   the 8-bit LFSR (x^8+x^6+x^5+x^4+1, seed 0xB5), 128 measured cycles:
   E_mean, sigma, NSD, the class means (previous, new stored bit) and the
   stage toggles per edge (sdfxtp_1's stages read on its labelled slave
-  nodes s1 and s2), at three corners and at 2, 8.4 and 20 fF on Q at
-  tt; the targets of config.tcl `energy targets` (NSD, E_mean against the
+  nodes s1 and s2), at three corners with 8.4 fF on Q, and the secure
+  register also at 2 and 20 fF at tt; the targets of config.tcl `energy targets` (NSD, E_mean against the
   hs register) with their misses rewritten in `tests/unmet.txt`; and the
   toggle check on two damaged netlists of sdfxtp_1 (DFF2's input tied to
   q2: it never fires; tied to sb2: it fires every cycle). A plain
