@@ -366,7 +366,7 @@ module sky130_gcg_sc__sdfxtp_1 (
     realtime tc, td;
     initial begin tc = -1.0e9; td = -1.0e9; end
     function inwin(input d); // the last D edge against the last CLK rise
-        inwin = d ? (td > tc - 0.340000 && td < tc + -0.045000) : (td > tc - 0.365000 && td < tc + -0.005000);
+        inwin = d ? (td > tc - 0.405000 && td < tc + -0.045000) : (td > tc - 0.365000 && td < tc + -0.005000);
     endfunction
     always @(posedge CLK) begin
         tc = $realtime;
@@ -386,7 +386,7 @@ module sky130_gcg_sc__sdfxtp_1 (
     assign Q = IQ;
     specify
         (posedge CLK => (Q +: D)) = (0.482189, 0.445132);  // cell_rise, cell_fall at 0.058600 ns, 0.025000 pF, rising_edge
-        $setuphold(posedge CLK, posedge D, 0.340000, -0.045000, notifier);  // setup_rising, hold_rising rise_constraint at D 0.058600 ns, CLK 0.058600 ns
+        $setuphold(posedge CLK, posedge D, 0.405000, -0.045000, notifier);  // setup_rising, hold_rising rise_constraint at D 0.058600 ns, CLK 0.058600 ns
         $setuphold(posedge CLK, negedge D, 0.365000, -0.005000, notifier);  // setup_rising, hold_rising fall_constraint at D 0.058600 ns, CLK 0.058600 ns
     endspecify
 endmodule
