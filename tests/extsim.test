@@ -40,7 +40,7 @@ test extsim-1.1 {inv_1 extracted netlist matches the Verilog model at every corn
         set k [gcg::char::corner $c]
         set vdd [dict get $k vdd]
         set res [gcg::char::results $dir]
-        lappend r [list [llength $bad]  [regexp "\\.lib \[^\n\]* [dict get $k process]\n" $d]  [regexp "\n\\.temp [dict get $k temp]\n" $d]  [regexp "\nVvdd vdd 0 $vdd\n" $d]  [regexp {set num_threads=1} $d]  [expr {[dict get $res m_v_0_y] > 0.9 * $vdd}] [expr {[dict get $res m_v_1_y] < 0.1 * $vdd}]]
+        lappend r [list [llength $bad]  [regexp "\\.include \"[gcg::fetmodels [dict get $k process]]\"\n" $d]  [regexp "\n\\.temp [dict get $k temp]\n" $d]  [regexp "\nVvdd vdd 0 $vdd\n" $d]  [regexp {set num_threads=1} $d]  [expr {[dict get $res m_v_0_y] > 0.9 * $vdd}] [expr {[dict get $res m_v_1_y] < 0.1 * $vdd}]]
     }
     set r
 } -result [lrepeat [llength [gcg::rule library corners]] {0 1 1 1 1 1 1}]

@@ -53,7 +53,7 @@ test spec-1.1 {the SDC written from the spec, for each block, equals its golden 
     lmap b [dict keys [gcg::spec::get blocks]] {
         expr {[gcg::sdc::text $b] eq [gcg::readfile [gcg::path tests golden spec $b.sdc]]}
     }
-} -result {1 1}
+} -result [lrepeat [dict size [gcg::spec::get blocks]] 1]
 
 test spec-1.2 {the spec's limits: max_transition and max_capacitance within every corner's Liberty, fanout a whole number} -body {
     set r {}
