@@ -35,10 +35,16 @@ proc qa::gds {args} {
 # run NAME ?-option value ...? -- qa/gcgqa on our library with the options
 # given replacing the defaults (a value "-" leaves the option out):
 # {exit-code output report-dict} (report "" when none was written)
+# run NAME ?OPTION VALUE ..? -- qa/gcgqa on the library (an option "-"
+# is left out); without -cells, on every cell but the secure register,
+# whose OpenROAD pin access costs some 14 s a run: a planted fault in
+# another cell needs no such run (qa-1.1, 1.2 and 2.5 check the whole
+# library, -cells -)
 proc qa::run {name args} {
     global PLAT LEF LIB DIR
     set opts [dict create -tech_lef [file join $PLAT lef sky130gcg.tlef] -lef $LEF \
-        -gds [gds] -liberty $LIB -platform $PLAT -report [file join $DIR $name.json]]
+        -gds [gds] -liberty $LIB -platform $PLAT -report [file join $DIR $name.json] \
+        -cells [lsearch -all -inline -not -glob [gcg::cells] *__sdfxtp_*]]
     set opts [dict merge $opts $args]
     set argv {}
     dict for {k v} $opts { if {$v ne "-"} { lappend argv $k $v } }
@@ -134,7 +140,7 @@ proc qa::gdsedit {name cell layer rects} {
 
 # ---------------------------------------------------------------------------
 test qa-1.1 {our library: exit 0, no finding in any of the five checks, result pass, summary written} -body {
-    lassign [qa::run lib] code out r
+    lassign [qa::run lib -cells -] code out r
     set summary [file join $DIR lib.txt]
     list $code [dict get $r result] [llength [dict get $r findings]] \
         [lsort [dict keys [dict get $r checks]]] \
@@ -143,7 +149,7 @@ test qa-1.1 {our library: exit 0, no finding in any of the five checks, result p
 } -result [list 0 pass 0 {abutment lef site tapreach tracks} {0 0 0 0 0} [llength [gcg::cells]] 1 1]
 
 test qa-1.2 {OpenROAD's pin access places every cell with signal pins four times (N, FN, FS, S) and sees every signal pin each time} -body {
-    set r [lindex [qa::run lib2] 2]
+    set r [lindex [qa::run lib2 -cells -] 2]
     set t [dict get $r checks tracks]
     # cells with signal pins: every cell but the tap and the fills
     set logic [llength [lsearch -all -inline -not -regexp [gcg::cells] {__(tap|fill_)}]]
@@ -257,8 +263,8 @@ test qa-2.5 {(d) the tap distance that puts the farthest diffusion 0.1 um past t
     set f [dict get $qafaults tap]
     set dp [qa::tapdist [dict get $f past]]
     set di [qa::tapdist [dict get $f inside]]
-    lassign [qa::run tap_past -tap_distance $dp] c1 o1 r1
-    lassign [qa::run tap_in -tap_distance $di] c2 o2 r2
+    lassign [qa::run tap_past -tap_distance $dp -cells -] c1 o1 r1
+    lassign [qa::run tap_in -tap_distance $di -cells -] c2 o2 r2
     list $c1 [lsort -unique [lmap x [qa::found $r1 tapreach] {lindex $x 0}]] [lindex [qa::measured $r1 tapreach] 1] \
         [dict get $r1 checks tapreach reach] \
         $c2 [qa::found $r2 tapreach] [format %.3f [lindex [dict get $r2 checks tapreach worst] 1]]
