@@ -230,6 +230,16 @@ namespace eval gcg::char {
         append meas "meas tran m_qf_$clk integ i(Vc_$clk) from=[ns [expr {$f2 - $f}]] to=[ns $tc]\n"
         append d "Vc_$dat c_$dat 0 [wave 0 $vdd $f [list [list $r2 1] [list $f2 0]]]\n"
         append d [instance C_$dat $cell $spec [dict create $clk lo $dat c_$dat $out cq_$dat]]
+        # with CLK low no edge loads a state: a register with named stages
+        # (ff stage and holds: the secure register) starts them low, or D's
+        # capacitance would follow the state the operating point lands in
+        # (the detector's gates on Q and q2 see D)
+        set ff [dict get $spec ff]
+        if {[dict exists $ff stage]} {
+            foreach n [concat [list [dict get $ff stage]] [Holds $spec]] {
+                append d ".ic v(xc_$dat.[string tolower $n])=0\n"
+            }
+        }
         append meas "meas tran m_qr_$dat integ i(Vc_$dat) from=[ns [expr {$r2 - $f}]] to=[ns [expr {$f2 - $f}]]\n"
         append meas "meas tran m_qf_$dat integ i(Vc_$dat) from=[ns [expr {$f2 - $f}]] to=[ns $tc]\n"
         # two transients: the capacitances at the usual step, then the
